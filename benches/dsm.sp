@@ -1,0 +1,19 @@
+* dsm: whole chain on a bandpass delta-sigma stream, tone at the load
+
+.param fclk = 1.2e9
+.include $ROOT/benches/harness.spice
+.include $ROOT/build/stim/dsm.inc
+* 32 settled lead bits, 512 recorded, 4 of latency
+.param tstop = {tdin + 548*tb}
+
+.tran 10p {tstop} 0 10p
+
+.control
+save v(vdd) v(xdut.clk_retime) v(rf_p) v(rf_n)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata dsm.txt v(vdd) v(xdut.clk_retime) v(rf_p) v(rf_n)
+rusage time
+.endc
+.end

@@ -1,0 +1,34 @@
+* ----------------------------------------------------------------------
+* clock_rx.spice   self-biased sine-to-square clock receiver
+* ----------------------------------------------------------------------
+
+.subckt clock_rx clk_rf clk vdd vss
+
+* ----------------------------------------------------------------------
+* Termination and coupling
+* ----------------------------------------------------------------------
+* 50 ohm at tt, 41 to 64 ohm over the resistor corners and temperature
+xterm    clk_rf   vss      sky130_fd_pr__res_generic_po w=5    l=5.15
+* 1 pF, high-pass corner with the bias resistor near 7 MHz
+xcouple  clk_rf   in       sky130_fd_pr__cap_mim_m3_1   w=22   l=22
+
+* ----------------------------------------------------------------------
+* Self-biased input stage
+* ----------------------------------------------------------------------
+* 22 kohm, loads the stage output far less than its own drain
+xbias    out      in       vss      sky130_fd_pr__res_high_po w=0.35 l=21
+
+* LVT pair, trip point near mid-supply with overdrive left at ss_cold
+xinp     out      in       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=12   l=0.35 nf=2  ad=1.74  as=3.48  pd=12.58 ps=25.16
+* small-signal gain near 6 at 1.2 GHz at ss
+xinn     out      in       vss      vss      sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
+
+* ----------------------------------------------------------------------
+* Squaring stage
+* ----------------------------------------------------------------------
+* same LVT ratio as the input stage, so both trip at one level
+xsqp     clk      out      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+* drives the 30 fF tree input, edges 60 to 110 ps at ss
+xsqn     clk      out      vss      vss      sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+.ends clock_rx

@@ -1,0 +1,108 @@
+=========================
+stepfir design review
+=========================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. Each finding below was worked through with a
+concrete case. The table gives the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. Cases S1 and S2
+come from a second reading of the plan and were checked by simulation on
+the first cut.
+
+.. list-table:: Review findings and their coverage.
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Rise-to-fall skew sets the in-band SNDR, so a driver inside a 15 ps
+       budget passes the 25 ps skew row and fails the 55 dB SNDR row. The
+       three paths carry the same error and get the FIR's gain of 3.
+     - serious
+     - Design budget of 8 ps rise-to-fall skew at every corner, extracted.
+     - ``tests/test_sndr.py`` (clean stream at least 75 dB, 15 ps late
+       rising and late falling edges within 1 dB of the plan's 52 to 54 dB).
+       The ``model`` bench is not built yet and is listed as pending.
+   * - R2
+     - A model on a fixed step of T/32 snaps a 15 ps asymmetry to 0 or
+       26 ps, and fs/4 power cannot catch wrong edges.
+     - moderate
+     - The model keeps each edge's real time and fits rise and fall
+       separately.
+     - Not built yet. The model and its crossing-time test are listed as
+       pending.
+   * - R3
+     - At DC a coil is its series resistance, so paths at opposite levels
+       fight through the combiner (about 350 mW at typical).
+     - serious
+     - A 30 pF MIM DC block in series with each coil and a 10 kohm bleed at
+       each summing node.
+     - ``make idle`` (ff_cold, clock stopped, static ``din``, all eight
+       sign sets) and the peak coil current printed by ``prbs``.
+   * - R4
+     - A sigma of 5 ps per path makes the worst of 20 samples exceed 20 ps
+       path-to-path skew about one time in five, and the seed is fixed.
+     - serious
+     - Sigma budget of 3.5 ps per path (clock 1.5, retime flop 2.2,
+       driver 2.2 ps).
+     - The 20-sample ``skew_paths`` row and ``make skew200``.
+   * - R5
+     - The longest run is ``dsm``, and a chain at 6 s/ns misses the run
+       limit.
+     - serious
+     - Bench lengths and maximum steps of the plan, ``minutes`` on every
+       bench, ``dsm`` from a settled start.
+     - CPU time of every run printed by ``make check``. The extracted run at
+       ss_cold waits for the layout and is listed as pending.
+   * - R6
+     - The summing nodes swing beyond both rails, so any junction there
+       clips the output.
+     - moderate
+     - Only MIM plates, the poly bleed and the load touch ``rf_p`` and
+       ``rf_n``.
+     - ``fs4`` prints the extremes of the summing nodes, coil terminals and
+       driver outputs at every corner.
+   * - R7
+     - A signed rise-to-fall figure fails a well matched path that reads
+       negative and hides a bad path behind a good one.
+     - moderate
+     - The figure is the largest absolute skew over the paths.
+     - ``tests/test_measure.py`` (30 ps in both edge orders and signs, worst
+       of +3, -40 and +1 ps in both orders, missing crossings fail).
+   * - R8
+     - The zero formula missed the 250 MHz notch.
+     - moderate
+     - Zeros at plus or minus fs/24 plus k fs/8.
+     - ``tests/test_fir.py`` (eight zeros and gain 3 for all positive taps,
+       every sign set against its own zeros).
+   * - R9
+     - The line's clock spine and the tap 16 load were not simulated.
+     - moderate
+     - RC ladder spine fed at the D17 end and a dummy stage D17.
+     - ``make line`` at tt and ff_cold.
+   * - S1
+     - The off-core coils had no terminals on the core, and the node
+       between a coil and its DC block swings below ground.
+     - serious
+     - The combiner and ``stepfir`` bring each coil's DC-block end out as a
+       port (``l_p0`` to ``l_n2``), the coils are a separate off-core model,
+       and each terminal carries an estimated pad capacitance. The swing
+       rule covers these nodes too.
+     - ``fs4`` prints the coil terminal extremes, and the project's rows
+       ``coil_swing_low`` and ``coil_swing_high`` hold them.
+   * - S2
+     - The stated summing-node swing assumed a mean of VDD/2, but the bleed
+       holds the mean at 0 V, so a clamp rated for the stated range would
+       clip every negative peak.
+     - moderate
+     - The swing is stated about 0 V, and the datasheet asks for a
+       bidirectional clamp rated for it.
+     - ``fs4`` prints the summing node extremes, and the project's rows
+       ``rf_swing_low`` and ``rf_swing_high`` hold them.

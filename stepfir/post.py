@@ -1,0 +1,242 @@
+# ----------------------------------------------------------------------
+# post.py   figures of the chain benches from their records
+# ----------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from stepfir import LOAD_OHM, measure, stimuli
+from stepfir.measure import MeasureError
+
+PATHS = (0, 1, 2)
+TAP_STEP = 8
+
+
+def folder():
+    where = os.environ.get("SIGNOFF_DIR")
+    if not where:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(where)
+
+
+def emit(name, value):
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"{name} has no finite value")
+    print(f"{name} = {value:.6g}")
+
+
+def clock(record):
+    """Rising edges of the retime clock and the nominal clock frequency."""
+    vdd = float(np.median(record["v(vdd)"]))
+    edges, _ = measure.crossings(record["time"], record["v(xdut.clk_retime)"], vdd / 2)
+    if len(edges) < 16:
+        raise MeasureError(f"only {len(edges)} retime clock edges")
+    period = float(np.median(np.diff(edges)))
+    frequency = round(1 / period / 1e6) * 1e6
+    return edges, 1 / frequency, frequency
+
+
+def differential(record, path, prefix="d_"):
+    return record[f"v(xdut.{prefix}p{path})"] - record[f"v(xdut.{prefix}n{path})"]
+
+
+def window_paths(record, edges, start):
+    time = record["time"]
+    paths = {}
+    for path in PATHS:
+        rising, falling = measure.crossings(time, differential(record, path))
+        paths[path] = (rising[rising > start], falling[falling > start])
+    return paths
+
+
+def extremes(record, node):
+    return float(record[node].min()), float(record[node].max())
+
+
+# ----------------------------------------------------------------------
+# prbs: bit errors at the three retimed taps, edge skew, coil current
+# ----------------------------------------------------------------------
+def prbs():
+    names = ["v(vdd)", "v(xdut.clk_retime)"]
+    names += [f"v(xdut.q{side}{path})" for path in PATHS for side in "pn"]
+    names += [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]
+    names += [f"i(vcoil_{side}{path})" for path in PATHS for side in "pn"]
+    names += [f"v(xdut.xdrv{path}.{side}3)" for path in PATHS for side in "pn"]
+    record = measure.read_wrdata(folder() / "prbs.txt", names)
+    time = record["time"]
+    edges, period, frequency = clock(record)
+    sent = stimuli.prbs_bits()
+    window = len(sent) - stimuli.PREAMBLE
+
+    received = {}
+    for path in PATHS:
+        taps = differential(record, path, prefix="q")
+        usable = edges[edges + 0.6 * period < time[-1]]
+        received[path] = measure.sample(time, taps, usable + 0.6 * period)
+
+    latency, tap0_errors = None, None
+    for candidate in range(0, TAP_STEP):
+        stop = stimuli.PREAMBLE + candidate + window
+        if stop > len(received[0]):
+            break
+        errors = int(np.sum(received[0][stimuli.PREAMBLE + candidate:stop] != sent[stimuli.PREAMBLE:]))
+        if tap0_errors is None or errors < tap0_errors:
+            latency, tap0_errors = candidate, errors
+    if latency is None:
+        raise MeasureError("the record is too short for one PRBS7 period")
+
+    total = tap0_errors
+    for path in PATHS[1:]:
+        delay = latency + TAP_STEP * path
+        start = stimuli.PREAMBLE + latency
+        got = received[path][start:start + window]
+        want = sent[stimuli.PREAMBLE - TAP_STEP * path:stimuli.PREAMBLE - TAP_STEP * path + window]
+        if len(got) < window:
+            raise MeasureError(f"tap {TAP_STEP * path}: record too short for latency {delay}")
+        errors = int(np.sum(got != want))
+        print(f"errors_tap{TAP_STEP * path} = {errors}")
+        total += errors
+    print(f"errors_tap0 = {tap0_errors}")
+    print(f"latency_cycles = {latency}")
+    emit("errors", total)
+
+    start = edges[stimuli.PREAMBLE]
+    worst, _, skews = measure.worst_rise_fall_skew(window_paths(record, edges, start), edges, period)
+    for path, skew in skews.items():
+        print(f"skew_rf_path{path}_ps = {skew * 1e12:.4g}")
+    emit("skew_rf_ps", worst * 1e12)
+
+    # final-stage gates, where the combiner's back voltage does not reach
+    gates = {}
+    for path in PATHS:
+        gate = record[f"v(xdut.xdrv{path}.n3)"] - record[f"v(xdut.xdrv{path}.p3)"]
+        rising, falling = measure.crossings(time, gate)
+        gates[path] = (rising[rising > start], falling[falling > start])
+    gate_worst, _, _ = measure.worst_rise_fall_skew(gates, edges, period)
+    print(f"skew_rf_gate_ps = {gate_worst * 1e12:.4g}")
+
+    peak = max(np.abs(record[f"i(vcoil_{side}{path})"]).max() for path in PATHS for side in "pn")
+    emit("coil_peak_ma", peak * 1e3)
+
+
+# ----------------------------------------------------------------------
+# fs4: output power, supply power, efficiency and node extremes
+# ----------------------------------------------------------------------
+def fs4():
+    nodes = ["v(rf_p)", "v(rf_n)"] + [f"v(l_{side}{path})" for path in PATHS for side in "pn"]
+    nodes += [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]
+    names = ["v(vdd)", "v(vdd_drv)", "i(vdd)", "i(vdrv)", "v(xdut.clk_retime)"] + nodes
+    record = measure.read_wrdata(folder() / "fs4.txt", names)
+    time = record["time"]
+    _, period, frequency = clock(record)
+    stop = time[-1]
+    start = stop - 24 * period
+    output = record["v(rf_p)"] - record["v(rf_n)"]
+    pout = measure.power_dbm(measure.tone(time, output, frequency / 4, start, stop), LOAD_OHM)
+    core = -measure.mean_power_mw(time, record["v(vdd)"], record["i(vdd)"], start, stop)
+    drive = -measure.mean_power_mw(time, record["v(vdd_drv)"], record["i(vdrv)"], start, stop)
+    emit("pout_dbm", pout)
+    emit("core_mw", core)
+    emit("drv_mw", drive)
+    emit("supply_mw", core + drive)
+    emit("drain_eff_pct", 100 * 10 ** (pout / 10) / drive)
+
+    inside = time >= start
+    groups = {"rf": ["v(rf_p)", "v(rf_n)"],
+              "coil": [f"v(l_{side}{path})" for path in PATHS for side in "pn"],
+              "drv": [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]}
+    for group, members in groups.items():
+        emit(f"{group}_min_v", min(float(record[m][inside].min()) for m in members))
+        emit(f"{group}_max_v", max(float(record[m][inside].max()) for m in members))
+
+
+# ----------------------------------------------------------------------
+# notch: 7fs/24 residue against the fs/4 output
+# ----------------------------------------------------------------------
+def notch():
+    powers = {}
+    for name, ratio in (("notch_fs4", 1 / 4), ("notch_7fs24", 7 / 24)):
+        record = measure.read_wrdata(folder() / f"{name}.txt",
+                                     ["v(vdd)", "v(xdut.clk_retime)", "v(rf_p)", "v(rf_n)"])
+        time = record["time"]
+        _, period, frequency = clock(record)
+        stop = time[-1]
+        start = stop - 48 * period
+        output = record["v(rf_p)"] - record["v(rf_n)"]
+        powers[name] = measure.power_dbm(measure.tone(time, output, frequency * ratio, start, stop), LOAD_OHM)
+    emit("fs4_dbm", powers["notch_fs4"])
+    emit("residue_dbm", powers["notch_7fs24"])
+    emit("rejection_db", powers["notch_fs4"] - powers["notch_7fs24"])
+
+
+# ----------------------------------------------------------------------
+# skew: path-to-path skew of the driver outputs
+# ----------------------------------------------------------------------
+def skew():
+    names = ["v(vdd)", "v(xdut.clk_retime)"] + [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]
+    record = measure.read_wrdata(folder() / "skew.txt", names)
+    edges, period, _ = clock(record)
+    start = record["time"][-1] - 24 * period
+    spread, means = measure.path_skew(window_paths(record, edges, start), edges, period, least=4)
+    for path, mean in means.items():
+        print(f"delay_path{path}_ps = {mean * 1e12:.5g}")
+    emit("path_skew_ps", spread * 1e12)
+
+
+# ----------------------------------------------------------------------
+# dsm: tone power of the whole chain on a delta-sigma stream
+# ----------------------------------------------------------------------
+def dsm():
+    names = ["v(vdd)", "v(xdut.clk_retime)", "v(rf_p)", "v(rf_n)"]
+    record = measure.read_wrdata(folder() / "dsm.txt", names)
+    time = record["time"]
+    _, period, frequency = clock(record)
+    count = stimuli.DSM_COUNT
+    stop = time[-1]
+    start = stop - count * period
+    tone_frequency = frequency * (count // 4 + 1) / count
+    output = record["v(rf_p)"] - record["v(rf_n)"]
+    emit("tone_dbm", measure.power_dbm(measure.tone(time, output, tone_frequency, start, stop), LOAD_OHM))
+    carrier = measure.power_dbm(measure.tone(time, output, frequency / 4, start, stop), LOAD_OHM)
+    print(f"carrier_dbm = {carrier:.6g}")
+
+
+# ----------------------------------------------------------------------
+# idle: driver supply current with the clock stopped
+# ----------------------------------------------------------------------
+def idle():
+    currents = []
+    for index in range(8):
+        record = measure.read_wrdata(folder() / f"idle{index}.txt", ["v(vdd_drv)", "i(vdrv)", "i(vdd)"])
+        time = record["time"]
+        start = time[-1] - 5e-9
+        drive = -measure.mean_power_mw(time, np.ones_like(time), record["i(vdrv)"], start, time[-1])
+        core = -measure.mean_power_mw(time, np.ones_like(time), record["i(vdd)"], start, time[-1])
+        print(f"idle_drv_set{index}_ua = {drive * 1e3:.4g}")
+        print(f"idle_core_set{index}_ua = {core * 1e3:.4g}")
+        currents.append(abs(drive))
+    # the bleed still discharges the DC blocks, so current can flow either way
+    emit("idle_drv_ua", max(currents) * 1e3)
+
+
+BENCHES = {"prbs": prbs, "fs4": fs4, "notch": notch, "skew": skew, "dsm": dsm, "idle": idle}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m stepfir.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except MeasureError as error:
+        print(f"post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
