@@ -4,33 +4,46 @@
 
 CONFIG   := signoff/stepfir.toml
 SIM      := signoff sim $(CONFIG)
+VENV     := build/venv
 PYTHON   := python3
 STIM     := build/stim/prbs.inc
 RECORDS  := doc/records
+CHAIN    := prbs fs4 notch dsm
 
 .PHONY: all stimuli test check chain idle skew200 line spectrum clean
 
+# benches call python3 from the path, so the environment goes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 all: chain
+
+# ----------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------
 # Sources
 # ----------------------------------------------------------------------
 stimuli: $(STIM)
 
-$(STIM): stepfir/stimuli.py stepfir/patterns.py stepfir/dsm.py
+$(STIM): $(VENV)/bin/python stepfir/stimuli.py stepfir/patterns.py stepfir/dsm.py
 	$(PYTHON) -m stepfir.stimuli build/stim
 
 # ----------------------------------------------------------------------
 # Main job: the whole chain at typical
 # ----------------------------------------------------------------------
 chain: stimuli
-	@for bench in prbs fs4 notch dsm; do $(SIM) $$bench --corner tt || exit 1; done
-	@$(PYTHON) scripts/table.py build/signoff/stepfir.sim.*/spec/values.csv
+	@for bench in $(CHAIN); do $(SIM) $$bench --corner tt || exit 1; done
+	@$(PYTHON) scripts/table.py $(foreach bench,$(CHAIN),build/signoff/stepfir.sim.$(bench)/spec/values.csv)
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
-test:
+test: $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
 check: stimuli test
@@ -52,7 +65,7 @@ skew200: stimuli
 	( echo "# make skew200, $$(date -u +%F), schematic"; \
 	  $(SIM) skew --corner tt --samples 200 --out build/dev/skew200 ) | tee $(RECORDS)/skew200.txt
 
-line:
+line: $(VENV)/bin/python
 	( echo "# make line, $$(date -u +%F), schematic"; \
 	  $(SIM) line --corner tt,ff_cold ) | tee $(RECORDS)/line.txt
 

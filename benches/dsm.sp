@@ -1,4 +1,7 @@
-* dsm: whole chain on a bandpass delta-sigma stream, tone at the load
+dsm: whole chain on a bandpass delta-sigma stream, tone at the load
+* ----------------------------------------------------------------------
+* dsm.sp   whole-chain delta-sigma tone bench
+* ----------------------------------------------------------------------
 
 .param fclk = 1.2e9
 .include $ROOT/benches/harness.spice

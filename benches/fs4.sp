@@ -1,4 +1,7 @@
-* fs4: 1100 pattern, output power, supply power and node extremes
+fs4: 1100 pattern, output power, supply power and node extremes
+* ----------------------------------------------------------------------
+* fs4.sp   whole-chain fs/4 power bench
+* ----------------------------------------------------------------------
 
 .param fclk = 1.2e9
 .include $ROOT/benches/harness.spice

@@ -1,4 +1,7 @@
-* idle: driver supply current with the clock stopped, every sign set
+idle: driver supply current with the clock stopped, every sign set
+* ----------------------------------------------------------------------
+* idle.sp   stopped-clock driver supply bench
+* ----------------------------------------------------------------------
 
 .param fclk = 1.2e9
 .include $ROOT/benches/harness.spice

@@ -1,4 +1,7 @@
-* notch: 7fs/24 pattern against the fs/4 pattern, all taps positive
+notch: 7fs/24 pattern against the fs/4 pattern, all taps positive
+* ----------------------------------------------------------------------
+* notch.sp   whole-chain 7fs/24 notch bench
+* ----------------------------------------------------------------------
 
 .param fclk = 1.2e9
 .param pick_fs4 = 1

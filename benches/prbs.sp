@@ -1,4 +1,7 @@
-* prbs: PRBS7 through the whole chain, bit errors and edge skew
+prbs: PRBS7 through the whole chain, bit errors and edge skew
+* ----------------------------------------------------------------------
+* prbs.sp   whole-chain PRBS7 bench
+* ----------------------------------------------------------------------
 
 .param fclk = 1.2e9
 .include $ROOT/benches/harness.spice

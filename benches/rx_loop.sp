@@ -64,6 +64,7 @@ let loop_gain_db     = gain_low
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "loop_gain_db = $&loop_gain_db"
 echo "crossover_mhz = $&crossover_mhz"
+rusage time
 .endc
 
 .end

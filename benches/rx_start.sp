@@ -89,6 +89,7 @@ echo "duty_pct = $&duty_pct"
 echo "bad_cycles = $&bad_cycles"
 echo "cycles = $&cycles"
 echo "judged_ns = $&judged_ns"
+rusage time
 .endc
 
 .end

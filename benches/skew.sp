@@ -1,4 +1,7 @@
-* skew: path-to-path skew of the driver outputs, 1100 pattern
+skew: path-to-path skew of the driver outputs, 1100 pattern
+* ----------------------------------------------------------------------
+* skew.sp   whole-chain path skew bench
+* ----------------------------------------------------------------------
 
 .param fclk = 1.2e9
 .include $ROOT/benches/harness.spice

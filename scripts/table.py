@@ -16,9 +16,9 @@ def main(paths):
     if not rows:
         print("table: no figures were recorded", file=sys.stderr)
         return 1
-    print(f"{'row':<18} {'where':<14} {'value':>12} {'unit':<6} netlist")
+    print(f"{'row':<18} {'where':<22} {'value':>12} {'unit':<6} netlist")
     for row in rows:
-        print(f"{row['row']:<18} {row['where']:<14} {row['value']:>12} {row['unit']:<6} {row['netlist']}")
+        print(f"{row['row']:<18} {row['where']:<22} {row['value']:>12} {row['unit']:<6} {row['netlist']}")
     return 0
 
 

@@ -50,17 +50,90 @@ does not conduct within plus or minus 3 V. That covers the steady swing
 below and the offset of up to VDD/2 left on the DC blocks for about 1 us
 after power-up or a change of the mean data level.
 
-## 3. Results
+## 3. Blocks
 
-The figures below come from the transistor schematics of every block with
-estimated wire loads. No block is drawn yet, so no figure is extracted, and
-the model does not exist yet. The run of each figure is named in the last
-column; `signoff sim` runs were made with `signoff sim signoff/stepfir.toml
-BENCH --corner CORNER`.
+The blocks are listed below with the choices that set their figures.
 
-RESULTS_TABLE
+| Block | Design |
+|-------|--------|
+| `clock_rx` | 50 ohm `res_generic_po` termination, 1 pF MIM coupling, self-biased LVT inverter with a 22 kohm poly feedback resistor, one LVT squaring inverter. LVT devices keep gain at ss, 1.62 V, -40 C, where standard devices have no overdrive at the trip point. |
+| `clock_tree` | one shared inverter, a line branch into the delay line's clock spine (about 200 fF with the flop clock pins), and a retime branch into a star of three equal wires |
+| `tspc_ff` | nine-transistor rising-edge TSPC flop with a static output inverter |
+| `delay_line` | D0 to D16 and a dummy D17, every output carrying a 10 fF tap wire and either a retime flop input or its exact replica, clock spine of 17 RC segments fed at the D17 end |
+| `retime_ff` | sign and data inverters, four transmission gates, two mirrored TSPC halves on one clock, so `qp` = `d` XOR `sign` and `qn` is its complement |
+| `driver` | two four-stage tapered chains (1/2, 9/18, 52/130, 150/540 um N/P), cross-coupled at stages 2 and 3, final stage on `vdd_drv` with 8 ohm at ss, 1.62 V, 125 C |
+| `combiner` | per side three sections of C1 (4.77 pF), a 30 pF DC block and an off-core coil, the three C2 merged into 15.6 pF at the summing node, a 10 kohm `res_high_po` bleed to `vss` |
+| `stepfir` | the chain above with 20 pF of MIM decoupling on `vdd` and 100 pF on `vdd_drv` |
 
-## 4. Tools
+The driver's output capacitance is absorbed into the first shunt capacitor
+of its section. It is 0.70 pF with the output high and 0.37 pF low, 0.54 pF
+on average at typical (0.50 to 0.57 pF over the corners), so the driver
+supplies 10 % of the 5.305 pF of C1 and the MIM capacitor the other 4.77 pF.
+
+## 4. Results
+
+The table below holds every row of the specification with its figure at
+each corner. All figures are from the transistor schematics of every block
+with estimated wire loads, in the `signoff run` of `make check` on a clean
+clone (2026-12-20, verdict SIGNOFF OPEN). No block is drawn yet, so no
+figure is extracted, and rows marked extracted in the specification are
+judged on the schematics until the layouts exist.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|-----|-------|----|--------|---------|---------|-------|
+| prbs_errors (bits) | at most 0 | 0 | 0 | 0 | 0 | `prbs` |
+| pout_fs4 (dBm) | at least 10 | 15.93 | 14.49 | 14.64 | 16.97 | `fs4` |
+| notch_7fs24 (dB) | at least 25 | 83.1 | 78.8 | 79.2 | 89.6 | `notch` |
+| skew_rise_fall (ps) | at most 25 | 12.6 | 21.3 | 23.6 | 6.1 | `prbs` |
+| skew_paths (ps), worst of 20 samples | at most 20 | 5.30 | | | | `skew` |
+| supply_power (mW) | at most 160 | 87.1 | | | | `fs4` |
+| main_tt, main_corners (dBm) | at least 0.9 | 6.67 | 5.20 | 5.33 | 7.78 | `dsm` |
+| rx_stability (deg) | at least 60 | 94.4 | 93.1 | 91.1 | 96.5 | `rx_loop` |
+| rx_startup (ns) | at most 100 | 0.27 | 0.36 | 0.36 | 0.20 | `rx_start` |
+| prbs_1g6 (bits), stretch | at most 0 | 0 | | | | `prbs` at 1.6 GHz |
+| drain_efficiency (%), stretch | at least 40 | 52.9 | | | | `fs4` |
+| sndr (dB), model | at least 55 | not built | | | | `model` |
+| model_agreement (dB) | at most 1 | not built | | | | `model` |
+| logic and flow rows | | not built | | | | `logic`, `logic_reset`, `flow` |
+
+The same run printed the figures below, which no row of the specification
+holds. The swings of the summing nodes and coil terminals are held within
+plus or minus 2 V by rows of the project's own.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Bench |
+|--------|----|--------|---------|---------|-------|
+| `vdd_drv` power, fs/4 (mW) | 74.1 | 56.7 | 56.6 | 90.2 | `fs4` |
+| `vdd` power, fs/4 (mW) | 13.0 | 10.4 | 9.4 | 16.5 | `fs4` |
+| `rf_p`, `rf_n` lowest and highest (V) | -1.41, 1.40 | -1.20, 1.21 | -1.24, 1.22 | -1.56, 1.54 | `fs4` |
+| coil terminals lowest and highest (V) | -1.23, 1.24 | -1.09, 1.09 | -1.09, 1.10 | -1.42, 1.42 | `fs4` |
+| driver outputs lowest and highest (V) | -0.02, 1.82 | -0.02, 1.65 | -0.02, 1.65 | -0.02, 2.00 | `fs4` |
+| peak coil current, PRBS7 (mA) | 43.4 | 36.2 | 38.2 | 50.8 | `prbs` |
+| rise-to-fall skew at the final-stage gates (ps) | 0.06 | 0.20 | 0.16 | 0.01 | `prbs` |
+
+The rise-to-fall skew at the driver outputs is almost all pattern, not edge
+asymmetry. The final-stage gates of every path show 0.2 ps or less, and the
+fs/4 pattern shows under 0.01 ps. PRBS7 (x^7 + x^6 + 1) obeys
+s[n] s[n-1] = -s[n+6], so with taps 8 samples apart every transition of
+path 2 meets path 1 holding its bit of two samples earlier at one fixed level,
+and that back voltage through the combiner moves rising and falling
+crossings apart. Path 0 reads about 2 ps at every corner. The figure is met
+with 1.4 ps to spare at ss_cold, and the row is watched once the driver is
+extracted.
+
+The receiver starts while the supply ramps, so the start-up figure is the
+time from the supply reaching 90 % to the next valid clock edge. With the
+clock stopped, the receiver idles at its trip point and draws 1.35 mA from
+`vdd` at ff_cold.
+
+The recorded runs of the design review gave the results below.
+
+| Run | Result | Record |
+|-----|--------|--------|
+| `make idle`, ff_cold, clock stopped after 30 cycles of `din` high, all eight sign sets | `vdd_drv` current at most 45 uA, which is the bleed discharging the DC blocks (a fight through the coils would draw about 245 mA) | `doc/records/idle.txt` |
+| `make line`, tt and ff_cold | clock reaches D16 first (0.5 ps) and D0 last (4.4 and 4.7 ps), clock-to-q of the three taps within 0.52 and 0.31 ps | `doc/records/line.txt` |
+| `make skew200`, tt, 200 mismatch samples | SKEW200 | `doc/records/skew200.txt` |
+
+## 5. Tools
 
 The project needs these tools on the path:
 
@@ -72,7 +145,7 @@ The project needs these tools on the path:
   of Schreier's Delta-Sigma Toolbox, which builds once Debian's
   `libopenblas-dev` is installed). `.ci/run` installs all of them.
 
-## 5. Use
+## 6. Use
 
 `make` writes the data streams and runs the whole chain at typical
 (`prbs`, `fs4`, `notch`, `dsm`), then prints a table of its figures.
@@ -84,11 +157,26 @@ pytest, runs `signoff run` on each configuration in `signoff/`, prints
 The recorded runs of the design review are `make idle`, `make skew200` and
 `make line`. Their last outputs are kept in `doc/records/`.
 
-## 6. Run time
+## 7. Run time
 
-RUN_TIME
+The plan budgets 2 CPU-seconds per simulated nanosecond. The CPU time of
+each ngspice run in the `make check` run above, with eight runs sharing
+eight cores, is below.
 
-## 7. Open items
+| Bench | Simulated | Maximum step | CPU time | Per ns |
+|-------|-----------|--------------|----------|--------|
+| `prbs`, 1.2 GHz | 131 ns | 5 ps | 506 to 569 s | 3.9 to 4.3 s |
+| `prbs`, 1.6 GHz | 98 ns | 5 ps | 267 s | 2.7 s |
+| `fs4` | 62 ns | 10 ps | 191 to 221 s | 3.1 to 3.6 s |
+| `notch` | 2 x 81 ns | 10 ps | 266 to 330 s | 1.6 to 2.0 s |
+| `skew`, per sample | 41 ns | 5 ps | 131 to 181 s | 3.2 to 4.5 s |
+| `dsm` | 457 ns | 10 ps | 640 to 677 s | 1.4 to 1.5 s |
+
+`prbs`, `fs4` and `skew` are over the budget. Run alone, `fs4` took 113 s
+(1.8 s/ns), so part of the excess is the shared machine. The whole of
+`make check` took 29 minutes on eight cores (162 CPU-minutes).
+
+## 8. Open items
 
 Every row that is not met, and every part that is not built yet, is listed
 in `signoff/pending`, which `make check` prints. The design review and its
