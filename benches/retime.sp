@@ -295,6 +295,8 @@ end
 * ----------------------------------------------------------------------
 * A sweep flop passes a cycle when both outputs toggled and stay
 * complementary. Setup is the data lead of the last passing cycle.
+* This figure reads 6 to 113 ps over the corners and is not trusted, so
+* tap_slack_ps stands for the setup check until the sweep is mended.
 let setup = 0
 foreach half 0 1
   let lead_pass = per

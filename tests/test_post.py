@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------
+# test_post.py   bench figures from synthetic records
+# ----------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from stepfir import post, stimuli
+
+PERIOD = 1 / 1.2e9
+VDD = 1.8
+STEP = 5e-12
+
+
+def ramp(time, edges, levels, start, width=30e-12):
+    """A waveform that moves to levels[i] around edges[i] with a linear edge."""
+    value = np.full_like(time, start)
+    for edge, level in zip(edges, levels):
+        before = np.interp(edge - width / 2, time, value)
+        shape = np.clip((time - edge) / width + 0.5, 0, 1)
+        after = time >= edge - width / 2
+        value[after] = (before + (level - before) * shape)[after]
+    return value
+
+
+def bit_wave(time, clock, bits, delay, high, low, rise_late=0.0):
+    edges, levels = [], []
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            edges.append(clock[index] + delay + (rise_late if bits[index] else 0.0))
+            levels.append(high if bits[index] else low)
+    return ramp(time, edges, levels, high if bits[0] else low)
+
+
+def write_record(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.9e")
+
+
+def prbs_record(folder, flip=None, rise_late=(0.0, 0.0, 0.0), latency=1):
+    sent = stimuli.prbs_bits()
+    count = len(sent) + 6
+    time = np.arange(0, count * PERIOD, STEP)
+    clock = (np.arange(count) + 0.3) * PERIOD
+    clock_wave = np.zeros_like(time)
+    for edge in clock:
+        clock_wave = np.maximum(clock_wave, ramp(time, [edge, edge + PERIOD / 2], [VDD, 0.0], 0.0))
+    columns = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(xdut.clk_retime)": clock_wave}
+    for path in post.PATHS:
+        shift = latency + post.TAP_STEP * path
+        bits = np.concatenate([np.zeros(shift, dtype=int), sent])[:count]
+        if flip is not None and flip[0] == path:
+            bits[flip[1]] ^= 1
+        q = bit_wave(time, clock, bits, 100e-12, VDD, 0.0)
+        columns[f"v(xdut.qp{path})"] = q
+        columns[f"v(xdut.qn{path})"] = VDD - q
+        d = bit_wave(time, clock, bits, 400e-12, VDD, 0.0, rise_late[path])
+        columns[f"v(xdut.d_p{path})"] = d
+        columns[f"v(xdut.d_n{path})"] = VDD - d
+        gate = bit_wave(time, clock, bits, 350e-12, VDD, 0.0)
+        columns[f"v(xdut.xdrv{path}.n3)"] = gate
+        columns[f"v(xdut.xdrv{path}.p3)"] = VDD - gate
+        for side in "pn":
+            columns[f"i(vcoil_{side}{path})"] = 0.040 * np.sin(2 * math.pi * 300e6 * time)
+    write_record(folder / "prbs.txt", columns)
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def bench(name):
+        status = post.main([name])
+        return status, figures(capsys.readouterr().out)
+    return tmp_path, bench
+
+
+def test_prbs_clean(run):
+    folder, bench = run
+    prbs_record(folder)
+    status, found = bench("prbs")
+    assert status == 0
+    assert found["errors"] == 0
+    assert found["skew_rf_ps"] == pytest.approx(0, abs=0.5)
+    assert found["coil_peak_ma"] == pytest.approx(40, abs=0.1)
+
+
+def test_prbs_counts_a_flipped_bit_on_tap16(run):
+    folder, bench = run
+    prbs_record(folder, flip=(2, 80))
+    status, found = bench("prbs")
+    assert found["errors"] == 1 and found["errors_tap16"] == 1
+
+
+@pytest.mark.parametrize("late", [(0.0, 20e-12, 0.0), (0.0, 0.0, 20e-12)])
+def test_prbs_skew_of_the_late_path(run, late):
+    folder, bench = run
+    prbs_record(folder, rise_late=late)
+    status, found = bench("prbs")
+    assert found["skew_rf_ps"] == pytest.approx(20, abs=0.5)
+    assert found["skew_rf_gate_ps"] == pytest.approx(0, abs=0.5)
+
+
+def test_fs4_power(run):
+    folder, bench = run
+    time = np.arange(0, 40e-9, STEP)
+    clock = ramp(time, [], [], 0.0)
+    edges = (np.arange(48) + 0.3) * PERIOD
+    for edge in edges:
+        clock = np.maximum(clock, ramp(time, [edge, edge + PERIOD / 2], [VDD, 0.0], 0.0))
+    amplitude = 1.0  # 1 V peak on each side, 2 V differential, 20 mW
+    columns = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(vdd_drv)": np.full_like(time, VDD),
+               "i(vdd)": np.full_like(time, -0.005), "i(vdrv)": np.full_like(time, -0.020),
+               "v(xdut.clk_retime)": clock,
+               "v(rf_p)": amplitude * np.cos(2 * math.pi * 300e6 * time),
+               "v(rf_n)": -amplitude * np.cos(2 * math.pi * 300e6 * time)}
+    for path in post.PATHS:
+        for side in "pn":
+            columns[f"v(l_{side}{path})"] = 0.5 * np.cos(2 * math.pi * 300e6 * time)
+            columns[f"v(xdut.d_{side}{path})"] = np.full_like(time, 0.9)
+    write_record(folder / "fs4.txt", columns)
+    status, found = bench("fs4")
+    assert status == 0
+    assert found["pout_dbm"] == pytest.approx(10 * math.log10(20), abs=0.01)
+    assert found["supply_mw"] == pytest.approx(45, abs=0.01)
+    assert found["drain_eff_pct"] == pytest.approx(100 * 20 / 36, abs=0.01)
+    assert found["rf_min_v"] == pytest.approx(-1.0, abs=0.01)
+    assert found["coil_max_v"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_missing_record_fails(run):
+    folder, bench = run
+    status, _ = bench("dsm")
+    assert status == 1
+
+
+def test_unknown_bench_fails(run):
+    _, bench = run
+    status, _ = bench("nothing")
+    assert status == 2

@@ -27,50 +27,7 @@ the combiner are off the die. Each coil runs from a core terminal
 `rf_n`, and `benches/coils.spice` models them as 62.4 nH with a series
 7.85 ohm (Q = 15 at 300 MHz).
 
-## 2. Ports
-
-The ports of the top level `stepfir` are listed below.
-
-| Port | Direction | Description |
-|------|-----------|-------------|
-| `clk_rf` | input | 1.2 GHz sine, 0 dBm from 50 ohm, terminated on chip |
-| `din` | input | one-bit stream, CMOS levels |
-| `sign0`, `sign1`, `sign2` | input | tap signs, low for a positive tap |
-| `rf_p`, `rf_n` | output | summing nodes, 100 ohm differential load |
-| `l_p0` to `l_p2`, `l_n0` to `l_n2` | RF | DC-block end of each section, one off-core coil to `rf_p` or `rf_n` |
-| `vdd` | supply | receiver, clock tree, line and retime flops, driver pre-stages |
-| `vdd_drv` | supply | final driver stages |
-| `vss` | supply | ground |
-
-The summing nodes and coil terminals swing about 0 V, since the bleed
-resistors hold the summing nodes at ground and every section is DC-blocked.
-They carry MIM plates, the poly bleed and pad wiring only. Any pad
-protection on them is outside this IP and must be a bidirectional clamp that
-does not conduct within plus or minus 3 V. That covers the steady swing
-below and the offset of up to VDD/2 left on the DC blocks for about 1 us
-after power-up or a change of the mean data level.
-
-## 3. Blocks
-
-The blocks are listed below with the choices that set their figures.
-
-| Block | Design |
-|-------|--------|
-| `clock_rx` | 50 ohm `res_generic_po` termination, 1 pF MIM coupling, self-biased LVT inverter with a 22 kohm poly feedback resistor, one LVT squaring inverter. LVT devices keep gain at ss, 1.62 V, -40 C, where standard devices have no overdrive at the trip point. |
-| `clock_tree` | one shared inverter, a line branch into the delay line's clock spine (about 200 fF with the flop clock pins), and a retime branch into a star of three equal wires |
-| `tspc_ff` | nine-transistor rising-edge TSPC flop with a static output inverter |
-| `delay_line` | D0 to D16 and a dummy D17, every output carrying a 10 fF tap wire and either a retime flop input or its exact replica, clock spine of 17 RC segments fed at the D17 end |
-| `retime_ff` | sign and data inverters, four transmission gates, two mirrored TSPC halves on one clock, so `qp` = `d` XOR `sign` and `qn` is its complement |
-| `driver` | two four-stage tapered chains (1/2, 9/18, 52/130, 150/540 um N/P), cross-coupled at stages 2 and 3, final stage on `vdd_drv` with 8 ohm at ss, 1.62 V, 125 C |
-| `combiner` | per side three sections of C1 (4.77 pF), a 30 pF DC block and an off-core coil, the three C2 merged into 15.6 pF at the summing node, a 10 kohm `res_high_po` bleed to `vss` |
-| `stepfir` | the chain above with 20 pF of MIM decoupling on `vdd` and 100 pF on `vdd_drv` |
-
-The driver's output capacitance is absorbed into the first shunt capacitor
-of its section. It is 0.70 pF with the output high and 0.37 pF low, 0.54 pF
-on average at typical (0.50 to 0.57 pF over the corners), so the driver
-supplies 10 % of the 5.305 pF of C1 and the MIM capacitor the other 4.77 pF.
-
-## 4. Results
+## 2. Results
 
 The table below holds every row of the specification with its figure at
 each corner. All figures are from the transistor schematics of every block
@@ -133,6 +90,49 @@ The recorded runs of the design review gave the results below.
 | `make line`, tt and ff_cold | clock reaches D16 first (0.5 ps) and D0 last (4.4 and 4.7 ps), clock-to-q of the three taps within 0.52 and 0.31 ps | `doc/records/line.txt` |
 | `make skew200`, tt, 200 mismatch samples | SKEW200 | `doc/records/skew200.txt` |
 
+## 3. Ports
+
+The ports of the top level `stepfir` are listed below.
+
+| Port | Direction | Description |
+|------|-----------|-------------|
+| `clk_rf` | input | 1.2 GHz sine, 0 dBm from 50 ohm, terminated on chip |
+| `din` | input | one-bit stream, CMOS levels |
+| `sign0`, `sign1`, `sign2` | input | tap signs, low for a positive tap |
+| `rf_p`, `rf_n` | output | summing nodes, 100 ohm differential load |
+| `l_p0` to `l_p2`, `l_n0` to `l_n2` | RF | DC-block end of each section, one off-core coil to `rf_p` or `rf_n` |
+| `vdd` | supply | receiver, clock tree, line and retime flops, driver pre-stages |
+| `vdd_drv` | supply | final driver stages |
+| `vss` | supply | ground |
+
+The summing nodes and coil terminals swing about 0 V, since the bleed
+resistors hold the summing nodes at ground and every section is DC-blocked.
+They carry MIM plates, the poly bleed and pad wiring only. Any pad
+protection on them is outside this IP and must be a bidirectional clamp that
+does not conduct within plus or minus 3 V. That covers the steady swing
+below and the offset of up to VDD/2 left on the DC blocks for about 1 us
+after power-up or a change of the mean data level.
+
+## 4. Blocks
+
+The blocks are listed below with the choices that set their figures.
+
+| Block | Design |
+|-------|--------|
+| `clock_rx` | 50 ohm `res_generic_po` termination, 1 pF MIM coupling, self-biased LVT inverter with a 22 kohm poly feedback resistor, one LVT squaring inverter. LVT devices keep gain at ss, 1.62 V, -40 C, where standard devices have no overdrive at the trip point. |
+| `clock_tree` | one shared inverter, a line branch into the delay line's clock spine (about 200 fF with the flop clock pins), and a retime branch into a star of three equal wires |
+| `tspc_ff` | nine-transistor rising-edge TSPC flop with a static output inverter |
+| `delay_line` | D0 to D16 and a dummy D17, every output carrying a 10 fF tap wire and either a retime flop input or its exact replica, clock spine of 17 RC segments fed at the D17 end |
+| `retime_ff` | sign and data inverters, four transmission gates, two mirrored TSPC halves on one clock, so `qp` = `d` XOR `sign` and `qn` is its complement |
+| `driver` | two four-stage tapered chains (1/2, 9/18, 52/130, 150/540 um N/P), cross-coupled at stages 2 and 3, final stage on `vdd_drv` with 8 ohm at ss, 1.62 V, 125 C |
+| `combiner` | per side three sections of C1 (4.77 pF), a 30 pF DC block and an off-core coil, the three C2 merged into 15.6 pF at the summing node, a 10 kohm `res_high_po` bleed to `vss` |
+| `stepfir` | the chain above with 20 pF of MIM decoupling on `vdd` and 100 pF on `vdd_drv` |
+
+The driver's output capacitance is absorbed into the first shunt capacitor
+of its section. It is 0.70 pF with the output high and 0.37 pF low, 0.54 pF
+on average at typical (0.50 to 0.57 pF over the corners), so the driver
+supplies 10 % of the 5.305 pF of C1 and the MIM capacitor the other 4.77 pF.
+
 ## 5. Tools
 
 The project needs these tools on the path:
@@ -171,6 +171,8 @@ eight cores, is below.
 | `notch` | 2 x 81 ns | 10 ps | 266 to 330 s | 1.6 to 2.0 s |
 | `skew`, per sample | 41 ns | 5 ps | 131 to 181 s | 3.2 to 4.5 s |
 | `dsm` | 457 ns | 10 ps | 640 to 677 s | 1.4 to 1.5 s |
+| `rx_start` | 1.13 us, receiver and tree only | 10 ps | 11 s (tt, alone) | 0.01 s |
+| `rx_loop` | small-signal | | under 1 s | |
 
 `prbs`, `fs4` and `skew` are over the budget. Run alone, `fs4` took 113 s
 (1.8 s/ns), so part of the excess is the shared machine. The whole of
