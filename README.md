@@ -88,7 +88,7 @@ The recorded runs of the design review gave the results below.
 |-----|--------|--------|
 | `make idle`, ff_cold, clock stopped after 30 cycles of `din` high, all eight sign sets | `vdd_drv` current at most 45 uA, which is the bleed discharging the DC blocks (a fight through the coils would draw about 245 mA) | `doc/records/idle.txt` |
 | `make line`, tt and ff_cold | clock reaches D16 first (0.5 ps) and D0 last (4.4 and 4.7 ps), clock-to-q of the three taps within 0.52 and 0.31 ps | `doc/records/line.txt` |
-| `make skew200`, tt, 200 mismatch samples | SKEW200 | `doc/records/skew200.txt` |
+| `make skew200`, tt, 200 mismatch samples | mean delay sigma of 1.41, 1.37 and 1.49 ps for paths 0, 1 and 2 (budget 3.5 ps), path-to-path skew 0.26 to 6.22 ps (limit 20 ps) | `doc/records/skew200.txt` |
 
 ## 3. Ports
 
@@ -176,7 +176,8 @@ eight cores, is below.
 
 `prbs`, `fs4` and `skew` are over the budget. Run alone, `fs4` took 113 s
 (1.8 s/ns), so part of the excess is the shared machine. The whole of
-`make check` took 29 minutes on eight cores (162 CPU-minutes).
+`make check` took 29 minutes on eight cores (162 CPU-minutes) when it had
+the machine to itself.
 
 ## 8. Open items
 
