@@ -7,6 +7,10 @@ stepfir design failure log
 
 Each entry gives what failed, its cause and the fix. Entries are in the
 order they were met on the schematic at typical unless a corner is named.
+Every figure is from a ``signoff sim`` run of the schematic on the bench
+that the entry names (``clock``, ``line``, ``retime``, ``combine`` and
+``prbs``), except the driver's duty-distortion check, which was a separate
+ngspice deck on the same models and is not kept.
 
 .. list-table:: Design failures met during the first cut, in order.
    :header-rows: 1
