@@ -38,7 +38,7 @@ $(STIM): $(VENV)/bin/python stepfir/stimuli.py stepfir/patterns.py stepfir/dsm.p
 # ----------------------------------------------------------------------
 chain: stimuli
 	@for bench in $(CHAIN); do $(SIM) $$bench --corner tt || exit 1; done
-	@$(PYTHON) scripts/table.py $(foreach bench,$(CHAIN),build/signoff/stepfir.sim.$(bench)/spec/values.csv)
+	@cat $(foreach bench,$(CHAIN),build/signoff/stepfir.sim.$(bench)/spec/table.md)
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

@@ -10,7 +10,9 @@ requirements and the plan. Each finding below was worked through with a
 concrete case. The table gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Cases S1 and S2
 come from a second reading of the plan and were checked by simulation on
-the first cut.
+the first cut. The figures in the failing cases are the review's hand
+calculations and numpy estimates on the plan, not simulations of this
+design. The simulated results of each covering run are in the README.
 
 .. list-table:: Review findings and their coverage.
    :header-rows: 1

@@ -98,7 +98,7 @@ def crossings(time, value, level=0.0):
 
 
 def edge_delays(edges, clock, period):
-    """Delay of each edge from the clock, folded around their circular mean."""
+    """Delay of each edge from the latest clock edge before it."""
     edges = np.asarray(edges, dtype=float)
     clock = np.asarray(clock, dtype=float)
     if len(clock) < 2 or len(edges) == 0:

@@ -53,8 +53,10 @@ def window_paths(record, edges, start):
     return paths
 
 
-def extremes(record, node):
-    return float(record[node].min()), float(record[node].max())
+def load_dbm(record, frequency, start, stop):
+    """Tone power into the differential load."""
+    output = record["v(rf_p)"] - record["v(rf_n)"]
+    return measure.power_dbm(measure.tone(record["time"], output, frequency, start, stop), LOAD_OHM)
 
 
 # ----------------------------------------------------------------------
@@ -135,8 +137,7 @@ def fs4():
     _, period, frequency = clock(record)
     stop = time[-1]
     start = stop - 24 * period
-    output = record["v(rf_p)"] - record["v(rf_n)"]
-    pout = measure.power_dbm(measure.tone(time, output, frequency / 4, start, stop), LOAD_OHM)
+    pout = load_dbm(record, frequency / 4, start, stop)
     core = -measure.mean_power_mw(time, record["v(vdd)"], record["i(vdd)"], start, stop)
     drive = -measure.mean_power_mw(time, record["v(vdd_drv)"], record["i(vdrv)"], start, stop)
     emit("pout_dbm", pout)
@@ -166,8 +167,7 @@ def notch():
         _, period, frequency = clock(record)
         stop = time[-1]
         start = stop - 48 * period
-        output = record["v(rf_p)"] - record["v(rf_n)"]
-        powers[name] = measure.power_dbm(measure.tone(time, output, frequency * ratio, start, stop), LOAD_OHM)
+        powers[name] = load_dbm(record, frequency * ratio, start, stop)
     emit("fs4_dbm", powers["notch_fs4"])
     emit("residue_dbm", powers["notch_7fs24"])
     emit("rejection_db", powers["notch_fs4"] - powers["notch_7fs24"])
@@ -199,10 +199,8 @@ def dsm():
     stop = time[-1]
     start = stop - count * period
     tone_frequency = frequency * (count // 4 + 1) / count
-    output = record["v(rf_p)"] - record["v(rf_n)"]
-    emit("tone_dbm", measure.power_dbm(measure.tone(time, output, tone_frequency, start, stop), LOAD_OHM))
-    carrier = measure.power_dbm(measure.tone(time, output, frequency / 4, start, stop), LOAD_OHM)
-    print(f"carrier_dbm = {carrier:.6g}")
+    emit("tone_dbm", load_dbm(record, tone_frequency, start, stop))
+    print(f"carrier_dbm = {load_dbm(record, frequency / 4, start, stop):.6g}")
 
 
 # ----------------------------------------------------------------------

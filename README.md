@@ -80,7 +80,7 @@ extracted.
 The receiver starts while the supply ramps, so the start-up figure is the
 time from the supply reaching 90 % to the next valid clock edge. With the
 clock stopped, the receiver idles at its trip point and draws 1.35 mA from
-`vdd` at ff_cold.
+`vdd` at ff_cold (`make idle`, schematic).
 
 The recorded runs of the design review gave the results below.
 
@@ -124,14 +124,16 @@ The blocks are listed below with the choices that set their figures.
 | `tspc_ff` | nine-transistor rising-edge TSPC flop with a static output inverter |
 | `delay_line` | D0 to D16 and a dummy D17, every output carrying a 10 fF tap wire and either a retime flop input or its exact replica, clock spine of 17 RC segments fed at the D17 end |
 | `retime_ff` | sign and data inverters, four transmission gates, two mirrored TSPC halves on one clock, so `qp` = `d` XOR `sign` and `qn` is its complement |
-| `driver` | two four-stage tapered chains (1/2, 9/18, 52/130, 150/540 um N/P), cross-coupled at stages 2 and 3, final stage on `vdd_drv` with 8 ohm at ss, 1.62 V, 125 C |
+| `driver` | two four-stage tapered chains (1/2, 9/18, 52/130, 150/540 um N/P), cross-coupled at stages 2 and 3, final stage on `vdd_drv`, sized for 8 ohm at ss, 1.62 V, 125 C |
 | `combiner` | per side three sections of C1 (4.77 pF), a 30 pF DC block and an off-core coil, the three C2 merged into 15.6 pF at the summing node, a 10 kohm `res_high_po` bleed to `vss` |
 | `stepfir` | the chain above with 20 pF of MIM decoupling on `vdd` and 100 pF on `vdd_drv` |
 
 The driver's output capacitance is absorbed into the first shunt capacitor
-of its section. It is 0.70 pF with the output high and 0.37 pF low, 0.54 pF
-on average at typical (0.50 to 0.57 pF over the corners), so the driver
-supplies 10 % of the 5.305 pF of C1 and the MIM capacitor the other 4.77 pF.
+of its section. The `combine` bench (`signoff sim`, schematic, all four
+corners) reads 0.70 pF with the output high and 0.37 pF low, 0.54 pF on
+average at typical and 0.43 to 0.57 pF over the corners. The driver
+therefore supplies 8 to 11 % of the 5.305 pF of C1 (10 % at typical), and
+the MIM capacitor the other 4.77 pF, drawn for the typical share.
 
 ## 5. Tools
 
