@@ -9,8 +9,10 @@ PYTHON   := python3
 STIM     := build/stim/prbs.inc
 RECORDS  := doc/records
 CHAIN    := prbs fs4 notch dsm
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := build/layout/retime_ff.gds build/layout/driver.gds
 
-.PHONY: all stimuli test check chain idle skew200 line spectrum clean
+.PHONY: all stimuli layout test check chain idle skew200 line spectrum clean
 
 # benches call python3 from the path, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -20,7 +22,10 @@ all: chain
 # ----------------------------------------------------------------------
 # Python environment
 # ----------------------------------------------------------------------
+# pydsm compiles against cblas.h, which only Debian's libopenblas-dev ships
 $(VENV)/bin/python: requirements.txt
+	@echo '#include <cblas.h>' | cpp > /dev/null 2>&1 || \
+	  { echo "make: pydsm needs cblas.h; run 'apt-get install libopenblas-dev' first" >&2; exit 1; }
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
@@ -34,9 +39,27 @@ $(STIM): $(VENV)/bin/python stepfir/stimuli.py stepfir/patterns.py stepfir/dsm.p
 	$(PYTHON) -m stepfir.stimuli build/stim
 
 # ----------------------------------------------------------------------
+# Layouts, drawn by Magic from the kit's device generators
+# ----------------------------------------------------------------------
+layout: $(LAYOUTS) $(MERGED)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.$*.log 2>&1 || \
+	  { cat build/layout.$*.log; exit 1; }
+	@test -s $@ || { echo "make: $< wrote no $@" >&2; exit 1; }
+
+# the chain simulates the driver with its parallel fingers merged
+MERGED := build/extracted/driver_merged.spice
+
+$(MERGED): build/layout/driver.gds scripts/merge_fingers.py cells/driver.spice
+	signoff extract signoff/driver.toml driver
+	$(PYTHON) scripts/merge_fingers.py build/extracted/driver.spice $@
+
+# ----------------------------------------------------------------------
 # Main job: the whole chain at typical
 # ----------------------------------------------------------------------
-chain: stimuli
+chain: stimuli layout
 	@for bench in $(CHAIN); do $(SIM) $$bench --corner tt || exit 1; done
 	@cat $(foreach bench,$(CHAIN),build/signoff/stepfir.sim.$(bench)/spec/table.md)
 
@@ -46,7 +69,7 @@ chain: stimuli
 test: $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
-check: stimuli test
+check: stimuli layout test
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -73,4 +96,4 @@ spectrum:
 	@echo "make spectrum: the model is not built yet, see signoff/pending" >&2; exit 1
 
 clean:
-	rm -rf build/signoff build/stim
+	rm -rf build/signoff build/stim build/layout build/extracted

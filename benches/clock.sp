@@ -1,37 +1,86 @@
-clock receiver and tree, insertion delay, duty and edges
+clock receiver and tree on the line and retime flops, arrival, duty and edges
 * ----------------------------------------------------------------------
 * clock.sp   clock receiver and tree transient
 * ----------------------------------------------------------------------
 
-.param fclk=1.2e9
+.param fclk = 1.2e9
+.param tb   = {1/fclk}
+.param tins = 235p
 .csparam fclk={fclk}
 .csparam supply_param={vdd}
 .include $ROOT/cells/clock_rx.spice
 .include $ROOT/cells/clock_tree.spice
+.include $ROOT/cells/tspc_ff.spice
+.include $ROOT/cells/retime_ff.spice
+.include $ROOT/cells/delay_line.spice
 
 * ----------------------------------------------------------------------
-* Supplies and clock source
+* Supplies through the package
 * ----------------------------------------------------------------------
-vsup     vdd      0        {vdd}
-vgnd     vss      0        0
+* The receiver and tree have pads of their own, as in the top level. A bond
+* wire is 1 nH and 0.2 ohm, one each on vdd_clk and vss_clk, two on vdd
+* and six on vss.
+vsup     vdd_pcb  0        {vdd}
+lpkg_clk vdd_pcb  vclk_bw  1n
+rpkg_clk vclk_bw  vdd_clk  0.2
+lpkg_gck 0        gclk_bw  1n
+rpkg_gck gclk_bw  vss_clk  0.2
+lpkg_vdd vdd_pcb  vdd_bw   0.5n
+rpkg_vdd vdd_bw   vdd      0.1
+lpkg_vss 0        vss_bw   {1n/6}
+rpkg_vss vss_bw   vss      {0.2/6}
+
+* decoupling as in the top level
+xdec_clk  vdd_clk  vss_clk  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+xdec_vdd  vdd      vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+xbank_vdd vss      bank_vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1200
+xdamp_vdd vdd      bank_vdd sky130_fd_pr__res_generic_po w=10 l=8 m=40
+
+* ----------------------------------------------------------------------
+* Clock and data
+* ----------------------------------------------------------------------
 vclk     clk_src  0        sin(0 0.632 {fclk})
 rclk     clk_src  clk_rf   50
+* din toggles every eight cycles half a period from D0's capture edge, so
+* half the line holds each level and every flop sees data move
+vdin     din_src  0        pulse(0 {vdd} {tins+tb/2} 40p 40p {8*tb-40p} {16*tb})
+rdin     din_src  din      200
 
 * ----------------------------------------------------------------------
-* Receiver, tree and flop loads
+* Receiver, tree, line and retime flops
 * ----------------------------------------------------------------------
-xrx      clk_rf   clk      vdd      vss      clock_rx
-xtree    clk      clk_line clk_retime vdd    vss      clock_tree
-* 18 TSPC clock pins and the spine wire, estimated
-cline    clk_line vss      130f
-* 3 retime flops of two TSPC halves, estimated
-cretime  clk_retime vss    24f
+xrx      clk_rf   clk      vdd_clk  vss_clk  clock_rx
+xtree    clk      clk_line clk_retime vdd_clk vss_clk clock_tree
+xline    din      clk_line tap0     tap8     tap16    vdd      vss      delay_line
+xrt0     tap0     vss      clk_retime qp0    qn0      vdd      vss      retime_ff
+xrt1     tap8     vdd      clk_retime qp1    qn1      vdd      vss      retime_ff
+xrt2     tap16    vss      clk_retime qp2    qn2      vdd      vss      retime_ff
 
+* ----------------------------------------------------------------------
+* Driver input loads
+* ----------------------------------------------------------------------
+.subckt driver_input a vdd vss
+xp       y        a        vdd      vdd      sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn       y        a        vss      vss      sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire    a        vss      5f   $ wire load, estimated
+.ends driver_input
+xlp0     qp0      vdd      vss      driver_input
+xln0     qn0      vdd      vss      driver_input
+xlp1     qp1      vdd      vss      driver_input
+xln1     qn1      vdd      vss      driver_input
+xlp2     qp2      vdd      vss      driver_input
+xln2     qn2      vdd      vss      driver_input
+
+.option klu
 .tran 1p 30n 0 2p
-.save v(clk_rf) v(clk) v(clk_line) v(clk_retime) v(vdd) i(vsup)
+.save v(clk_rf) v(clk) v(xline.ck0) v(xline.ck8) v(xline.ck16) v(clk_retime)
++ v(vdd) v(vss) v(vdd_clk) v(vss_clk) i(vsup)
 
 .control
 run
+
+* Measures print to /dev/null, so that only the figures echoed below
+* reach the log.
 
 * ----------------------------------------------------------------------
 * Thresholds and window
@@ -50,68 +99,94 @@ let finish  = begin + 8*period
 * Each delay is taken to the first rising edge after the sine's rising
 * zero crossing, so a delay longer than one period would read short by
 * a period.
-meas tran t_rf      when v(clk_rf)=0       rise=1 from=$&begin
+meas tran t_rf      when v(clk_rf)=0            rise=1 from=$&begin > /dev/null
 let start_edge = t_rf
-meas tran t_line    when v(clk_line)=half  rise=1 from=$&start_edge
-meas tran t_retime  when v(clk_retime)=half rise=1 from=$&start_edge
-meas tran t_clk     when v(clk)=half       rise=1 from=$&start_edge
+meas tran t_clk     when v(clk)=half            rise=1 from=$&start_edge > /dev/null
+meas tran t_d0      when v(xline.ck0)=half      rise=1 from=$&start_edge > /dev/null
+meas tran t_d8      when v(xline.ck8)=half      rise=1 from=$&start_edge > /dev/null
+meas tran t_d16     when v(xline.ck16)=half     rise=1 from=$&start_edge > /dev/null
+meas tran t_retime  when v(clk_retime)=half     rise=1 from=$&start_edge > /dev/null
 let delay_clk_ps    = (t_clk - t_rf)*1e12
-let delay_line_ps   = (t_line - t_rf)*1e12
+let delay_d0_ps     = (t_d0 - t_rf)*1e12
+let delay_d8_ps     = (t_d8 - t_rf)*1e12
+let delay_d16_ps    = (t_d16 - t_rf)*1e12
 let delay_retime_ps = (t_retime - t_rf)*1e12
-let skew_ps         = (t_retime - t_line)*1e12
+let skew_d0_ps      = (t_retime - t_d0)*1e12
+let skew_d8_ps      = (t_retime - t_d8)*1e12
+let skew_d16_ps     = (t_retime - t_d16)*1e12
 
 * ----------------------------------------------------------------------
 * Duty
 * ----------------------------------------------------------------------
-meas tran clk_up1   when v(clk)=half        rise=1 from=$&begin
-meas tran clk_dn1   when v(clk)=half        fall=1 from=$&clk_up1
-meas tran clk_up2   when v(clk)=half        rise=1 from=$&clk_dn1
-meas tran line_up1  when v(clk_line)=half   rise=1 from=$&begin
-meas tran line_dn1  when v(clk_line)=half   fall=1 from=$&line_up1
-meas tran line_up2  when v(clk_line)=half   rise=1 from=$&line_dn1
-meas tran ret_up1   when v(clk_retime)=half rise=1 from=$&begin
-meas tran ret_dn1   when v(clk_retime)=half fall=1 from=$&ret_up1
-meas tran ret_up2   when v(clk_retime)=half rise=1 from=$&ret_dn1
+meas tran clk_up1   when v(clk)=half            rise=1 from=$&begin > /dev/null
+meas tran clk_dn1   when v(clk)=half            fall=1 from=$&clk_up1 > /dev/null
+meas tran clk_up2   when v(clk)=half            rise=1 from=$&clk_dn1 > /dev/null
+meas tran d0_up1    when v(xline.ck0)=half      rise=1 from=$&begin > /dev/null
+meas tran d0_dn1    when v(xline.ck0)=half      fall=1 from=$&d0_up1 > /dev/null
+meas tran d0_up2    when v(xline.ck0)=half      rise=1 from=$&d0_dn1 > /dev/null
+meas tran ret_up1   when v(clk_retime)=half     rise=1 from=$&begin > /dev/null
+meas tran ret_dn1   when v(clk_retime)=half     fall=1 from=$&ret_up1 > /dev/null
+meas tran ret_up2   when v(clk_retime)=half     rise=1 from=$&ret_dn1 > /dev/null
 let duty_clk_pct    = 100*(clk_dn1 - clk_up1)/(clk_up2 - clk_up1)
-let duty_line_pct   = 100*(line_dn1 - line_up1)/(line_up2 - line_up1)
+let duty_d0_pct     = 100*(d0_dn1 - d0_up1)/(d0_up2 - d0_up1)
 let duty_retime_pct = 100*(ret_dn1 - ret_up1)/(ret_up2 - ret_up1)
 
 * ----------------------------------------------------------------------
-* Edges, 10 to 90 %
+* Edges at the flop pins, 10 to 90 %
 * ----------------------------------------------------------------------
-meas tran line_r10  when v(clk_line)=low    rise=1 from=$&line_dn1
-meas tran line_r90  when v(clk_line)=high   rise=1 from=$&line_dn1
-meas tran line_f90  when v(clk_line)=high   fall=1 from=$&line_up1
-meas tran line_f10  when v(clk_line)=low    fall=1 from=$&line_up1
-meas tran ret_r10   when v(clk_retime)=low  rise=1 from=$&ret_dn1
-meas tran ret_r90   when v(clk_retime)=high rise=1 from=$&ret_dn1
-meas tran ret_f90   when v(clk_retime)=high fall=1 from=$&ret_up1
-meas tran ret_f10   when v(clk_retime)=low  fall=1 from=$&ret_up1
-let rise_line_ps    = (line_r90 - line_r10)*1e12
-let fall_line_ps    = (line_f10 - line_f90)*1e12
+meas tran d0_r10    when v(xline.ck0)=low       rise=1 from=$&d0_dn1 > /dev/null
+meas tran d0_r90    when v(xline.ck0)=high      rise=1 from=$&d0_dn1 > /dev/null
+meas tran d0_f90    when v(xline.ck0)=high      fall=1 from=$&d0_up1 > /dev/null
+meas tran d0_f10    when v(xline.ck0)=low       fall=1 from=$&d0_up1 > /dev/null
+meas tran ret_r10   when v(clk_retime)=low      rise=1 from=$&ret_dn1 > /dev/null
+meas tran ret_r90   when v(clk_retime)=high     rise=1 from=$&ret_dn1 > /dev/null
+meas tran ret_f90   when v(clk_retime)=high     fall=1 from=$&ret_up1 > /dev/null
+meas tran ret_f10   when v(clk_retime)=low      fall=1 from=$&ret_up1 > /dev/null
+let rise_d0_ps      = (d0_r90 - d0_r10)*1e12
+let fall_d0_ps      = (d0_f10 - d0_f90)*1e12
 let rise_retime_ps  = (ret_r90 - ret_r10)*1e12
 let fall_retime_ps  = (ret_f10 - ret_f90)*1e12
 
 * ----------------------------------------------------------------------
-* Levels and supply current
+* Levels, supply current and ripple on the die
 * ----------------------------------------------------------------------
-meas tran clk_high  max v(clk)              from=$&begin to=$&finish
-meas tran clk_low   min v(clk)              from=$&begin to=$&finish
-meas tran supply_i  avg i(vsup)             from=$&begin to=$&finish
-let idd_ma          = -supply_i*1e3
+meas tran clk_high  max v(clk)                  from=$&begin to=$&finish > /dev/null
+meas tran clk_low   min v(clk)                  from=$&begin to=$&finish > /dev/null
+meas tran supply_i  avg i(vsup)                 from=$&begin to=$&finish > /dev/null
+let clock_rail = v(vdd_clk) - v(vss_clk)
+let core_rail  = v(vdd) - v(vss)
+let ground_gap = v(vss_clk) - v(vss)
+meas tran clk_max   max clock_rail              from=$&begin to=$&finish > /dev/null
+meas tran clk_min   min clock_rail              from=$&begin to=$&finish > /dev/null
+meas tran core_max  max core_rail               from=$&begin to=$&finish > /dev/null
+meas tran core_min  min core_rail               from=$&begin to=$&finish > /dev/null
+meas tran gnd_max   max ground_gap              from=$&begin to=$&finish > /dev/null
+meas tran gnd_min   min ground_gap              from=$&begin to=$&finish > /dev/null
+let idd_ma            = -supply_i*1e3
+let vdd_clk_ripple_mv = (clk_max - clk_min)*1e3
+let vdd_ripple_mv     = (core_max - core_min)*1e3
+let ground_split_mv   = (gnd_max - gnd_min)*1e3
 
 echo "delay_clk_ps = $&delay_clk_ps"
-echo "delay_line_ps = $&delay_line_ps"
+echo "delay_d0_ps = $&delay_d0_ps"
+echo "delay_d8_ps = $&delay_d8_ps"
+echo "delay_d16_ps = $&delay_d16_ps"
 echo "delay_retime_ps = $&delay_retime_ps"
-echo "skew_ps = $&skew_ps"
+echo "skew_d0_ps = $&skew_d0_ps"
+echo "skew_d8_ps = $&skew_d8_ps"
+echo "skew_d16_ps = $&skew_d16_ps"
 echo "duty_clk_pct = $&duty_clk_pct"
-echo "duty_line_pct = $&duty_line_pct"
+echo "duty_d0_pct = $&duty_d0_pct"
 echo "duty_retime_pct = $&duty_retime_pct"
-echo "rise_line_ps = $&rise_line_ps"
-echo "fall_line_ps = $&fall_line_ps"
+echo "rise_d0_ps = $&rise_d0_ps"
+echo "fall_d0_ps = $&fall_d0_ps"
 echo "rise_retime_ps = $&rise_retime_ps"
 echo "fall_retime_ps = $&fall_retime_ps"
 echo "idd_ma = $&idd_ma"
+echo "vdd_clk_ripple_mv = $&vdd_clk_ripple_mv"
+echo "vdd_ripple_mv = $&vdd_ripple_mv"
+echo "ground_split_mv = $&ground_split_mv"
+rusage time
 .endc
 
 .end

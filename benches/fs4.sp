@@ -11,13 +11,13 @@ fs4: 1100 pattern, output power, supply power and node extremes
 .tran 10p {tstop} 0 10p
 
 .control
-save v(vdd) v(vdd_drv) i(vdd) i(vdrv) v(xdut.clk_retime) v(rf_p) v(rf_n)
+save v(vdd) v(vdd_drv) v(vss) v(vdd_pcb) v(vdrv_pcb) i(vdd) i(vdrv) v(xdut.clk_retime) v(rf_p) v(rf_n)
 + v(l_p0) v(l_n0) v(l_p1) v(l_n1) v(l_p2) v(l_n2)
 + v(xdut.d_p0) v(xdut.d_n0) v(xdut.d_p1) v(xdut.d_n1) v(xdut.d_p2) v(xdut.d_n2)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata fs4.txt v(vdd) v(vdd_drv) i(vdd) i(vdrv) v(xdut.clk_retime) v(rf_p) v(rf_n)
+wrdata fs4.txt v(vdd) v(vdd_drv) v(vss) v(vdd_pcb) v(vdrv_pcb) i(vdd) i(vdrv) v(xdut.clk_retime) v(rf_p) v(rf_n)
 + v(l_p0) v(l_n0) v(l_p1) v(l_n1) v(l_p2) v(l_n2)
 + v(xdut.d_p0) v(xdut.d_n0) v(xdut.d_p1) v(xdut.d_n1) v(xdut.d_p2) v(xdut.d_n2)
 rusage time

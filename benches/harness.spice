@@ -14,12 +14,14 @@
 .param tdin = {tins + tb/2}
 * clock runs until tstopclk, which only the idle bench sets
 .param tstopclk = 1
+* driver supply, moved apart from vdd only by the crossed-corner runs
+.param vdrv_level = {vdd}
 
 * ----------------------------------------------------------------------
 * Supplies, clock and data
 * ----------------------------------------------------------------------
-vdd      vdd      0        {vdd}
-vdrv     vdd_drv  0        {vdd}
+vdd      vdd_pcb  0        {vdd}
+vdrv     vdrv_pcb 0        {vdrv_level}
 bclk     clk_src  0        v = 0.632*sin(2*pi*{fclk}*time)*u({tstopclk}-time)
 rclk     clk_src  clk_rf   50
 rdin     din_src  din      200
@@ -28,9 +30,29 @@ vsign1   sign1    0        {vdd*s1}
 vsign2   sign2    0        {vdd*s2}
 
 * ----------------------------------------------------------------------
+* Package
+* ----------------------------------------------------------------------
+* Bond wires in parallel, mutual coupling neglected
+.param lbond    = 1n
+.param rbond    = 0.2
+.param pads_vdd = 2
+.param pads_drv = 4
+.param pads_vss = 6
+lpkg_vdd vdd_pcb  vdd_bw   {lbond/pads_vdd}
+rpkg_vdd vdd_bw   vdd      {rbond/pads_vdd}
+lpkg_drv vdrv_pcb vdrv_bw  {lbond/pads_drv}
+rpkg_drv vdrv_bw  vdd_drv  {rbond/pads_drv}
+lpkg_clk vdd_pcb  vclk_bw  {lbond}
+rpkg_clk vclk_bw  vdd_clk  {rbond}
+lpkg_gck 0        gclk_bw  {lbond}
+rpkg_gck gclk_bw  vss_clk  {rbond}
+lpkg_vss 0        vss_bw   {lbond/pads_vss}
+rpkg_vss vss_bw   vss      {rbond/pads_vss}
+
+* ----------------------------------------------------------------------
 * Chain, off-core coils and load
 * ----------------------------------------------------------------------
-xdut     clk_rf din sign0 sign1 sign2 rf_p rf_n l_p0 l_p1 l_p2 l_n0 l_n1 l_n2 vdd vdd_drv 0 stepfir
+xdut     clk_rf din sign0 sign1 sign2 rf_p rf_n l_p0 l_p1 l_p2 l_n0 l_n1 l_n2 vdd vdd_drv vdd_clk vss_clk vss stepfir
 vcoil_p0 l_p0 lc_p0 0
 vcoil_p1 l_p1 lc_p1 0
 vcoil_p2 l_p2 lc_p2 0

@@ -1,4 +1,4 @@
-clock receiver start-up on a supply ramp
+clock receiver start-up on a supply ramp, retime flops and line clock load
 * ----------------------------------------------------------------------
 * rx_start.sp   clock start-up from the supply ramp
 * ----------------------------------------------------------------------
@@ -8,24 +8,65 @@ clock receiver start-up on a supply ramp
 .csparam supply_param={vdd}
 .include $ROOT/cells/clock_rx.spice
 .include $ROOT/cells/clock_tree.spice
+.include $ROOT/cells/retime_ff.spice
 
 * ----------------------------------------------------------------------
-* Supply ramp and clock source
+* Supplies through the package
 * ----------------------------------------------------------------------
-vsup     vdd      0        pwl(0 0 1u {vdd})
-vgnd     vss      0        0
+* The receiver and tree have pads of their own, as in the top level. A bond
+* wire is 1 nH and 0.2 ohm, one each on vdd_clk and vss_clk, two on vdd
+* and six on vss.
+vsup     vdd_pcb  0        pwl(0 0 1u {vdd})
+lpkg_clk vdd_pcb  vclk_bw  1n
+rpkg_clk vclk_bw  vdd_clk  0.2
+lpkg_gck 0        gclk_bw  1n
+rpkg_gck gclk_bw  vss_clk  0.2
+lpkg_vdd vdd_pcb  vdd_bw   0.5n
+rpkg_vdd vdd_bw   vdd      0.1
+lpkg_vss 0        vss_bw   {1n/6}
+rpkg_vss vss_bw   vss      {0.2/6}
+
+* decoupling as in the top level
+xdec_clk  vdd_clk  vss_clk  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+xdec_vdd  vdd      vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+xbank_vdd vss      bank_vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1200
+xdamp_vdd vdd      bank_vdd sky130_fd_pr__res_generic_po w=10 l=8 m=40
+
+* ----------------------------------------------------------------------
+* Clock source
+* ----------------------------------------------------------------------
 vclk     clk_src  0        sin(0 0.632 {fclk})
 rclk     clk_src  clk_rf   50
 
 * ----------------------------------------------------------------------
-* Receiver, tree and flop loads
+* Receiver, tree and loads
 * ----------------------------------------------------------------------
-xrx      clk_rf   clk      vdd      vss      clock_rx
-xtree    clk      clk_line clk_retime vdd    vss      clock_tree
-* 18 TSPC clock pins and the spine wire, estimated
-cline    clk_line vss      130f
-* 3 retime flops of two TSPC halves, estimated
-cretime  clk_retime vss    24f
+xrx      clk_rf   clk      vdd_clk  vss_clk  clock_rx
+xtree    clk      clk_line clk_retime vdd_clk vss_clk clock_tree
+* The line is its measured clock load, the spine's 54 fF and 18 flop pins
+* of 8.5 fF, because its 470 devices would stretch the 1.1 us ramp to about
+* 20 CPU-minutes. The retime flops, where the row is judged, are real.
+cline    clk_line vss      206f
+xrt0     vss      vss      clk_retime qp0    qn0      vdd      vss      retime_ff
+xrt1     vdd      vdd      clk_retime qp1    qn1      vdd      vss      retime_ff
+xrt2     vss      vdd      clk_retime qp2    qn2      vdd      vss      retime_ff
+
+* ----------------------------------------------------------------------
+* Driver input loads
+* ----------------------------------------------------------------------
+.subckt driver_input a vdd vss
+xp       y        a        vdd      vdd      sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn       y        a        vss      vss      sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire    a        vss      5f   $ wire load, estimated
+.ends driver_input
+xlp0     qp0      vdd      vss      driver_input
+xln0     qn0      vdd      vss      driver_input
+xlp1     qp1      vdd      vss      driver_input
+xln1     qn1      vdd      vss      driver_input
+xlp2     qp2      vdd      vss      driver_input
+xln2     qn2      vdd      vss      driver_input
+
+.option klu
 
 * Output before 0.88 us is dropped, because only the edges after the
 * supply reaches 90 % are judged.
@@ -34,6 +75,9 @@ cretime  clk_retime vss    24f
 
 .control
 run
+
+* Measures print to /dev/null, so that only the figures echoed below
+* reach the log.
 
 * ----------------------------------------------------------------------
 * Thresholds
@@ -44,27 +88,26 @@ let low    = supply/10
 let high   = supply*9/10
 let period = 1/fclk
 let stop   = 1.125e-6 - 2*period
-meas tran t90 when v(vdd)=high rise=1
-
+meas tran t90 when v(vdd)=high rise=1 > /dev/null
 * ----------------------------------------------------------------------
 * Cycle by cycle check
 * ----------------------------------------------------------------------
 * A cycle is valid when it crosses 10 and 90 % of the final supply, its
 * duty is 40 to 60 % and its period is within 10 % of the clock's. The
 * clock counts as started at the edge that follows the last bad cycle.
-meas tran edge_a when v(clk_retime)=half rise=1 from=$&t90
+meas tran edge_a when v(clk_retime)=half rise=1 from=$&t90 > /dev/null
 let first_edge = edge_a
 let cycles     = 0
 let bad_cycles = 0
 let duty_pct   = 0
 while edge_a lt stop
-  meas tran edge_f when v(clk_retime)=half fall=1 from=$&edge_a
-  meas tran edge_b when v(clk_retime)=half rise=1 from=$&edge_f
+  meas tran edge_f when v(clk_retime)=half fall=1 from=$&edge_a > /dev/null
+  meas tran edge_b when v(clk_retime)=half rise=1 from=$&edge_f > /dev/null
   if edge_b le edge_a
     break
   end
-  meas tran top    max v(clk_retime) from=$&edge_a to=$&edge_b
-  meas tran bottom min v(clk_retime) from=$&edge_a to=$&edge_b
+  meas tran top    max v(clk_retime) from=$&edge_a to=$&edge_b > /dev/null
+  meas tran bottom min v(clk_retime) from=$&edge_a to=$&edge_b > /dev/null
   let length   = edge_b - edge_a
   let duty_pct = 100*(edge_f - edge_a)/length
   let good = (top gt high) and (bottom lt low) and (duty_pct ge 40) and (duty_pct le 60)

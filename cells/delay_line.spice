@@ -71,21 +71,21 @@ Xd17  tap16  clk    q17    vdd vss tspc_ff
 * Tap wires, 50 um to the retime flop
 * ----------------------------------------------------------------------
 Ctap0   tap0   vss 10f  $ wire load, estimated
-Ctap1   q1     vss 10f  $ wire load, estimated
-Ctap2   q2     vss 10f  $ wire load, estimated
-Ctap3   q3     vss 10f  $ wire load, estimated
-Ctap4   q4     vss 10f  $ wire load, estimated
-Ctap5   q5     vss 10f  $ wire load, estimated
-Ctap6   q6     vss 10f  $ wire load, estimated
-Ctap7   q7     vss 10f  $ wire load, estimated
+Ctap1   q1     vss 21f  $ tap wire and the drawn flop's d wire
+Ctap2   q2     vss 21f  $ tap wire and the drawn flop's d wire
+Ctap3   q3     vss 21f  $ tap wire and the drawn flop's d wire
+Ctap4   q4     vss 21f  $ tap wire and the drawn flop's d wire
+Ctap5   q5     vss 21f  $ tap wire and the drawn flop's d wire
+Ctap6   q6     vss 21f  $ tap wire and the drawn flop's d wire
+Ctap7   q7     vss 21f  $ tap wire and the drawn flop's d wire
 Ctap8   tap8   vss 10f  $ wire load, estimated
-Ctap9   q9     vss 10f  $ wire load, estimated
-Ctap10  q10    vss 10f  $ wire load, estimated
-Ctap11  q11    vss 10f  $ wire load, estimated
-Ctap12  q12    vss 10f  $ wire load, estimated
-Ctap13  q13    vss 10f  $ wire load, estimated
-Ctap14  q14    vss 10f  $ wire load, estimated
-Ctap15  q15    vss 10f  $ wire load, estimated
+Ctap9   q9     vss 21f  $ tap wire and the drawn flop's d wire
+Ctap10  q10    vss 21f  $ tap wire and the drawn flop's d wire
+Ctap11  q11    vss 21f  $ tap wire and the drawn flop's d wire
+Ctap12  q12    vss 21f  $ tap wire and the drawn flop's d wire
+Ctap13  q13    vss 21f  $ tap wire and the drawn flop's d wire
+Ctap14  q14    vss 21f  $ tap wire and the drawn flop's d wire
+Ctap15  q15    vss 21f  $ tap wire and the drawn flop's d wire
 Ctap16  tap16  vss 10f  $ wire load, estimated
 Ctap17  q17    vss 10f  $ wire load, estimated
 
@@ -349,5 +349,35 @@ Xdnd_p17   dxp17    dp17     vss      vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 
 Xdpd_n17   dsn17    dn17     vdd      vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.0  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ as xpd_n
 Xdpc_n17   dxn17    vdd      dsn17    vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=1.0  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ as xpc1_n
 Xdnd_n17   dxn17    dn17     vss      vss  sky130_fd_pr__nfet_01v8 l=0.15 w=0.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xnd_n
+
+* dp and dn wires of the drawn retime flop, from its extraction
+Cdwp1   dp1    vss 5.4f
+Cdwn1   dn1    vss 5.4f
+Cdwp2   dp2    vss 5.4f
+Cdwn2   dn2    vss 5.4f
+Cdwp3   dp3    vss 5.4f
+Cdwn3   dn3    vss 5.4f
+Cdwp4   dp4    vss 5.4f
+Cdwn4   dn4    vss 5.4f
+Cdwp5   dp5    vss 5.4f
+Cdwn5   dn5    vss 5.4f
+Cdwp6   dp6    vss 5.4f
+Cdwn6   dn6    vss 5.4f
+Cdwp7   dp7    vss 5.4f
+Cdwn7   dn7    vss 5.4f
+Cdwp9   dp9    vss 5.4f
+Cdwn9   dn9    vss 5.4f
+Cdwp10  dp10   vss 5.4f
+Cdwn10  dn10   vss 5.4f
+Cdwp11  dp11   vss 5.4f
+Cdwn11  dn11   vss 5.4f
+Cdwp12  dp12   vss 5.4f
+Cdwn12  dn12   vss 5.4f
+Cdwp13  dp13   vss 5.4f
+Cdwn13  dn13   vss 5.4f
+Cdwp14  dp14   vss 5.4f
+Cdwn14  dn14   vss 5.4f
+Cdwp15  dp15   vss 5.4f
+Cdwn15  dn15   vss 5.4f
 
 .ends delay_line

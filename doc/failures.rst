@@ -82,3 +82,35 @@ ngspice deck on the same models and is not kept.
        9/18 um, stage 3 from 32/80 to 52/130 um), so the back voltage moves
        the crossing less. The figure fell to 23.6 ps at ss_cold. The row is
        met with little margin and is watched after extraction.
+   * - With the supplies and ground taken through bond wires (two on
+       ``vdd``, four on ``vdd_drv``, six on ``vss``, 1 nH and 0.2 ohm each),
+       ``prbs`` at ss_cold read 28.5 ps rise-to-fall skew, 13 to 15 ps of it
+       already at the final-stage gates. ``vdd`` rang 487 mV peak to peak,
+       ``vdd_drv`` 658 mV and the on-chip ground 267 mV, and the retime
+       clock period moved by 134 ps from cycle to cycle.
+     - Each data edge charges up to three C1 of 5 pF from ``vdd_drv`` and
+       up to six final-stage gates from ``vdd``, about 29 pC and 9 pC, while
+       the decoupling held 100 pF and 20 pF. The bond wires and decoupling
+       resonate near 0.5 to 1 GHz with a Q of 10 to 30, so the rails carry
+       the data history. The receiver's input is a sine referred to board
+       ground through its 50 ohm termination on the on-chip ground, so half
+       the ground bounce adds to the clock (2.4 V/ns at the zero crossing),
+       and the whole chain was retimed on a data-dependent clock. Runs with
+       only the ground, or only the supplies, through bond wires read 41.8
+       and 37.2 ps, so neither alone is the cause.
+     - Damped decoupling banks of thin-oxide gate capacitance, 400 pF
+       behind 1 ohm on ``vdd`` and 1 nF behind 0.5 ohm on ``vdd_drv``, each
+       resistor near sqrt(L/C) of its bank and bond wires. The skew fell to
+       22.7 ps, the gates to 1.9 ps, and the ripple to 60, 101 and 41 mV.
+       The clock still moved by 11 to 22 ps, so the receiver and tree were
+       moved onto pads of their own (``vdd_clk``, ``vss_clk``), after which
+       the clock period moved by 0.3 ps. All runs are ``signoff sim prbs
+       --corner ss_cold`` on working copies, schematic driver.
+   * - ``skew_rise_fall`` at ss_cold stayed at 22.7 ps on quiet supplies,
+       against the 15 ps that leaves room for the drawn output wiring.
+     - The pattern term of the combiner's back voltage, which grows with the
+       square of the final stage's output resistance.
+     - Second attempt: the final stage widened 1.5 times to 225/810 um N/P,
+       with stages 2 and 3 and the cross-coupling scaled with it and C1
+       reduced to 4.5 pF for the larger drain capacitance. The same run read
+       12.7 ps (12.6 ps with the clock pads), gates 2.5 ps.

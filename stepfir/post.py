@@ -53,6 +53,42 @@ def window_paths(record, edges, start):
     return paths
 
 
+# supply rails on the die, as the blocks see them
+SUPPLY = ["v(vdd)", "v(vdd_drv)", "v(vss)"]
+GROUPS = {"rf": ["v(rf_p)", "v(rf_n)"],
+          "coil": [f"v(l_{side}{path})" for path in PATHS for side in "pn"],
+          "drv": [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]}
+NODES = [name for members in GROUPS.values() for name in members]
+
+
+def supply_ripple(record, inside):
+    """Peak-to-peak ripple of both supplies and the ground bounce on the die."""
+    ground = record["v(vss)"][inside]
+    core = record["v(vdd)"][inside] - ground
+    drive = record["v(vdd_drv)"][inside] - ground
+    emit("vdd_ripple_mv", float(np.ptp(core)) * 1e3)
+    emit("vdd_drv_ripple_mv", float(np.ptp(drive)) * 1e3)
+    emit("vss_bounce_mv", float(np.ptp(ground)) * 1e3)
+
+
+def node_extremes(record, inside):
+    """Extremes of the output nodes, and the final-stage terminal voltages."""
+    for group, members in GROUPS.items():
+        emit(f"{group}_min_v", min(float(record[m][inside].min()) for m in members))
+        emit(f"{group}_max_v", max(float(record[m][inside].max()) for m in members))
+
+    # drain to source of the off device, and drain junction forward bias
+    ground = record["v(vss)"][inside]
+    rail = record["v(vdd_drv)"][inside]
+    stress, forward = -math.inf, -math.inf
+    for member in GROUPS["drv"]:
+        node = record[member][inside]
+        stress = max(stress, float((node - ground).max()), float((rail - node).max()))
+        forward = max(forward, float((ground - node).max()), float((node - rail).max()))
+    emit("drv_vds_max_v", stress)
+    emit("drv_forward_v", forward)
+
+
 def load_dbm(record, frequency, start, stop):
     """Tone power into the differential load."""
     output = record["v(rf_p)"] - record["v(rf_n)"]
@@ -63,9 +99,8 @@ def load_dbm(record, frequency, start, stop):
 # prbs: bit errors at the three retimed taps, edge skew, coil current
 # ----------------------------------------------------------------------
 def prbs():
-    names = ["v(vdd)", "v(xdut.clk_retime)"]
+    names = SUPPLY + ["v(xdut.clk_retime)"] + NODES
     names += [f"v(xdut.q{side}{path})" for path in PATHS for side in "pn"]
-    names += [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]
     names += [f"i(vcoil_{side}{path})" for path in PATHS for side in "pn"]
     names += [f"v(xdut.xdrv{path}.{side}3)" for path in PATHS for side in "pn"]
     record = measure.read_wrdata(folder() / "prbs.txt", names)
@@ -124,22 +159,25 @@ def prbs():
     peak = max(np.abs(record[f"i(vcoil_{side}{path})"]).max() for path in PATHS for side in "pn")
     emit("coil_peak_ma", peak * 1e3)
 
+    inside = time >= start
+    supply_ripple(record, inside)
+    node_extremes(record, inside)
+
 
 # ----------------------------------------------------------------------
 # fs4: output power, supply power, efficiency and node extremes
 # ----------------------------------------------------------------------
 def fs4():
-    nodes = ["v(rf_p)", "v(rf_n)"] + [f"v(l_{side}{path})" for path in PATHS for side in "pn"]
-    nodes += [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]
-    names = ["v(vdd)", "v(vdd_drv)", "i(vdd)", "i(vdrv)", "v(xdut.clk_retime)"] + nodes
+    names = SUPPLY + ["v(vdd_pcb)", "v(vdrv_pcb)", "i(vdd)", "i(vdrv)", "v(xdut.clk_retime)"] + NODES
     record = measure.read_wrdata(folder() / "fs4.txt", names)
     time = record["time"]
     _, period, frequency = clock(record)
     stop = time[-1]
     start = stop - 24 * period
     pout = load_dbm(record, frequency / 4, start, stop)
-    core = -measure.mean_power_mw(time, record["v(vdd)"], record["i(vdd)"], start, stop)
-    drive = -measure.mean_power_mw(time, record["v(vdd_drv)"], record["i(vdrv)"], start, stop)
+    # power drawn at the board, so the bond wires' loss counts
+    core = -measure.mean_power_mw(time, record["v(vdd_pcb)"], record["i(vdd)"], start, stop)
+    drive = -measure.mean_power_mw(time, record["v(vdrv_pcb)"], record["i(vdrv)"], start, stop)
     emit("pout_dbm", pout)
     emit("core_mw", core)
     emit("drv_mw", drive)
@@ -147,12 +185,8 @@ def fs4():
     emit("drain_eff_pct", 100 * 10 ** (pout / 10) / drive)
 
     inside = time >= start
-    groups = {"rf": ["v(rf_p)", "v(rf_n)"],
-              "coil": [f"v(l_{side}{path})" for path in PATHS for side in "pn"],
-              "drv": [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]}
-    for group, members in groups.items():
-        emit(f"{group}_min_v", min(float(record[m][inside].min()) for m in members))
-        emit(f"{group}_max_v", max(float(record[m][inside].max()) for m in members))
+    supply_ripple(record, inside)
+    node_extremes(record, inside)
 
 
 # ----------------------------------------------------------------------
@@ -191,7 +225,7 @@ def skew():
 # dsm: tone power of the whole chain on a delta-sigma stream
 # ----------------------------------------------------------------------
 def dsm():
-    names = ["v(vdd)", "v(xdut.clk_retime)", "v(rf_p)", "v(rf_n)"]
+    names = SUPPLY + ["v(xdut.clk_retime)"] + NODES
     record = measure.read_wrdata(folder() / "dsm.txt", names)
     time = record["time"]
     _, period, frequency = clock(record)
@@ -201,6 +235,10 @@ def dsm():
     tone_frequency = frequency * (count // 4 + 1) / count
     emit("tone_dbm", load_dbm(record, tone_frequency, start, stop))
     print(f"carrier_dbm = {load_dbm(record, frequency / 4, start, stop):.6g}")
+
+    inside = time >= start
+    supply_ripple(record, inside)
+    node_extremes(record, inside)
 
 
 # ----------------------------------------------------------------------

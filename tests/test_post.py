@@ -34,6 +34,19 @@ def bit_wave(time, clock, bits, delay, high, low, rise_late=0.0):
     return ramp(time, edges, levels, high if bits[0] else low)
 
 
+def quiet_nodes(time, ripple=0.0, bounce=0.0, high=VDD):
+    """Supply rails and output nodes: rails with a 600 MHz ripple, outputs between them."""
+    wave = np.sin(2 * math.pi * 600e6 * time)
+    ground = bounce / 2 * wave
+    columns = {"v(vdd)": VDD + ground + ripple / 2 * wave, "v(vdd_drv)": VDD + ground,
+               "v(vss)": ground, "v(rf_p)": np.zeros_like(time), "v(rf_n)": np.zeros_like(time)}
+    for path in post.PATHS:
+        for side, sign in (("p", 1), ("n", -1)):
+            columns[f"v(l_{side}{path})"] = np.zeros_like(time)
+            columns[f"v(xdut.d_{side}{path})"] = high / 2 + sign * high / 2 * np.cos(2 * math.pi * 300e6 * time)
+    return columns
+
+
 def write_record(path, columns):
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
@@ -51,6 +64,7 @@ def prbs_record(folder, flip=None, rise_late=(0.0, 0.0, 0.0), latency=1):
     for edge in clock:
         clock_wave = np.maximum(clock_wave, ramp(time, [edge, edge + PERIOD / 2], [VDD, 0.0], 0.0))
     columns = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(xdut.clk_retime)": clock_wave}
+    columns.update(quiet_nodes(time))
     for path in post.PATHS:
         shift = latency + post.TAP_STEP * path
         bits = np.concatenate([np.zeros(shift, dtype=int), sent])[:count]
@@ -118,7 +132,8 @@ def test_fs4_power(run):
     for edge in edges:
         clock = np.maximum(clock, ramp(time, [edge, edge + PERIOD / 2], [VDD, 0.0], 0.0))
     amplitude = 1.0  # 1 V peak on each side, 2 V differential, 20 mW
-    columns = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(vdd_drv)": np.full_like(time, VDD),
+    columns = {"time": time, **quiet_nodes(time),
+               "v(vdd_pcb)": np.full_like(time, VDD), "v(vdrv_pcb)": np.full_like(time, VDD),
                "i(vdd)": np.full_like(time, -0.005), "i(vdrv)": np.full_like(time, -0.020),
                "v(xdut.clk_retime)": clock,
                "v(rf_p)": amplitude * np.cos(2 * math.pi * 300e6 * time),
@@ -135,6 +150,36 @@ def test_fs4_power(run):
     assert found["drain_eff_pct"] == pytest.approx(100 * 20 / 36, abs=0.01)
     assert found["rf_min_v"] == pytest.approx(-1.0, abs=0.01)
     assert found["coil_max_v"] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("ripple, bounce", [(0.2, 0.05), (0.05, 0.2)])
+def test_ripple_and_bounce(run, ripple, bounce):
+    folder, bench = run
+    prbs_record(folder)
+    header = open(folder / "prbs.txt").readline().split()
+    full = post.measure.read_wrdata(folder / "prbs.txt", header[1:])
+    full.update(quiet_nodes(full["time"], ripple, bounce))
+    write_record(folder / "prbs.txt", full)
+    status, found = bench("prbs")
+    assert status == 0
+    assert found["vdd_ripple_mv"] == pytest.approx(ripple * 1e3, rel=0.01)
+    assert found["vdd_drv_ripple_mv"] == pytest.approx(0, abs=0.01)
+    assert found["vss_bounce_mv"] == pytest.approx(bounce * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("high, stress, forward", [(1.8, 1.8, 0.0), (2.1, 2.1, 0.3), (1.5, 1.8, 0.0)])
+def test_final_stage_terminals(run, high, stress, forward):
+    folder, bench = run
+    prbs_record(folder)
+    header = open(folder / "prbs.txt").readline().split()
+    full = post.measure.read_wrdata(folder / "prbs.txt", header[1:])
+    nodes = quiet_nodes(full["time"], high=high)
+    full.update({name: nodes[name] for name in post.GROUPS["drv"]})
+    write_record(folder / "prbs.txt", full)
+    status, found = bench("prbs")
+    assert found["drv_vds_max_v"] == pytest.approx(stress, abs=0.01)
+    assert found["drv_forward_v"] == pytest.approx(forward, abs=0.01)
+    assert found["drv_max_v"] == pytest.approx(high, abs=0.01)
 
 
 def test_missing_record_fails(run):
