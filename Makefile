@@ -12,7 +12,7 @@ CHAIN    := prbs fs4 notch dsm
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := build/layout/retime_ff.gds build/layout/driver.gds
 
-.PHONY: all stimuli layout test check chain idle skew200 line spectrum clean
+.PHONY: all stimuli layout test check chain idle skew200 line crossed spectrum clean
 
 # benches call python3 from the path, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -72,7 +72,9 @@ test: $(VENV)/bin/python
 check: stimuli layout test
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; \
+	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
+	  echo "== wall time of $$config: $$(( $$(date +%s) - start )) s"; \
 	  $(PYTHON) scripts/cputime.py build/signoff/$$(basename $$config .toml); \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
@@ -92,8 +94,14 @@ line: $(VENV)/bin/python
 	( echo "# make line, $$(date -u +%F), schematic"; \
 	  $(SIM) line --corner tt,ff_cold ) | tee $(RECORDS)/line.txt
 
+crossed: stimuli layout
+	bash scripts/crossed.sh build/crossed
+
 spectrum:
-	@echo "make spectrum: the model is not built yet, see signoff/pending" >&2; exit 1
+	@echo "make crossed: stimuli layout
+	bash scripts/crossed.sh build/crossed
+
+spectrum: the model is not built yet, see signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build/signoff build/stim build/layout build/extracted

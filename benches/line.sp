@@ -73,23 +73,23 @@ Xrt16   tap16 0 clk_rt qp16 qn16 vdd 0 retime_ff
 * ----------------------------------------------------------------------
 * Driver input loads
 * ----------------------------------------------------------------------
-Xlqp0_p    op0   qp0   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlqp0_n    op0   qp0   0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlqp0_p    op0   qp0   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlqp0_n    op0   qp0   0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Clqp0      qp0   0 5f   $ wire load, estimated
-Xlqn0_p    on0   qn0   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlqn0_n    on0   qn0   0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlqn0_p    on0   qn0   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlqn0_n    on0   qn0   0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Clqn0      qn0   0 5f   $ wire load, estimated
-Xlqp8_p    op8   qp8   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlqp8_n    op8   qp8   0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlqp8_p    op8   qp8   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlqp8_n    op8   qp8   0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Clqp8      qp8   0 5f   $ wire load, estimated
-Xlqn8_p    on8   qn8   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlqn8_n    on8   qn8   0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlqn8_p    on8   qn8   vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlqn8_n    on8   qn8   0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Clqn8      qn8   0 5f   $ wire load, estimated
-Xlqp16_p   op16  qp16  vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlqp16_n   op16  qp16  0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlqp16_p   op16  qp16  vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlqp16_n   op16  qp16  0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Clqp16     qp16  0 5f   $ wire load, estimated
-Xlqn16_p   on16  qn16  vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlqn16_n   on16  qn16  0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlqn16_p   on16  qn16  vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlqn16_n   on16  qn16  0   0   sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Clqn16     qn16  0 5f   $ wire load, estimated
 
 * ----------------------------------------------------------------------

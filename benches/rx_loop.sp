@@ -54,8 +54,8 @@ xrt2     tap16    vss      clk_retime qp2    qn2      vdd      vss      retime_f
 * Driver input loads
 * ----------------------------------------------------------------------
 .subckt driver_input a vdd vss
-xp       y        a        vdd      vdd      sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn       y        a        vss      vss      sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp       y        a        vdd      vdd      sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn       y        a        vss      vss      sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire    a        vss      5f   $ wire load, estimated
 .ends driver_input
 xlp0     qp0      vdd      vss      driver_input

@@ -55,8 +55,8 @@ xrt2     vss      vdd      clk_retime qp2    qn2      vdd      vss      retime_f
 * Driver input loads
 * ----------------------------------------------------------------------
 .subckt driver_input a vdd vss
-xp       y        a        vdd      vdd      sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn       y        a        vss      vss      sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp       y        a        vdd      vdd      sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn       y        a        vss      vss      sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire    a        vss      5f   $ wire load, estimated
 .ends driver_input
 xlp0     qp0      vdd      vss      driver_input
@@ -95,7 +95,16 @@ meas tran t90 when v(vdd)=high rise=1 > /dev/null
 * A cycle is valid when it crosses 10 and 90 % of the final supply, its
 * duty is 40 to 60 % and its period is within 10 % of the clock's. The
 * clock counts as started at the edge that follows the last bad cycle.
+* A measure that finds no edge keeps the value set before it, so a
+* receiver that never toggles leaves edge_a at zero and reads as never
+* started.
+let edge_a = 0
+let edge_f = 0
+let edge_b = 0
 meas tran edge_a when v(clk_retime)=half rise=1 from=$&t90 > /dev/null
+if edge_a lt t90
+  let edge_a = 0
+end
 let first_edge = edge_a
 let cycles     = 0
 let bad_cycles = 0

@@ -108,3 +108,86 @@ design. The simulated results of each covering run are in the README.
        bidirectional clamp rated for it.
      - ``fs4`` prints the summing node extremes, and the project's rows
        ``rf_swing_low`` and ``rf_swing_high`` hold them.
+
+2. Review of the first cut
+==========================
+
+The first cut, with every row met on schematics at the four corners, was
+read as netlists and waveforms and rerun with ``signoff sim``. Its
+findings are below. The figures in the failing cases are from that
+review's runs on the first cut, and the covering runs are on the present
+design.
+
+.. list-table:: Findings on the first cut and their coverage.
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Ideal supplies hid the drivers' 230 mA edges. Through bond wires the
+       rails rang by 0.3 to 0.66 V, and ``prbs`` at ss_cold read 28 to
+       42 ps rise-to-fall skew.
+     - serious
+     - Every supply and ground through bond wires in the harness, damped
+       decoupling banks on ``vdd`` and ``vdd_drv``, and pads of their own
+       for the receiver and tree. The mechanism and the attempts are in
+       the failure log.
+     - ``fs4`` and ``prbs`` print ``vdd_ripple_mv``,
+       ``vdd_drv_ripple_mv`` and ``vss_bounce_mv`` at every corner, and
+       every row runs with the package.
+   * - L2
+     - ``skew_rise_fall`` was met by 1.4 ps at ss_cold, and drawing adds
+       output resistance that a capacitance-only extraction omits.
+     - serious
+     - Final stage 1.5 times wider (225/810 um), stage 1 sized for its new
+       load, 0.3 ohm of estimated output metal in series at the top level.
+     - ``prbs`` at every corner on the drawn blocks, and the driver's own
+       ``skew_rise_fall`` row on its flat extraction.
+   * - L3
+     - Rise and fall fitted at the driver outputs book the combiner's
+       pattern term as edge asymmetry.
+     - moderate
+     - The model fits its edges at the switch.
+     - Not built yet. The model is listed as pending.
+   * - L4
+     - ``make`` stopped on a fresh machine, because pydsm needs
+       ``cblas.h``.
+     - moderate
+     - ``make`` checks for the header first and names the command that
+       installs it.
+     - ``make`` on a fresh clone with an empty HOME.
+   * - L5
+     - Clock loss and supply order were only run cold.
+     - moderate
+     - Crossed-corner runs, including the clock stopped at ff, 1.98 V,
+       125 C and the two supplies at opposite ends of their range.
+     - ``make crossed``, recorded in ``doc/records/crossed.txt``.
+   * - L6
+     - The retime bench kept an untrusted setup sweep and a typed-in
+       pattern.
+     - minor
+     - The sweep is gone. The retime bench writes records, measures in
+       Python and takes PRBS7 from ``stepfir/patterns.py``. Timing margin
+       stands as zero errors with a 1.6 GHz clock.
+     - The project's row ``retime_margin`` (``prbs`` at 1.6 GHz, all four
+       corners) and the row of ``signoff/retime_ff.toml``.
+   * - L7
+     - The driver outputs left the rails on PRBS7 (2.21 V at ff_cold),
+       which no row held.
+     - serious
+     - Rows of the project's own on the final-stage drain-source voltage
+       and drain junction forward bias.
+     - ``prbs``, ``fs4`` and ``dsm`` print the extremes, and the rows
+       ``drv_stress_*`` and ``drv_forward_*`` hold them. The PRBS7 rows are
+       not met yet and are listed as pending.
+   * - L8
+     - The receiver benches loaded the tree with 130 fF and 24 fF instead
+       of the real 206 fF and 40 fF.
+     - moderate
+     - ``clock``, ``rx_loop`` and ``rx_start`` carry the real delay line
+       and retime flops, and the tree was resized on them.
+     - ``clock``, ``rx_loop`` and ``rx_start`` at every corner.

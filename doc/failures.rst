@@ -114,3 +114,51 @@ ngspice deck on the same models and is not kept.
        with stages 2 and 3 and the cross-coupling scaled with it and C1
        reduced to 4.5 pF for the larger drain capacitance. The same run read
        12.7 ps (12.6 ps with the clock pads), gates 2.5 ps.
+   * - The drawn retime flop's clock-to-q was 132 ps at tt and 211 ps at
+       ss_cold, against 90 and 127 ps on the schematic, and its ``d`` input
+       loads the tap with 26 fF instead of 9 fF.
+     - About 4 to 5 fF of wire on each internal TSPC node (x, y, z) and
+       11 fF on ``d``, from the single channel of metal2 tracks between
+       the PMOS and NMOS rows.
+     - Kept, since 1.2 and 1.6 GHz still pass with no errors at every
+       corner. The delay line's tap replicas carry the drawn input wiring
+       (11 fF on the tap, 5.4 fF on each of ``dp`` and ``dn``), so every
+       tap still sees the same load.
+   * - ``prbs`` at ss_cold stopped with ``Timestep too small`` at 103 ns
+       (trouble at a coil branch) once the retime flops were extracted,
+       while ff_cold ran through. With gear integration it ran past its
+       20 minute limit.
+     - Not found. The extracted flops leave internal nodes of off stacks
+       floating, which is a known cause of step collapse.
+     - A 10 Gohm shunt on every node (``rshunt``), 0.2 nA at 1.98 V. The
+       same run then finished and read 10.0 ps rise-to-fall skew.
+   * - The drawn driver's own ``skew_rise_fall`` into one section read
+       16.6 ps at ss_hot against 6.8 ps on its schematic.
+     - Stage 1 (1/2 um) drove the 1.5 times wider stage 2 at a fanout of
+       13, and its edge took 299 ps (20 to 80 %) at ss_hot, extracted. The
+       per-edge delay then spread with the pattern.
+     - Stage 1 widened to 2/4 um (fanout 7), in the schematic and the
+       drawing, and the retime bench's load with it.
+   * - The drawn driver's output capacitance is 1.26 pF, against the
+       0.81 pF the wider schematic gave, so C1 was mistuned.
+     - 0.53 pF of output-trunk wiring, 0.14 pF of it to the other output.
+     - C1 reduced to 4.05 pF (MIM 25.85 um square, three units), from the
+       ``combine`` bench on the drawn driver at typical.
+   * - On PRBS7 the driver outputs rise 0.36 V above ``vdd_drv`` at
+       ss_cold and reach 2.19 V against ground at ff_cold, past the
+       forward-bias and drain-source limits of the project's rows.
+     - As the final stage switches, the coil current of 26 to 50 mA keeps
+       flowing into a device that is turning off, and the gate's edge
+       kicks the drain through the final stage's gate-drain capacitance
+       (about 0.1 V of the 0.36 V). Both terms grow together with width.
+     - First attempt: the 1.5 times wider final stage of L2. The overshoot
+       fell only from 0.375 to 0.36 V at ss_cold (``prbs``). Second and
+       third attempts, on the driver's own bench into one section
+       (schematic, ``signoff sim signoff/driver.toml driver``): a final
+       stage twice as wide again raised the peak at ff_cold from 2.25 to
+       2.30 V, and a stage 3 of half the width, for a slower gate edge,
+       lowered it only to 2.23 V while adding 10 ps of delay. The kick
+       through the gate-drain capacitance dominates and grows with the
+       width that the skew needs, so the rows stay unmet on this output
+       stage. A stacked or thick-oxide output stage would be the cure, which
+       changes the architecture. Listed as pending with the best figures.

@@ -38,7 +38,7 @@ runs() {
   sim $chain  combine      $process || status=1
   sim $chain  fs4          $split   || status=1
   sim $chain  prbs         $split   || status=1
-  sim $chain  idle_settled ff_hot   || status=1
+  sim $chain  idle         ff_hot   || status=1
   return $status
 }
 

@@ -12,7 +12,7 @@ a gain of 3 and notches fall at fs/4 - 50 MHz and fs/4 + 50 MHz.
 ## 1. Block diagram
 
 ```
-clk_rf -[50R]-> clock_rx -> clock_tree --+--------------------+
+clk_rf -[50R]-> clock_rx -> clock_tree --+--------------------+      (vdd_clk, vss_clk)
                                          | clk_line           | clk_retime (matched star)
 din ---------> delay_line (D0..D16, D17) +-> tap0  -> retime_ff -> driver --+
                                              tap8  -> retime_ff -> driver --+-> combiner -> rf_p, rf_n
@@ -21,11 +21,18 @@ din ---------> delay_line (D0..D16, D17) +-> tap0  -> retime_ff -> driver --+
                                                               l_p0..l_n2 -> off-core coils
 ```
 
-Each block is one hand-written SPICE subcircuit in `cells/`. The coils of
+Each block is one hand-written SPICE subcircuit in `cells/`. The retime
+flop and the driver are also drawn, by one Magic Tcl script each in
+`layout/`, and the chain simulates their extracted netlists. The coils of
 the combiner are off the die. Each coil runs from a core terminal
 (`l_p0` to `l_n2`, the DC-block end of its section) back to `rf_p` or
 `rf_n`, and `benches/coils.spice` models them as 62.4 nH with a series
 7.85 ohm (Q = 15 at 300 MHz).
+
+The receiver and clock tree sit on supply pads of their own (`vdd_clk`,
+`vss_clk`). The receiver's input is a sine referred to board ground, and
+on the core's ground the drivers' bounce moved the clock edges by 22 ps
+from cycle to cycle.
 
 ## 2. Results
 
@@ -92,26 +99,38 @@ The recorded runs of the design review gave the results below.
 
 ## 3. Ports
 
-The ports of the top level `stepfir` are listed below.
+The ports of the top level `stepfir` are listed below. Every supply and
+ground pad is bonded with one wire, which the benches model as 1 nH and
+0.2 ohm.
 
-| Port | Direction | Description |
-|------|-----------|-------------|
-| `clk_rf` | input | 1.2 GHz sine, 0 dBm from 50 ohm, terminated on chip |
-| `din` | input | one-bit stream, CMOS levels |
-| `sign0`, `sign1`, `sign2` | input | tap signs, low for a positive tap |
-| `rf_p`, `rf_n` | output | summing nodes, 100 ohm differential load |
-| `l_p0` to `l_p2`, `l_n0` to `l_n2` | RF | DC-block end of each section, one off-core coil to `rf_p` or `rf_n` |
-| `vdd` | supply | receiver, clock tree, line and retime flops, driver pre-stages |
-| `vdd_drv` | supply | final driver stages |
-| `vss` | supply | ground |
+| Port | Direction | Pads | Description |
+|------|-----------|------|-------------|
+| `clk_rf` | input | 1 | 1.2 GHz sine, 0 dBm from 50 ohm, terminated on chip to `vss_clk` |
+| `din` | input | 1 | one-bit stream, CMOS levels |
+| `sign0`, `sign1`, `sign2` | input | 1 each | tap signs, low for a positive tap |
+| `rf_p`, `rf_n` | output | 1 each | summing nodes, 100 ohm differential load |
+| `l_p0` to `l_p2`, `l_n0` to `l_n2` | RF | 1 each | DC-block end of each section, one off-core coil to `rf_p` or `rf_n` |
+| `vdd` | supply | 2 | delay line, retime flops, driver pre-stages |
+| `vdd_drv` | supply | 4 | final driver stages |
+| `vdd_clk` | supply | 1 | clock receiver and tree |
+| `vss` | supply | 6 | ground of the core and drivers |
+| `vss_clk` | supply | 1 | ground of the clock receiver, tree and input termination |
+
+All three supplies take the same voltage, between 1.62 and 1.98 V.
+`vdd` and `vdd_drv` may differ by up to 0.36 V in either sense, which
+covers the whole range, and `vdd_clk` must follow `vdd` within 0.1 V
+because the tree clocks the core's flops. Every ground pad is bonded to
+one board ground.
 
 The summing nodes and coil terminals swing about 0 V, since the bleed
 resistors hold the summing nodes at ground and every section is DC-blocked.
 They carry MIM plates, the poly bleed and pad wiring only. Any pad
 protection on them is outside this IP and must be a bidirectional clamp that
-does not conduct within plus or minus 3 V. That covers the steady swing
-below and the offset of up to VDD/2 left on the DC blocks for about 1 us
-after power-up or a change of the mean data level.
+does not conduct within plus or minus 3.5 V. The summing nodes reach
+plus or minus 1.5 V and the coil terminals plus or minus 3.1 V on PRBS7
+at ff_cold, whose long runs charge the DC blocks, and the DC blocks carry
+an offset of up to VDD/2 for about 1 us after power-up or a change of the
+mean data level.
 
 ## 4. Blocks
 
@@ -120,20 +139,36 @@ The blocks are listed below with the choices that set their figures.
 | Block | Design |
 |-------|--------|
 | `clock_rx` | 50 ohm `res_generic_po` termination, 1 pF MIM coupling, self-biased LVT inverter with a 22 kohm poly feedback resistor, one LVT squaring inverter. LVT devices keep gain at ss, 1.62 V, -40 C, where standard devices have no overdrive at the trip point. |
-| `clock_tree` | one shared inverter, a line branch into the delay line's clock spine (about 200 fF with the flop clock pins), and a retime branch into a star of three equal wires |
+| `clock_tree` | one shared inverter, a line branch into the delay line's clock spine and 18 flops, and a retime branch into a star of three equal wires to the drawn retime flops, sized so that both clocks arrive together on their real loads |
 | `tspc_ff` | nine-transistor rising-edge TSPC flop with a static output inverter |
-| `delay_line` | D0 to D16 and a dummy D17, every output carrying a 10 fF tap wire and either a retime flop input or its exact replica, clock spine of 17 RC segments fed at the D17 end |
-| `retime_ff` | sign and data inverters, four transmission gates, two mirrored TSPC halves on one clock, so `qp` = `d` XOR `sign` and `qn` is its complement |
-| `driver` | two four-stage tapered chains (1/2, 9/18, 52/130, 150/540 um N/P), cross-coupled at stages 2 and 3, final stage on `vdd_drv`, sized for 8 ohm at ss, 1.62 V, 125 C |
-| `combiner` | per side three sections of C1 (4.77 pF), a 30 pF DC block and an off-core coil, the three C2 merged into 15.6 pF at the summing node, a 10 kohm `res_high_po` bleed to `vss` |
-| `stepfir` | the chain above with 20 pF of MIM decoupling on `vdd` and 100 pF on `vdd_drv` |
+| `delay_line` | D0 to D16 and a dummy D17, every output carrying a 10 fF tap wire and either a retime flop input or its replica with the drawn flop's input wiring, clock spine of 17 RC segments fed at the D17 end |
+| `retime_ff` | sign and data inverters, four transmission gates, two mirrored TSPC halves on one clock, so `qp` = `d` XOR `sign` and `qn` is its complement. Drawn, 32.0 x 14.0 um. |
+| `driver` | two four-stage tapered chains (2/4, 13.5/27, 78/195, 225/810 um N/P), cross-coupled at stages 2 and 3, final stage on `vdd_drv`, interdigitated final stages in guard rings. Drawn, 174 x 60 um. |
+| `combiner` | per side three sections of C1 (4.05 pF), a 30 pF DC block and an off-core coil, the three C2 merged into 15.6 pF at the summing node, a 10 kohm `res_high_po` bleed to `vss` |
+| `stepfir` | the chain above with 20 pF of MIM on each of `vdd` and `vdd_clk`, 100 pF on `vdd_drv`, and damped banks of gate-oxide capacitance, 400 pF behind 1 ohm on `vdd` and 1 nF behind 0.5 ohm on `vdd_drv` |
+
+The damping resistors are close to sqrt(L/C) of their bank and bond
+wires, so the package resonance has a Q near 1. Without them the drivers'
+edges (up to three C1 charged at once) rang the supplies by 0.5 to 0.66 V
+and the data history moved the edges.
+
+The drawn driver's output path has 0.20 ohm of metal to the pull-up and
+0.32 ohm to the pull-down (squares and vias of the drawing, in a comment
+at the end of `layout/driver.tcl`). The extraction holds capacitance only,
+so the top level carries 0.3 ohm in series with each driver output, and
+every chain bench simulates it at every corner.
 
 The driver's output capacitance is absorbed into the first shunt capacitor
-of its section. The `combine` bench (`signoff sim`, schematic, all four
-corners) reads 0.70 pF with the output high and 0.37 pF low, 0.54 pF on
-average at typical and 0.43 to 0.57 pF over the corners. The driver
-therefore supplies 8 to 11 % of the 5.305 pF of C1 (10 % at typical), and
-the MIM capacitor the other 4.77 pF, drawn for the typical share.
+of its section. The `combine` bench on the drawn driver at typical reads
+1.50 pF with the output high and 1.01 pF low, 1.26 pF on average, of which
+about 0.53 pF is the output trunks' wiring. The driver therefore supplies
+24 % of the 5.305 pF of C1, and the MIM capacitor the other 4.05 pF.
+
+The chain simulates the drawn driver with its parallel fingers merged
+(`scripts/merge_fingers.py` on `signoff extract`, 604 fingers into 26
+devices, all of Magic's capacitance kept), because the flat netlist ran
+40 to 50 times slower than the schematic. The driver's own configuration
+simulates the flat netlist.
 
 ## 5. Tools
 
