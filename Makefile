@@ -98,10 +98,7 @@ crossed: stimuli layout
 	bash scripts/crossed.sh build/crossed
 
 spectrum:
-	@echo "make crossed: stimuli layout
-	bash scripts/crossed.sh build/crossed
-
-spectrum: the model is not built yet, see signoff/pending" >&2; exit 1
+	@echo "make spectrum: the model is not built yet, see signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build/signoff build/stim build/layout build/extracted

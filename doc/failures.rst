@@ -162,3 +162,21 @@ ngspice deck on the same models and is not kept.
        width that the skew needs, so the rows stay unmet on this output
        stage. A stacked or thick-oxide output stage would be the cure, which
        changes the architecture. Listed as pending with the best figures.
+   * - The chain had 78 bit errors at ss_cold with a 1.6 GHz clock (none at
+       ss_hot, ff_cold or 1.2 GHz), and the drawn retime flop alone had 111
+       at ss_cold and 64 at ss_hot, where its schematic had none.
+     - Every failing bit is the slow path of one sign level, from ``d``
+       through ``d_b`` and a transmission gate to ``dp`` and ``x``. With the
+       drawn wire on those nets (10.1, 5.4 and 3.7 fF) ``x`` reaches only
+       about 0.95 V before the clock rises, so ``y`` cannot discharge in
+       the half period.
+     - Five floorplans on the retime bench at ss_cold, 1.6 GHz, extracted,
+       each clean in DRC and LVS: the sign select beside the clock axis
+       (111 errors), the first-stage devices beside the transmission gates
+       (95), seven shared track levels instead of ten (79), the guard rings
+       on the channel edge (64), and the sign track between ``dp`` and
+       ``d`` (64). Resized x, y and z stages on the last one gave 32 errors
+       on a copy of its extracted deck, which is not drawn. About 20 % less
+       wire on ``d_b``, ``dp`` and ``x`` is still needed, which takes a
+       floorplan without the full-height channel. None is kept, and the
+       row is listed as pending.
