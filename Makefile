@@ -11,6 +11,7 @@ RECORDS  := doc/records
 CHAIN    := prbs fs4 notch dsm
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := build/layout/retime_ff.gds build/layout/driver.gds
+MERGED   := build/merged/driver.spice
 
 .PHONY: all stimuli layout test check chain idle skew200 line crossed spectrum clean
 
@@ -50,10 +51,9 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "make: $< wrote no $@" >&2; exit 1; }
 
 # the chain simulates the driver with its parallel fingers merged
-MERGED := build/extracted/driver_merged.spice
-
 $(MERGED): build/layout/driver.gds scripts/merge_fingers.py cells/driver.spice
 	signoff extract signoff/driver.toml driver
+	mkdir -p build/merged
 	$(PYTHON) scripts/merge_fingers.py build/extracted/driver.spice $@
 
 # ----------------------------------------------------------------------
@@ -101,4 +101,4 @@ spectrum:
 	@echo "make spectrum: the model is not built yet, see signoff/pending" >&2; exit 1
 
 clean:
-	rm -rf build/signoff build/stim build/layout build/extracted
+	rm -rf build/signoff build/stim build/layout build/extracted build/merged

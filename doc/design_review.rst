@@ -188,6 +188,9 @@ design.
      - The receiver benches loaded the tree with 130 fF and 24 fF instead
        of the real 206 fF and 40 fF.
      - moderate
-     - ``clock``, ``rx_loop`` and ``rx_start`` carry the real delay line
-       and retime flops, and the tree was resized on them.
+     - ``clock`` and ``rx_loop`` carry the real delay line and drawn
+       retime flops. ``rx_start`` carries the drawn retime flops and the
+       line's measured clock load (206 fF), because the line's devices
+       stretch its 1.1 us ramp to about 20 CPU-minutes. The tree was
+       resized on these loads.
      - ``clock``, ``rx_loop`` and ``rx_start`` at every corner.
