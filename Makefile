@@ -13,7 +13,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := build/layout/retime_ff.gds build/layout/driver.gds
 MERGED   := build/merged/driver.spice
 
-.PHONY: all stimuli layout test check chain idle skew200 line crossed spectrum clean
+.PHONY: all stimuli layout plots test check chain idle skew200 line crossed spectrum clean
 
 # benches call python3 from the path, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -49,6 +49,12 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.$*.log 2>&1 || \
 	  { cat build/layout.$*.log; exit 1; }
 	@test -s $@ || { echo "make: $< wrote no $@" >&2; exit 1; }
+
+# pictures of the drawn blocks, committed in doc/plots; KLayout's Python module
+plots: $(LAYOUTS)
+	for cell in retime_ff driver; do \
+	  $${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
+	done
 
 # the chain simulates the driver with its parallel fingers merged
 $(MERGED): build/layout/driver.gds scripts/merge_fingers.py cells/driver.spice

@@ -180,3 +180,13 @@ ngspice deck on the same models and is not kept.
        wire on ``d_b``, ``dp`` and ``x`` is still needed, which takes a
        floorplan without the full-height channel. None is kept, and the
        row is listed as pending.
+   * - With the clock input stopped, ``clk_retime`` kept swinging 2.3 V
+       peak to peak at 770 to 890 MHz (crossed-corner short runs at ff
+       125 C and ff_cold, 150 ns after the clock stopped).
+     - The receiver rests at its trip point, and its loop closes through the
+       undamped ``vdd_clk`` and ``vss_clk`` bond wires (2 nH in all) against
+       the 20 pF of clock decoupling.
+     - Not mended yet and listed as pending. A damped bank on ``vdd_clk``
+       or a defined idle level in ``clock_rx`` is the cure. With static
+       ``din`` the drivers hold their levels, so the idle current stays at
+       leakage.

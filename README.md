@@ -37,65 +37,94 @@ from cycle to cycle.
 ## 2. Results
 
 The table below holds every row of the specification with its figure at
-each corner. All figures are from the transistor schematics of every block
-with estimated wire loads, in the `signoff run` of `make check` on a clean
-clone (2026-12-20, verdict SIGNOFF OPEN). No block is drawn yet, so no
-figure is extracted, and rows marked extracted in the specification are
-judged on the schematics until the layouts exist.
+each corner, from the `signoff run` of `make check` on a clean clone of
+commit bdb9896 (2026-12-20, verdict SIGNOFF OPEN). The retime flops and
+drivers are their extracted layouts (the driver with its fingers merged),
+the other blocks are schematics with estimated wire loads, and every
+supply and ground runs through the package. The driver-alone row is from
+`signoff run signoff/driver.toml` in the same `make check`, on Magic's
+flat extraction.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |-----|-------|----|--------|---------|---------|-------|
-| prbs_errors (bits) | at most 0 | 0 | 0 | 0 | 0 | `prbs` |
-| pout_fs4 (dBm) | at least 10 | 15.93 | 14.49 | 14.64 | 16.97 | `fs4` |
-| notch_7fs24 (dB) | at least 25 | 83.1 | 78.8 | 79.2 | 89.6 | `notch` |
-| skew_rise_fall (ps) | at most 25 | 12.6 | 21.3 | 23.6 | 6.1 | `prbs` |
-| skew_paths (ps), worst of 20 samples | at most 20 | 5.30 | | | | `skew` |
-| supply_power (mW) | at most 160 | 87.1 | | | | `fs4` |
-| main_tt, main_corners (dBm) | at least 0.9 | 6.67 | 5.20 | 5.33 | 7.78 | `dsm` |
-| rx_stability (deg) | at least 60 | 94.4 | 93.1 | 91.1 | 96.5 | `rx_loop` |
-| rx_startup (ns) | at most 100 | 0.27 | 0.36 | 0.36 | 0.20 | `rx_start` |
+| prbs_errors (bits), extracted | at most 0 | 0 | 0 | 0 | 0 | `prbs` |
+| pout_fs4 (dBm), extracted | at least 10 | 16.13 | 14.78 | 14.87 | 17.12 | `fs4` |
+| notch_7fs24 (dB) | at least 25 | 88.1 | 78.9 | 84.3 | 109.5 | `notch` |
+| skew_rise_fall (ps), extracted | at most 25 | 7.0 | 11.9 | 11.4 | 3.4 | `prbs` |
+| skew_rise_fall (ps), driver alone into one section | at most 25 | 5.2 | 7.9 | 8.5 | 8.0 | `driver` |
+| skew_paths (ps), worst of 20 samples | at most 20 | 4.76 | | | | `skew` |
+| supply_power (mW) | at most 160 | 98.1 | | | | `fs4` |
+| main_tt, main_corners (dBm) | at least 0.9 | 6.88 | 5.49 | 5.57 | 7.92 | `dsm` |
+| rx_stability (deg) | at least 60 | 96.5 | 94.4 | 91.3 | 97.4 | `rx_loop` |
+| rx_startup (ns) | at most 100 | 0.04 | 0.35 | 0.32 | 0.03 | `rx_start` |
 | prbs_1g6 (bits), stretch | at most 0 | 0 | | | | `prbs` at 1.6 GHz |
-| drain_efficiency (%), stretch | at least 40 | 52.9 | | | | `fs4` |
+| drain_efficiency (%), stretch | at least 40 | 53.7 | | | | `fs4` |
 | sndr (dB), model | at least 55 | not built | | | | `model` |
 | model_agreement (dB) | at most 1 | not built | | | | `model` |
 | logic and flow rows | | not built | | | | `logic`, `logic_reset`, `flow` |
 
-The same run printed the figures below, which no row of the specification
-holds. The swings of the summing nodes and coil terminals are held within
-plus or minus 2 V by rows of the project's own.
+The rows of the project's own are below, from the same run. The
+final-stage terminal rows are not met and are listed in `signoff/pending`
+with their cause and attempts. The kit states its 1.8 V models valid up
+to 1.95 V across drain and source and for 0.3 V of junction forward bias.
+The specification runs them at up to 1.98 V, so the rows hold the final
+stage to 1.98 V.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|-----|-------|----|--------|---------|---------|-------|
+| retime_margin (bits), 1.6 GHz | at most 0 | 0 | 0 | 78 | 0 | `prbs` |
+| retime_errors (bits), flop alone | at most 0 | 0 | 0 | 0 | 0 | `retime` |
+| drv_stress_prbs (V) | at most 1.98 | 2.07 | 1.92 | 2.01 | 2.21 | `prbs` |
+| drv_forward_prbs (V) | at most 0.3 | 0.26 | 0.28 | 0.38 | 0.19 | `prbs` |
+| drv_stress_fs4 (V) | at most 1.98 | 1.82 | 1.65 | 1.65 | 2.00 | `fs4` |
+| drv_forward_fs4 (V) | at most 0.3 | 0.02 | 0.03 | 0.02 | 0.01 | `fs4` |
+| drv_stress_dsm (V) | at most 1.98 | 2.16 | 1.99 | 2.11 | 2.27 | `dsm` |
+| drv_forward_dsm (V) | at most 0.3 | 0.37 | 0.38 | 0.51 | 0.27 | `dsm` |
+| rf_swing_low, rf_swing_high (V), fs/4 | -2 to 2 | -1.42, 1.47 | -1.24, 1.29 | -1.27, 1.30 | -1.60, 1.62 | `fs4` |
+| coil_swing_low, coil_swing_high (V), fs/4 | -2 to 2 | -1.27, 1.28 | -1.11, 1.10 | -1.11, 1.11 | -1.40, 1.40 | `fs4` |
+| coil_swing_prbs_low, _high (V) | -3.5 to 3.5 | -2.69, 2.73 | -2.39, 2.42 | -2.45, 2.48 | -3.02, 3.06 | `prbs` |
+
+The same run printed the figures below, which no row holds.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Bench |
 |--------|----|--------|---------|---------|-------|
-| `vdd_drv` power, fs/4 (mW) | 74.1 | 56.7 | 56.6 | 90.2 | `fs4` |
-| `vdd` power, fs/4 (mW) | 13.0 | 10.4 | 9.4 | 16.5 | `fs4` |
-| `rf_p`, `rf_n` lowest and highest (V) | -1.41, 1.40 | -1.20, 1.21 | -1.24, 1.22 | -1.56, 1.54 | `fs4` |
-| coil terminals lowest and highest (V) | -1.23, 1.24 | -1.09, 1.09 | -1.09, 1.10 | -1.42, 1.42 | `fs4` |
-| driver outputs lowest and highest (V) | -0.02, 1.82 | -0.02, 1.65 | -0.02, 1.65 | -0.02, 2.00 | `fs4` |
-| peak coil current, PRBS7 (mA) | 43.4 | 36.2 | 38.2 | 50.8 | `prbs` |
-| rise-to-fall skew at the final-stage gates (ps) | 0.06 | 0.20 | 0.16 | 0.01 | `prbs` |
+| `vdd` ripple, PRBS7 (mV peak to peak) | 130 | 105 | 86 | 161 | `prbs` |
+| `vdd_drv` ripple, PRBS7 (mV peak to peak) | 145 | 145 | 125 | 165 | `prbs` |
+| `vss` bounce, PRBS7 (mV peak to peak) | 100 | 79 | 83 | 149 | `prbs` |
+| `vdd_drv` ripple, fs/4 (mV peak to peak) | 88 | 79 | 66 | 102 | `fs4` |
+| `vdd_drv` power, fs/4 (mW) | 76.4 | 58.8 | 57.8 | 93.0 | `fs4` |
+| `vdd` power, fs/4 (mW) | 21.6 | 17.4 | 15.9 | 27.0 | `fs4` |
+| rise-to-fall skew at the final-stage gates (ps) | 1.4 | 2.8 | 4.1 | 0.6 | `prbs` |
+| peak coil current, PRBS7 (mA) | 46.7 | 41.2 | 42.8 | 52.4 | `prbs` |
+| driver outputs lowest and highest, PRBS7 (V) | -0.21, 2.10 | -0.25, 1.91 | -0.33, 2.01 | -0.17, 2.23 | `prbs` |
+| coil terminals lowest and highest, delta-sigma (V) | -3.58, 3.59 | -3.20, 3.20 | -3.31, 3.32 | -3.84, 3.86 | `dsm` |
 
-The rise-to-fall skew at the driver outputs is almost all pattern, not edge
-asymmetry. The final-stage gates of every path show 0.2 ps or less, and the
-fs/4 pattern shows under 0.01 ps. PRBS7 (x^7 + x^6 + 1) obeys
+The rise-to-fall skew at the driver outputs is mostly the pattern term of
+the combiner, not edge asymmetry. PRBS7 (x^7 + x^6 + 1) obeys
 s[n] s[n-1] = -s[n+6], so with taps 8 samples apart every transition of
-path 2 meets path 1 holding its bit of two samples earlier at one fixed level,
-and that back voltage through the combiner moves rising and falling
-crossings apart. Path 0 reads about 2 ps at every corner. The figure is met
-with 1.4 ps to spare at ss_cold, and the row is watched once the driver is
-extracted.
+path 2 meets path 1 holding its bit of two samples earlier at one fixed
+level, and that back voltage moves rising and falling crossings apart. It
+grows with the square of the final stage's output resistance, which the
+1.5 times wider final stage brought down. The rest is the supplies' ripple
+moving the pre-drivers, seen as the skew at the final-stage gates.
 
 The receiver starts while the supply ramps, so the start-up figure is the
-time from the supply reaching 90 % to the next valid clock edge. With the
-clock stopped, the receiver idles at its trip point and draws 1.35 mA from
-`vdd` at ff_cold (`make idle`, schematic).
+time from the supply reaching 90 % to the next valid clock edge.
 
 The recorded runs of the design review gave the results below.
 
 | Run | Result | Record |
 |-----|--------|--------|
-| `make idle`, ff_cold, clock stopped after 30 cycles of `din` high, all eight sign sets | `vdd_drv` current at most 45 uA, which is the bleed discharging the DC blocks (a fight through the coils would draw about 245 mA) | `doc/records/idle.txt` |
-| `make line`, tt and ff_cold | clock reaches D16 first (0.5 ps) and D0 last (4.4 and 4.7 ps), clock-to-q of the three taps within 0.52 and 0.31 ps | `doc/records/line.txt` |
-| `make skew200`, tt, 200 mismatch samples | mean delay sigma of 1.41, 1.37 and 1.49 ps for paths 0, 1 and 2 (budget 3.5 ps), path-to-path skew 0.26 to 6.22 ps (limit 20 ps) | `doc/records/skew200.txt` |
+| `make idle`, ff_cold, first cut | `vdd_drv` current at most 45 uA with the clock stopped, the bleed discharging the DC blocks | `doc/records/idle.txt` |
+| `make line`, tt and ff_cold, first cut | clock reaches D16 first (0.5 ps) and D0 last (4.4 and 4.7 ps), clock-to-q of the three taps within 0.52 and 0.31 ps | `doc/records/line.txt` |
+| `make skew200`, tt, 200 mismatch samples, first cut | mean delay sigma of 1.41, 1.37 and 1.49 ps for paths 0, 1 and 2 (budget 3.5 ps) | `doc/records/skew200.txt` |
+| `make crossed`, this design | every block works at every crossed corner, no bit errors at 1.2 GHz, rise-to-fall skew at most 8.2 ps, output at least 14.9 dBm; the final-stage terminal rows miss with `vdd_drv` at 1.98 V, the 1.6 GHz row misses at ss -40 C, and the receiver and tree oscillate near 800 MHz with the clock input stopped | `doc/records/crossed.txt` |
+
+The idle, line and skew200 records are of the first cut and are not yet
+rerun on this design. The crossed record was taken while trial floorplans
+of the retime flop were being built, so its `prbs` and `idle` runs used a
+retime layout that was not kept. It must be run again, and is listed as
+pending.
 
 ## 3. Ports
 
@@ -116,19 +145,22 @@ ground pad is bonded with one wire, which the benches model as 1 nH and
 | `vss` | supply | 6 | ground of the core and drivers |
 | `vss_clk` | supply | 1 | ground of the clock receiver, tree and input termination |
 
-All three supplies take the same voltage, between 1.62 and 1.98 V.
-`vdd` and `vdd_drv` may differ by up to 0.36 V in either sense, which
-covers the whole range, and `vdd_clk` must follow `vdd` within 0.1 V
-because the tree clocks the core's flops. Every ground pad is bonded to
-one board ground.
+The supplies take 1.62 to 1.98 V. `vdd` and `vdd_drv` may sit anywhere
+in that range apart from each other, so they may differ by up to 0.36 V
+in either sense: the crossed-corner runs at 1.62 V against 1.98 V, both
+ways, at ff 125 C and ss -40 C, had no bit errors at 1.2 GHz and missed
+only the final-stage terminal rows that also miss on equal supplies.
+`vdd_clk` was only run equal to `vdd`. Every ground pad is bonded to one
+board ground.
 
 The summing nodes and coil terminals swing about 0 V, since the bleed
 resistors hold the summing nodes at ground and every section is DC-blocked.
 They carry MIM plates, the poly bleed and pad wiring only. Any pad
 protection on them is outside this IP and must be a bidirectional clamp that
-does not conduct within plus or minus 3.5 V. The summing nodes reach
-plus or minus 1.5 V and the coil terminals plus or minus 3.1 V on PRBS7
-at ff_cold, whose long runs charge the DC blocks, and the DC blocks carry
+does not conduct within plus or minus 4 V. The summing nodes reach
+plus or minus 1.6 V, and the coil terminals plus or minus 3.1 V on PRBS7
+and 3.9 V on the delta-sigma stream at ff_cold, whose long runs charge the DC blocks.
+The DC blocks also carry
 an offset of up to VDD/2 for about 1 us after power-up or a change of the
 mean data level.
 
@@ -139,7 +171,7 @@ The blocks are listed below with the choices that set their figures.
 | Block | Design |
 |-------|--------|
 | `clock_rx` | 50 ohm `res_generic_po` termination, 1 pF MIM coupling, self-biased LVT inverter with a 22 kohm poly feedback resistor, one LVT squaring inverter. LVT devices keep gain at ss, 1.62 V, -40 C, where standard devices have no overdrive at the trip point. |
-| `clock_tree` | one shared inverter, a line branch into the delay line's clock spine and 18 flops, and a retime branch into a star of three equal wires to the drawn retime flops, sized so that both clocks arrive together on their real loads |
+| `clock_tree` | one shared inverter, a line branch into the delay line's clock spine and 18 flops (about 206 fF), and a retime branch into a star of three equal wires to the drawn retime flops (about 115 fF), sized so that the retime clock arrives between D16 and D0, within 2.5 ps of each, at every corner |
 | `tspc_ff` | nine-transistor rising-edge TSPC flop with a static output inverter |
 | `delay_line` | D0 to D16 and a dummy D17, every output carrying a 10 fF tap wire and either a retime flop input or its replica with the drawn flop's input wiring, clock spine of 17 RC segments fed at the D17 end |
 | `retime_ff` | sign and data inverters, four transmission gates, two mirrored TSPC halves on one clock, so `qp` = `d` XOR `sign` and `qn` is its complement. Drawn, 32.0 x 14.0 um. |
@@ -177,44 +209,65 @@ The project needs these tools on the path:
 - `signoff`, the sign-off command of this design flow. Its last line is the
   verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
   failure is on the pending list in `signoff/pending`.
-- ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
+- ngspice 45, Magic, KLayout and Netgen, and the SKY130 PDK under
+  `$PDK_ROOT`.
 - Python 3 with numpy, scipy, pytest, matplotlib and pydsm (the Python port
   of Schreier's Delta-Sigma Toolbox, which builds once Debian's
-  `libopenblas-dev` is installed). `.ci/run` installs all of them.
+  `libopenblas-dev` is installed). `make` sets up the Python environment
+  and stops at once, naming the command, when `libopenblas-dev` is missing.
+  `.ci/run` installs it.
 
 ## 6. Use
 
-`make` writes the data streams and runs the whole chain at typical
-(`prbs`, `fs4`, `notch`, `dsm`), then prints a table of its figures.
+`make` writes the data streams, draws the layouts, and runs the whole
+chain at typical (`prbs`, `fs4`, `notch`, `dsm`), then prints a table of
+its figures.
 
-`make check` is the test command. It builds the streams from source, runs
-pytest, runs `signoff run` on each configuration in `signoff/`, prints
-`signoff/pending` and prints the CPU time of every ngspice run.
+`make check` is the test command. It builds the streams and layouts from
+source, runs pytest, runs `signoff run` on each configuration in
+`signoff/` (`driver`, `retime_ff` and `stepfir`), prints `signoff/pending`
+and prints the wall time of each configuration and the CPU time of every
+ngspice run.
 
-The recorded runs of the design review are `make idle`, `make skew200` and
-`make line`. Their last outputs are kept in `doc/records/`.
+`make layout` draws both blocks into `build/layout/` and writes the
+driver's finger-merged netlist. `make plots` writes the pictures of the
+drawn blocks, `doc/plots/layout_retime_ff.png` and
+`doc/plots/layout_driver.png`, with `scripts/layout_png.py`. The recorded runs of the design review are
+`make idle`, `make skew200`, `make line` and `make crossed`. Their last
+outputs are kept in `doc/records/`.
 
 ## 7. Run time
 
-The plan budgets 2 CPU-seconds per simulated nanosecond. The CPU time of
-each ngspice run in the `make check` run above, with eight runs sharing
-eight cores, is below.
+The plan budgets 2 CPU-seconds per simulated nanosecond. The `make check`
+run of section 2 took 62 minutes on eight cores, for 365 CPU-minutes of
+ngspice, while two to four runs of `make crossed` shared the machine for
+its first 50 minutes. The wall time of each configuration is below.
+
+| Configuration | Wall time | ngspice CPU time |
+|---------------|-----------|------------------|
+| `signoff/driver.toml` (DRC, LVS, four corners, planted fault) | 60 s | 120 s |
+| `signoff/retime_ff.toml` (DRC, LVS, four corners) | 14 s | 47 s |
+| `signoff/stepfir.toml` (every row, planted fault) | 3489 s | 21877 s |
+
+The CPU time of each ngspice run of `stepfir.toml` is below.
 
 | Bench | Simulated | Maximum step | CPU time | Per ns |
 |-------|-----------|--------------|----------|--------|
-| `prbs`, 1.2 GHz | 131 ns | 5 ps | 506 to 569 s | 3.9 to 4.3 s |
-| `prbs`, 1.6 GHz | 98 ns | 5 ps | 267 s | 2.7 s |
-| `fs4` | 62 ns | 10 ps | 191 to 221 s | 3.1 to 3.6 s |
-| `notch` | 2 x 81 ns | 10 ps | 266 to 330 s | 1.6 to 2.0 s |
-| `skew`, per sample | 41 ns | 5 ps | 131 to 181 s | 3.2 to 4.5 s |
-| `dsm` | 457 ns | 10 ps | 640 to 677 s | 1.4 to 1.5 s |
-| `rx_start` | 1.13 us, receiver and tree only | 10 ps | 11 s (tt, alone) | 0.01 s |
-| `rx_loop` | small-signal | | under 1 s | |
+| `prbs`, 1.2 GHz | 131 ns | 5 ps | 721 to 824 s | 5.5 to 6.3 s |
+| `prbs`, 1.6 GHz | 98 ns | 5 ps | 648 to 722 s | 6.6 to 7.4 s |
+| `fs4` | 62 ns | 10 ps | 175 to 223 s | 2.8 to 3.6 s |
+| `notch` | 2 x 81 ns | 10 ps | 435 to 609 s | 2.7 to 3.8 s |
+| `skew`, per sample | 41 ns | 5 ps | 220 to 366 s | 5.4 to 8.9 s |
+| `dsm` | 457 ns | 10 ps | 1553 to 1689 s | 3.4 to 3.7 s |
+| `rx_start` | 1.13 us, receiver, tree and retime flops | 10 ps | 260 to 328 s | 0.2 to 0.3 s |
+| `rx_loop` | small-signal | | 3 to 30 s | |
 
-`prbs`, `fs4` and `skew` are over the budget. Run alone, `fs4` took 113 s
-(1.8 s/ns), so part of the excess is the shared machine. The whole of
-`make check` took 29 minutes on eight cores (162 CPU-minutes) when it had
-the machine to itself.
+Every transient bench is over the budget, and `make check` is over the
+30 minutes aimed at, which is listed as pending. The chain takes the
+driver with its fingers merged, because Magic's flat driver ran the
+driver's own bench 40 to 50 times slower than its schematic. The 20
+mismatch samples of `skew` take a quarter of the CPU time, and `dsm` a
+further 30 %.
 
 ## 8. Open items
 
