@@ -48,7 +48,7 @@ def figures(record):
 
     # Each output edge answers the last stimulus transition of its own
     # direction, which is two bits back at least, so delays of more than a
-    # bit period are still told apart. The lead settles the DC blocks and
+    # bit period are still told apart. The preamble settles the DC blocks and
     # the supplies.
     changes = np.nonzero(np.diff(bits))[0] + 1
     edges, delays = {}, {}

@@ -36,7 +36,7 @@ def retime_bits():
 
 
 def retime_signs():
-    """Sign low over the lead and the first period, high over the second."""
+    """Sign low over the preamble and the first period, high over the second."""
     return np.repeat([0, 1], [RETIME_LEAD + 127, 127])
 
 
