@@ -2,25 +2,16 @@
 # block_driver.py   figures of the driver block bench
 # ----------------------------------------------------------------------
 
-import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from stepfir import measure, stimuli
+from stepfir import measure, post, stimuli
 from stepfir.measure import MeasureError
 
 RECORD = "driver.txt"
 NAMES = ["v(din_p)", "v(din_n)", "v(d_p)", "v(d_n)"]
 GRID_TOLERANCE = 1e-12
-
-
-def emit(name, value):
-    if value is None or not math.isfinite(value):
-        raise MeasureError(f"{name} has no finite value")
-    print(f"{name} = {value:.6g}")
 
 
 def bit_clock(time, source, bits):
@@ -74,20 +65,7 @@ def figures(record):
 
 
 def main(argv):
-    if argv:
-        print("usage: python3 -m stepfir.block_driver", file=sys.stderr)
-        return 2
-    try:
-        where = os.environ.get("SIGNOFF_DIR")
-        if not where:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        record = measure.read_wrdata(Path(where) / RECORD, NAMES)
-        for name, value in figures(record).items():
-            emit(name, value)
-    except MeasureError as error:
-        print(f"block_driver: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.block_main("block_driver", RECORD, NAMES, figures, argv)
 
 
 if __name__ == "__main__":

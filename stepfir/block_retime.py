@@ -2,14 +2,11 @@
 # block_retime.py   figures of the retime flop block bench
 # ----------------------------------------------------------------------
 
-import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from stepfir import measure, stimuli
+from stepfir import measure, post, stimuli
 from stepfir.measure import MeasureError
 
 RECORD = "retime.txt"
@@ -17,12 +14,6 @@ NAMES = ["v(vdd)", "v(vss)", "v(clk)", "v(d)", "v(din_src)", "v(sign)", "v(qp)",
 SAMPLE_AT = 0.6
 DIN_OHM = 200.0
 LATENCIES = range(0, 4)
-
-
-def emit(name, value):
-    if value is None or not math.isfinite(value):
-        raise MeasureError(f"{name} has no finite value")
-    print(f"{name} = {value:.6g}")
 
 
 def charge(time, current, starts, stops):
@@ -116,20 +107,7 @@ def figures(record):
 
 
 def main(argv):
-    if argv:
-        print("usage: python3 -m stepfir.block_retime", file=sys.stderr)
-        return 2
-    try:
-        where = os.environ.get("SIGNOFF_DIR")
-        if not where:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        record = measure.read_wrdata(Path(where) / RECORD, NAMES)
-        for name, value in figures(record).items():
-            emit(name, value)
-    except MeasureError as error:
-        print(f"block_retime: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.block_main("block_retime", RECORD, NAMES, figures, argv)
 
 
 if __name__ == "__main__":

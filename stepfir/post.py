@@ -259,6 +259,20 @@ def idle():
     emit("idle_drv_ua", max(currents) * 1e3)
 
 
+def block_main(bench, record, names, figures, argv):
+    """Entry of a block bench's post: read its record, print its figures."""
+    if argv:
+        print(f"usage: python3 -m stepfir.{bench}", file=sys.stderr)
+        return 2
+    try:
+        for name, value in figures(measure.read_wrdata(folder() / record, names)).items():
+            emit(name, value)
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 BENCHES = {"prbs": prbs, "fs4": fs4, "notch": notch, "skew": skew, "dsm": dsm, "idle": idle}
 
 
