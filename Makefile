@@ -89,7 +89,7 @@ check: stimuli layout test
 # Recorded runs of the design review
 # ----------------------------------------------------------------------
 idle: stimuli
-	( echo "# make idle, $$(date -u +%F), schematic"; \
+	( echo "# make idle, $$(date -u +%F), schematics with the drawn blocks extracted"; \
 	  $(SIM) idle --corner ff_cold ) | tee $(RECORDS)/idle.txt
 
 skew200: stimuli

@@ -1,11 +1,11 @@
-clock receiver and tree on the line and retime flops, arrival, duty and edges
+clock receiver and tree on the line and retime flops, arrival, duty, edges and stopped clock
 * ----------------------------------------------------------------------
 * clock.sp   clock receiver and tree transient
 * ----------------------------------------------------------------------
 
 .param fclk = 1.2e9
 .param tb   = {1/fclk}
-.param tins = 235p
+.param tins = 253p
 .csparam fclk={fclk}
 .csparam supply_param={vdd}
 .include $ROOT/cells/clock_rx.spice
@@ -35,11 +35,14 @@ xdec_clk  vdd_clk  vss_clk  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 xdec_vdd  vdd      vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 xbank_vdd vss      bank_vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1200
 xdamp_vdd vdd      bank_vdd sky130_fd_pr__res_generic_po w=10 l=8 m=40
+xbank_clk vss_clk  bank_clk vss_clk vss_clk sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=300
+xdamp_clk vdd_clk  bank_clk sky130_fd_pr__res_generic_po w=10 l=8 m=10
 
 * ----------------------------------------------------------------------
 * Clock and data
 * ----------------------------------------------------------------------
-vclk     clk_src  0        sin(0 0.632 {fclk})
+* the clock input stops at 30 ns, and the tree must then rest
+bclk     clk_src  0        v = 0.632*sin(2*pi*{fclk}*time)*u(30n-time)
 rclk     clk_src  clk_rf   50
 * din toggles every eight cycles half a period from D0's capture edge, so
 * half the line holds each level and every flop sees data move
@@ -72,7 +75,7 @@ xlp2     qp2      vdd      vss      driver_input
 xln2     qn2      vdd      vss      driver_input
 
 .option klu
-.tran 1p 30n 0 5p
+.tran 1p 50n 0 5p
 .save v(clk_rf) v(clk) v(xline.ck0) v(xline.ck8) v(xline.ck16) v(clk_retime)
 + v(vdd) v(vss) v(vdd_clk) v(vss_clk) i(vsup)
 
@@ -186,6 +189,22 @@ echo "idd_ma = $&idd_ma"
 echo "vdd_clk_ripple_mv = $&vdd_clk_ripple_mv"
 echo "vdd_ripple_mv = $&vdd_ripple_mv"
 echo "ground_split_mv = $&ground_split_mv"
+
+* ----------------------------------------------------------------------
+* Stopped clock
+* ----------------------------------------------------------------------
+* From 10 ns after the input stops, the retime clock must rest at one
+* level: a swing here is the receiver and tree oscillating on their own.
+meas tran idle_high max v(clk_retime)           from=40n to=50n > /dev/null
+meas tran idle_low  min v(clk_retime)           from=40n to=50n > /dev/null
+meas tran idle_clk  avg v(clk)                  from=40n to=50n > /dev/null
+meas tran idle_i    avg i(vsup)                 from=40n to=50n > /dev/null
+let idle_swing_v  = idle_high - idle_low
+let idle_clk_v    = idle_clk
+let idle_idd_ma   = -idle_i*1e3
+echo "idle_swing_v = $&idle_swing_v"
+echo "idle_clk_v = $&idle_clk_v"
+echo "idle_idd_ma = $&idle_idd_ma"
 rusage time
 .endc
 

@@ -9,7 +9,7 @@ dsm: whole chain on a bandpass delta-sigma stream, tone at the load
 * 32 settled lead bits, 512 recorded, 4 of latency
 .param tstop = {tdin + 548*tb}
 
-.tran 10p {tstop} 0 10p
+.tran 10p {tstop} 0 20p
 
 .control
 save v(vdd) v(vdd_drv) v(vss) v(xdut.clk_retime) v(rf_p) v(rf_n)

@@ -8,7 +8,7 @@ fs4: 1100 pattern, output power, supply power and node extremes
 .include $ROOT/build/stim/fs4.inc
 .param tstop = {tdin + 72*tb}
 
-.tran 10p {tstop} 0 10p
+.tran 10p {tstop} 0 20p
 
 .control
 save v(vdd) v(vdd_drv) v(vss) v(vdd_pcb) v(vdrv_pcb) i(vdd) i(vdrv) v(xdut.clk_retime) v(rf_p) v(rf_n)

@@ -10,7 +10,7 @@
 .param s1   = 0
 .param s2   = 0
 * din edges half a period from D0's capture edge at typical
-.param tins = 235p
+.param tins = 253p
 .param tdin = {tins + tb/2}
 * clock runs until tstopclk, which only the idle bench sets
 .param tstopclk = 1
@@ -66,6 +66,11 @@ rload    rf_p     rf_n     100
 .ic v(xdut.d_p0)={vdd/2} v(xdut.d_p1)={vdd/2} v(xdut.d_p2)={vdd/2}
 .ic v(xdut.d_n0)={vdd/2} v(xdut.d_n1)={vdd/2} v(xdut.d_n2)={vdd/2}
 .ic v(l_p0)=0 v(l_p1)=0 v(l_p2)=0 v(l_n0)=0 v(l_n1)=0 v(l_n2)=0 v(rf_p)=0 v(rf_n)=0
+* The retime flops start with complementary outputs, as after any clock
+* edge. The operating point of a stopped TSPC flop has both at one level,
+* and the drivers' cross-couplers then fight the DC blocks' initial charge
+* hard enough at ff_cold that the first time steps collapse.
+.ic v(xdut.qp0)=0 v(xdut.qn0)={vdd} v(xdut.qp1)=0 v(xdut.qn1)={vdd} v(xdut.qp2)=0 v(xdut.qn2)={vdd}
 
 * ----------------------------------------------------------------------
 * Blocks

@@ -9,7 +9,7 @@ idle: driver supply current with the clock stopped, every sign set
 vdin din_src 0 {vdd}
 .param tstop = {tstopclk + 40n}
 
-.tran 10p {tstop} 0 10p
+.tran 10p {tstop} 0 20p
 
 .control
 set wr_singlescale

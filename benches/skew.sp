@@ -8,15 +8,15 @@ skew: path-to-path skew of the driver outputs, 1100 pattern
 .include $ROOT/build/stim/fs4.inc
 .param tstop = {tdin + 48*tb}
 
-.tran 5p {tstop} 0 5p
+.tran 5p {tstop} 0 10p
 
 .control
-save v(vdd) v(xdut.clk_retime)
+save v(vdd) v(vdd_drv) v(vss) v(xdut.clk_retime)
 + v(xdut.d_p0) v(xdut.d_n0) v(xdut.d_p1) v(xdut.d_n1) v(xdut.d_p2) v(xdut.d_n2)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata skew.txt v(vdd) v(xdut.clk_retime)
+wrdata skew.txt v(vdd) v(vdd_drv) v(vss) v(xdut.clk_retime)
 + v(xdut.d_p0) v(xdut.d_n0) v(xdut.d_p1) v(xdut.d_n1) v(xdut.d_p2) v(xdut.d_n2)
 rusage time
 .endc

@@ -26,9 +26,12 @@ xinn     out      in       vss      vss      sky130_fd_pr__nfet_01v8_lvt w=3    
 * ----------------------------------------------------------------------
 * Squaring stage
 * ----------------------------------------------------------------------
-* same LVT ratio as the input stage, so both trip at one level
-xsqp     clk      out      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
 * drives the 30 fF tree input, edges 60 to 110 ps at ss
-xsqn     clk      out      vss      vss      sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsqp     clk      out      vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16
+* N 1.75 times the input stage's ratio: trips below the input stage's rest
+* level, so a stopped clock leaves clk low (0.23 to 0.31 V) rather than at
+* mid-rail, where the stages' gain oscillated through the clock pads;
+* costs 2 to 5 points of duty
+xsqn     clk      out      vss      vss      sky130_fd_pr__nfet_01v8_lvt w=3.5  l=0.15 nf=1  ad=1.015 as=1.015 pd=7.58  ps=7.58
 
 .ends clock_rx

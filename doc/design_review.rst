@@ -136,9 +136,9 @@ design.
        decoupling banks on ``vdd`` and ``vdd_drv``, and pads of their own
        for the receiver and tree. The mechanism and the attempts are in
        the failure log.
-     - ``fs4`` and ``prbs`` print ``vdd_ripple_mv``,
-       ``vdd_drv_ripple_mv`` and ``vss_bounce_mv`` at every corner, and
-       every row runs with the package.
+     - ``prbs``, ``fs4``, ``notch``, ``skew`` and ``dsm`` print
+       ``vdd_ripple_mv``, ``vdd_drv_ripple_mv`` and ``vss_bounce_mv`` at
+       every corner, and every row runs with the package.
    * - L2
      - ``skew_rise_fall`` was met by 1.4 ps at ss_cold, and drawing adds
        output resistance that a capacitance-only extraction omits.
@@ -146,7 +146,11 @@ design.
      - Final stage 1.5 times wider (225/810 um), stage 1 sized for its new
        load, 0.3 ohm of estimated output metal in series at the top level.
      - ``prbs`` at every corner on the drawn blocks, and the driver's own
-       ``skew_rise_fall`` row on its flat extraction.
+       ``skew_rise_fall`` row on its flat extraction. On the schematics
+       (``signoff sim`` of ``prbs`` with the layout keys taken out of a
+       working copy of the configuration, 2026-12-20) it read 6.2, 10.6,
+       12.0 and 3.2 ps at tt, ss_hot, ss_cold and ff_cold, within the 15 ps
+       aimed at before drawing.
    * - L3
      - Rise and fall fitted at the driver outputs book the combiner's
        pattern term as edge asymmetry.
@@ -164,8 +168,16 @@ design.
      - Clock loss and supply order were only run cold.
      - moderate
      - Crossed-corner runs, including the clock stopped at ff, 1.98 V,
-       125 C and the two supplies at opposite ends of their range.
-     - ``make crossed``, recorded in ``doc/records/crossed.txt``.
+       125 C and the two supplies at opposite ends of their range. They
+       found the receiver and tree oscillating with the clock stopped,
+       mended by a squaring stage that rests low and a damped bank on
+       ``vdd_clk``, and the retime flops' outputs collapsing together at
+       125 C once their dynamic nodes leak, which is not mended (failure
+       log).
+     - ``make crossed``, recorded in ``doc/records/crossed.txt``; the
+       project's row ``clock_idle`` (``clock``, every corner) and the row
+       ``retime_hold`` of ``signoff/retime_ff.toml`` (``hold``, every
+       corner, listed as pending).
    * - L6
      - The retime bench kept an untrusted setup sweep and a typed-in
        pattern.

@@ -182,11 +182,94 @@ ngspice deck on the same models and is not kept.
        row is listed as pending.
    * - With the clock input stopped, ``clk_retime`` kept swinging 2.3 V
        peak to peak at 770 to 890 MHz (crossed-corner short runs at ff
-       125 C and ff_cold, 150 ns after the clock stopped).
-     - The receiver rests at its trip point, and its loop closes through the
-       undamped ``vdd_clk`` and ``vss_clk`` bond wires (2 nH in all) against
-       the 20 pF of clock decoupling.
-     - Not mended yet and listed as pending. A damped bank on ``vdd_clk``
-       or a defined idle level in ``clock_rx`` is the cure. With static
-       ``din`` the drivers hold their levels, so the idle current stays at
-       leakage.
+       125 C and ff_cold, 150 ns after the clock stopped). On the ``clock``
+       bench with the clock stopped at 30 ns, ``clk_retime`` swung 2.22 V
+       at ff_cold and 2.10 V at ff 125 C 15 to 30 ns later, and the clock
+       domain drew 2.8 and 3.9 mA, as much as when running.
+     - The receiver rests at its trip point, the squaring stage and the
+       tree at theirs, and the loop of their gain closes through the
+       undamped ``vdd_clk`` and ``vss_clk`` bond wires (2 nH in all)
+       against the 20 pF of clock decoupling, which resonate near 800 MHz.
+     - Two changes, tried one at a time on working copies of the bench at
+       ff_cold. A damped bank on ``vdd_clk`` (100 pF of gate oxide behind
+       4 ohm) alone stopped the oscillation (6.8 mV) but left ``clk`` at
+       0.98 V, mid-rail into the tree. The squaring stage's NMOS 1.75
+       times the input stage's ratio alone made its trip point lower than
+       the input stage's rest level, so a stopped clock leaves ``clk`` low
+       (0.25 V) and the tree at its rails (8.9 mV, 0.97 mA). Both are kept:
+       the bank also cut the ``vdd_clk`` ripple from 115 to 39 mV. Over
+       ff 125 C, ss_cold, sf 125 C, fs -40 C and ss 125 C with low
+       resistors and capacitors the rest swing was at most 7.9 mV and
+       ``clk`` rested at 0.23 to 0.31 V; the duty of ``clk`` moved from 50
+       to 45.5 to 47.7 % and its delay grew by 7 ps. The ``clock`` bench
+       now stops the clock at 30 ns, and the row ``clock_idle`` holds the
+       retime clock's swing 10 to 20 ns later within 0.1 V at every corner.
+   * - The receiver and tree's ground ``vss_clk`` moved 0.73 V peak to peak
+       against ``vss`` at ff_cold on the ``clock`` bench (0.21 to 0.73 V
+       over the corners).
+     - The tree charges the flops' clock pins, whose other plate is the
+       core's ground, so each edge's current leaves the die through one
+       domain's bond wire and returns through the other's: about 16 mA in
+       35 ps through 1 nH.
+     - Not changed, by analysis. The bounce repeats identically every
+       cycle (the clock period spread is 0.3 ps), so it is part of the
+       edges that every timing row measures. Tying the two grounds on the
+       die would bring the drivers' data-dependent ground bounce (80 to
+       150 mV) back into the receiver, the cause of the 134 ps clock
+       movement above. Two bond wires each on ``vdd_clk`` and ``vss_clk``
+       (working copy, ff_cold) lowered it only from 693 to 506 mV, and the
+       pads stay one each. The ``clock`` bench prints it as
+       ``ground_split_mv``.
+   * - With the clock stopped and the dynamic nodes settled, the chain drew
+       37 to 88 mA from ``vdd`` at every corner and 4.75 mA from
+       ``vdd_drv`` at ff 125 C (operating point of the stopped chain, each
+       of the eight sign sets, on a working copy of the ``idle`` bench).
+       The ``idle`` bench itself ends 40 ns after the clock stops, before
+       anything has leaked.
+     - With the clock low, ``z`` in both halves of every retime flop
+       floats and leaks to the same level, so ``qp`` and ``qn`` of each
+       path fall together. The driver then sees equal inputs, and its
+       cross-couplers fight its stage 2 and 3 (10 mA in each stage-3
+       cross-coupler NMOS at ff 125 C), pulling the final PMOS gates 0.15 V
+       below ``vdd_drv``. On the new ``hold`` bench of the drawn flop alone
+       the outputs stay apart for 5 us at tt, ss_cold and ff_cold and fall
+       together at ss_hot (0.057 V apart) and ff 125 C. Resting the clock
+       high instead still gave 20 mA from ``vdd`` at fs -40 C for three
+       sign sets.
+     - Keepers on ``z``, gated so that they never fight stage 3 (PMOS
+       gated by ``clk`` and ``q``, NMOS gated by ``q`` and ``y``), held
+       both outputs at ff 125 C on the schematic and cost 6 to 15 ps of
+       clock-to-q. Drawn, in three ways (both keepers gated; ungated PMOS;
+       NMOS stack of three), each gave 32 bit errors at ss_cold at 1.2 GHz
+       on the ``retime`` bench, DRC and LVS clean: at the failing edges
+       ``x`` reached only 1.06 V at the clock edge, ``y`` fell slowly and
+       the NMOS keeper, still on through ``y``, held ``z`` low. The same
+       slow ``dp`` and ``x`` path limits the 1.6 GHz row. None is kept;
+       the row ``retime_hold`` on the drawn flop is listed as pending until
+       a floorplan with a shorter ``dp`` and ``x`` path takes the keepers.
+   * - With the receiver resting low, ``prbs`` and ``fs4`` at ff_cold
+       stopped with ``Timestep too small`` 2 to 4 ps into the run, with
+       KLU or without and at a 5 ps or 10 ps cap (working copies of the
+       run deck, 2 ns long).
+     - In the operating point the stopped clock leaves both outputs of
+       every retime flop at one level, so each driver's cross-couplers
+       fight, and the drivers, now at their rails, fight the initial
+       conditions that put the DC blocks at their mean charge: 0.85 A
+       through the ``vdd_drv`` bond wires at time zero. Before, the
+       mid-rail clock had left the drivers near mid-rail.
+     - The harness starts the retime flops with complementary outputs
+       (``.ic`` on ``qp`` and ``qn``), as after any clock edge. Every
+       chain bench then started at every corner (3 ns runs of ``prbs``,
+       ``fs4``, ``notch``, ``skew``, ``dsm`` and ``idle``, two mismatch
+       samples each), and ``fs4`` and ``prbs`` at ff_cold ran through
+       with 17.1 dBm, no bit errors and 3.45 ps rise-to-fall skew.
+   * - ``make check`` took 62 minutes on eight cores against 30.
+     - Every chain bench was capped at a 5 or 10 ps time step, and ngspice
+       used its default sparse solver. At the cap nearly every time point
+       is set by the cap, not by the truncation error.
+     - KLU and caps of 10 ps (``prbs``, ``skew``) and 20 ps (``fs4``,
+       ``notch``, ``dsm``, ``idle``). ngspice's analysis time on working
+       copies at tt, two to four runs sharing the machine: ``fs4`` 181 s,
+       132 s with KLU and 96 s with KLU and 20 ps, output power 16.1295
+       and 16.129 dBm; ``prbs`` at 1.2 GHz with KLU 458 s at 5 ps and
+       250 s at 10 ps, ``skew_rise_fall`` 7.038 and 7.049 ps.

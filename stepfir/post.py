@@ -61,14 +61,19 @@ GROUPS = {"rf": ["v(rf_p)", "v(rf_n)"],
 NODES = [name for members in GROUPS.values() for name in members]
 
 
-def supply_ripple(record, inside):
-    """Peak-to-peak ripple of both supplies and the ground bounce on the die."""
+def ripple(record, inside):
+    """Peak-to-peak ripple of both supplies and the ground bounce on the die, in mV."""
     ground = record["v(vss)"][inside]
     core = record["v(vdd)"][inside] - ground
     drive = record["v(vdd_drv)"][inside] - ground
-    emit("vdd_ripple_mv", float(np.ptp(core)) * 1e3)
-    emit("vdd_drv_ripple_mv", float(np.ptp(drive)) * 1e3)
-    emit("vss_bounce_mv", float(np.ptp(ground)) * 1e3)
+    return {"vdd_ripple_mv": float(np.ptp(core)) * 1e3,
+            "vdd_drv_ripple_mv": float(np.ptp(drive)) * 1e3,
+            "vss_bounce_mv": float(np.ptp(ground)) * 1e3}
+
+
+def supply_ripple(record, inside):
+    for name, value in ripple(record, inside).items():
+        emit(name, value)
 
 
 def node_extremes(record, inside):
@@ -193,25 +198,30 @@ def fs4():
 # notch: 7fs/24 residue against the fs/4 output
 # ----------------------------------------------------------------------
 def notch():
-    powers = {}
+    powers, worst = {}, {}
     for name, ratio in (("notch_fs4", 1 / 4), ("notch_7fs24", 7 / 24)):
         record = measure.read_wrdata(folder() / f"{name}.txt",
-                                     ["v(vdd)", "v(xdut.clk_retime)", "v(rf_p)", "v(rf_n)"])
+                                     SUPPLY + ["v(xdut.clk_retime)", "v(rf_p)", "v(rf_n)"])
         time = record["time"]
         _, period, frequency = clock(record)
         stop = time[-1]
         start = stop - 48 * period
         powers[name] = load_dbm(record, frequency * ratio, start, stop)
+        for figure, value in ripple(record, time >= start).items():
+            worst[figure] = max(worst.get(figure, 0.0), value)
     emit("fs4_dbm", powers["notch_fs4"])
     emit("residue_dbm", powers["notch_7fs24"])
     emit("rejection_db", powers["notch_fs4"] - powers["notch_7fs24"])
+    # the worse of the two patterns
+    for figure, value in worst.items():
+        emit(figure, value)
 
 
 # ----------------------------------------------------------------------
 # skew: path-to-path skew of the driver outputs
 # ----------------------------------------------------------------------
 def skew():
-    names = ["v(vdd)", "v(xdut.clk_retime)"] + [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]
+    names = SUPPLY + ["v(xdut.clk_retime)"] + [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]
     record = measure.read_wrdata(folder() / "skew.txt", names)
     edges, period, _ = clock(record)
     start = record["time"][-1] - 24 * period
@@ -219,6 +229,7 @@ def skew():
     for path, mean in means.items():
         print(f"delay_path{path}_ps = {mean * 1e12:.5g}")
     emit("path_skew_ps", spread * 1e12)
+    supply_ripple(record, record["time"] >= start)
 
 
 # ----------------------------------------------------------------------

@@ -115,16 +115,13 @@ The recorded runs of the design review gave the results below.
 
 | Run | Result | Record |
 |-----|--------|--------|
-| `make idle`, ff_cold, first cut | `vdd_drv` current at most 45 uA with the clock stopped, the bleed discharging the DC blocks | `doc/records/idle.txt` |
-| `make line`, tt and ff_cold, first cut | clock reaches D16 first (0.5 ps) and D0 last (4.4 and 4.7 ps), clock-to-q of the three taps within 0.52 and 0.31 ps | `doc/records/line.txt` |
+| `make idle`, ff_cold, this design | `vdd_drv` current from -16 to 4 uA 40 ns after the clock stops, every sign set, the bleed discharging the DC blocks; 0.97 mA from `vdd`, mostly the receiver's self-biased stage | `doc/records/idle.txt` |
+| `make line`, tt and ff_cold, this design | clock reaches D16 first (0.5 ps) and D0 last (4.4 and 4.7 ps), clock-to-q of the three taps within 0.23 and 0.08 ps | `doc/records/line.txt` |
 | `make skew200`, tt, 200 mismatch samples, first cut | mean delay sigma of 1.41, 1.37 and 1.49 ps for paths 0, 1 and 2 (budget 3.5 ps) | `doc/records/skew200.txt` |
-| `make crossed`, this design | every block works at every crossed corner, no bit errors at 1.2 GHz, rise-to-fall skew at most 8.2 ps, output at least 14.9 dBm; the final-stage terminal rows miss with `vdd_drv` at 1.98 V, the 1.6 GHz row misses at ss -40 C, and the receiver and tree oscillate near 800 MHz with the clock input stopped | `doc/records/crossed.txt` |
+| `make crossed`, this design | every block works at every crossed corner at 1.2 GHz: no bit errors, rise-to-fall skew at most 9.1 ps, output at least 14.9 dBm, the receiver and tree at rest within 8 mV with the clock stopped; the final-stage terminal rows miss with `vdd_drv` at 1.98 V, the 1.6 GHz row misses at ss -40 C with `vdd` at 1.62 V (67 errors) and its run at ff 125 C with `vdd` at 1.62 V stopped with `Timestep too small` at 98.7 of 98.7 ns, and the retime flops' outputs collapse with the clock stopped at every 125 C corner | `doc/records/crossed.txt` |
 
-The idle, line and skew200 records are of the first cut and are not yet
-rerun on this design. The crossed record was taken while trial floorplans
-of the retime flop were being built, so its `prbs` and `idle` runs used a
-retime layout that was not kept. It must be run again, and is listed as
-pending.
+The skew200 record is of the first cut and is not yet rerun on this
+design.
 
 ## 3. Ports
 
@@ -153,6 +150,15 @@ only the final-stage terminal rows that also miss on equal supplies.
 `vdd_clk` was only run equal to `vdd`. Every ground pad is bonded to one
 board ground.
 
+With the clock input stopped, the receiver and tree rest low. The retime
+flops keep their outputs apart only while their dynamic nodes hold: for
+5 us at tt, ss_cold and ff_cold, but not at 125 C, where both outputs of
+each flop fall within 5 us and the driver's cross-couplers then draw tens
+of milliamperes from `vdd`. The `hold` bench looks only at 5 us, so the
+time to collapse is not known more closely. Until the flops get keepers
+(listed as pending), a system that stops the clock while hot must also
+take `vdd` down.
+
 The summing nodes and coil terminals swing about 0 V, since the bleed
 resistors hold the summing nodes at ground and every section is DC-blocked.
 They carry MIM plates, the poly bleed and pad wiring only. Any pad
@@ -170,14 +176,14 @@ The blocks are listed below with the choices that set their figures.
 
 | Block | Design |
 |-------|--------|
-| `clock_rx` | 50 ohm `res_generic_po` termination, 1 pF MIM coupling, self-biased LVT inverter with a 22 kohm poly feedback resistor, one LVT squaring inverter. LVT devices keep gain at ss, 1.62 V, -40 C, where standard devices have no overdrive at the trip point. |
+| `clock_rx` | 50 ohm `res_generic_po` termination, 1 pF MIM coupling, self-biased LVT inverter with a 22 kohm poly feedback resistor, one LVT squaring inverter. LVT devices keep gain at ss, 1.62 V, -40 C, where standard devices have no overdrive at the trip point. The squaring inverter's NMOS is 1.75 times the input stage's ratio, so it trips below the input stage's rest level: a stopped clock leaves `clk` low (0.23 to 0.31 V) and the tree at its rails, at a cost of 2 to 5 points of duty. |
 | `clock_tree` | one shared inverter, a line branch into the delay line's clock spine and 18 flops (about 206 fF), and a retime branch into a star of three equal wires to the drawn retime flops (about 115 fF), sized so that the retime clock arrives between D16 and D0, within 2.5 ps of each, at every corner |
 | `tspc_ff` | nine-transistor rising-edge TSPC flop with a static output inverter |
 | `delay_line` | D0 to D16 and a dummy D17, every output carrying a 10 fF tap wire and either a retime flop input or its replica with the drawn flop's input wiring, clock spine of 17 RC segments fed at the D17 end |
 | `retime_ff` | sign and data inverters, four transmission gates, two mirrored TSPC halves on one clock, so `qp` = `d` XOR `sign` and `qn` is its complement. Drawn, 32.0 x 14.0 um. |
 | `driver` | two four-stage tapered chains (2/4, 13.5/27, 78/195, 225/810 um N/P), cross-coupled at stages 2 and 3, final stage on `vdd_drv`, interdigitated final stages in guard rings. Drawn, 174 x 60 um. |
 | `combiner` | per side three sections of C1 (4.05 pF), a 30 pF DC block and an off-core coil, the three C2 merged into 15.6 pF at the summing node, a 10 kohm `res_high_po` bleed to `vss` |
-| `stepfir` | the chain above with 20 pF of MIM on each of `vdd` and `vdd_clk`, 100 pF on `vdd_drv`, and damped banks of gate-oxide capacitance, 400 pF behind 1 ohm on `vdd` and 1 nF behind 0.5 ohm on `vdd_drv` |
+| `stepfir` | the chain above with 20 pF of MIM on each of `vdd` and `vdd_clk`, 100 pF on `vdd_drv`, and damped banks of gate-oxide capacitance, 400 pF behind 1 ohm on `vdd`, 1 nF behind 0.5 ohm on `vdd_drv` and 100 pF behind 4 ohm on `vdd_clk` |
 
 The damping resistors are close to sqrt(L/C) of their bank and bond
 wires, so the package resonance has a Q near 1. Without them the drivers'
