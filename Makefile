@@ -75,14 +75,25 @@ chain: stimuli layout
 test: $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is
+# printed once all have ended; the drawn blocks' two take a few minutes
+# against the chain's half hour.
 check: stimuli layout test
-	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  echo "== signoff run $$config"; \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  echo "== wall time of $$config: $$(( $$(date +%s) - start )) s"; \
-	  $(PYTHON) scripts/cputime.py build/signoff/$$(basename $$config .toml); \
+	@mkdir -p build/check; status=0; pids=""; \
+	configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for config in $$configs; do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config started"; \
+	  ( start=$$(date +%s); code=0; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || code=1; \
+	    echo "== wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	    $(PYTHON) scripts/cputime.py build/signoff/$$name; \
+	    exit $$code ) > build/check/$$name.log 2>&1 & \
+	  pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $$configs; do cat build/check/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # ----------------------------------------------------------------------

@@ -70,7 +70,7 @@ xln2     qn2      vdd      vss      driver_input
 
 * Output before 0.88 us is dropped, because only the edges after the
 * supply reaches 90 % are judged.
-.tran 10p 1.125u 0.88u 10p
+.tran 10p 1.125u 0.88u 20p
 .save v(vdd) v(clk_retime)
 
 .control

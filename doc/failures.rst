@@ -272,4 +272,11 @@ ngspice deck on the same models and is not kept.
        copies at tt, two to four runs sharing the machine: ``fs4`` 181 s,
        132 s with KLU and 96 s with KLU and 20 ps, output power 16.1295
        and 16.129 dBm; ``prbs`` at 1.2 GHz with KLU 458 s at 5 ps and
-       250 s at 10 ps, ``skew_rise_fall`` 7.038 and 7.049 ps.
+       250 s at 10 ps, ``skew_rise_fall`` 7.038 and 7.049 ps. The
+       ``make check`` that followed took 33 minutes, 28 of them for
+       ``stepfir.toml`` after the two drawn blocks' configurations had run
+       one after the other (3 minutes). Then ``rx_start`` went to a 20 ps
+       cap as well (119 to 146 s against 233 to 268 s, start-up 0.03 to
+       0.36 ns against 0.04 to 0.35 ns, the planted receiver fault still
+       225 ns at ss_cold), and ``make check`` runs the three
+       configurations side by side.
