@@ -279,4 +279,6 @@ ngspice deck on the same models and is not kept.
        cap as well (119 to 146 s against 233 to 268 s, start-up 0.03 to
        0.36 ns against 0.04 to 0.35 ns, the planted receiver fault still
        225 ns at ss_cold), and ``make check`` runs the three
-       configurations side by side.
+       configurations side by side. That ``make check`` took 32 minutes,
+       29.3 of them for the configurations, still over the 30 aimed at;
+       listed as pending.

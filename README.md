@@ -38,66 +38,80 @@ from cycle to cycle.
 
 The table below holds every row of the specification with its figure at
 each corner, from the `signoff run` of `make check` on a clean clone of
-commit bdb9896 (2026-12-20, verdict SIGNOFF OPEN). The retime flops and
-drivers are their extracted layouts (the driver with its fingers merged),
-the other blocks are schematics with estimated wire loads, and every
-supply and ground runs through the package. The driver-alone row is from
-`signoff run signoff/driver.toml` in the same `make check`, on Magic's
-flat extraction.
+commit 02f6714 (2026-12-21, `.ci/run`, verdict SIGNOFF OPEN). The retime
+flops and drivers are their extracted layouts (the driver with its
+fingers merged), the other blocks are schematics with estimated wire
+loads, and every supply and ground runs through the package. The
+driver-alone row is from `signoff run signoff/driver.toml` in the same
+`make check`, on Magic's flat extraction.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |-----|-------|----|--------|---------|---------|-------|
 | prbs_errors (bits), extracted | at most 0 | 0 | 0 | 0 | 0 | `prbs` |
 | pout_fs4 (dBm), extracted | at least 10 | 16.13 | 14.78 | 14.87 | 17.12 | `fs4` |
-| notch_7fs24 (dB) | at least 25 | 88.1 | 78.9 | 84.3 | 109.5 | `notch` |
-| skew_rise_fall (ps), extracted | at most 25 | 7.0 | 11.9 | 11.4 | 3.4 | `prbs` |
+| notch_7fs24 (dB) | at least 25 | 83.0 | 89.2 | 78.2 | 86.3 | `notch` |
+| skew_rise_fall (ps), extracted | at most 25 | 7.4 | 11.9 | 11.9 | 3.5 | `prbs` |
 | skew_rise_fall (ps), driver alone into one section | at most 25 | 5.2 | 7.9 | 8.5 | 8.0 | `driver` |
-| skew_paths (ps), worst of 20 samples | at most 20 | 4.76 | | | | `skew` |
+| skew_paths (ps), worst of 20 samples | at most 20 | 4.36 | | | | `skew` |
 | supply_power (mW) | at most 160 | 98.1 | | | | `fs4` |
-| main_tt, main_corners (dBm) | at least 0.9 | 6.88 | 5.49 | 5.57 | 7.92 | `dsm` |
-| rx_stability (deg) | at least 60 | 96.5 | 94.4 | 91.3 | 97.4 | `rx_loop` |
-| rx_startup (ns) | at most 100 | 0.04 | 0.35 | 0.32 | 0.03 | `rx_start` |
+| main_tt, main_corners (dBm) | at least 0.9 | 6.87 | 5.48 | 5.57 | 7.92 | `dsm` |
+| rx_stability (deg) | at least 60 | 94.3 | 93.1 | 90.2 | 96.4 | `rx_loop` |
+| rx_startup (ns) | at most 100 | 0.03 | 0.04 | 0.36 | 0.03 | `rx_start` |
 | prbs_1g6 (bits), stretch | at most 0 | 0 | | | | `prbs` at 1.6 GHz |
-| drain_efficiency (%), stretch | at least 40 | 53.7 | | | | `fs4` |
+| drain_efficiency (%), stretch | at least 40 | 53.6 | | | | `fs4` |
 | sndr (dB), model | at least 55 | not built | | | | `model` |
 | model_agreement (dB) | at most 1 | not built | | | | `model` |
 | logic and flow rows | | not built | | | | `logic`, `logic_reset`, `flow` |
 
+On the schematics (no layout keys, a working copy of the configuration,
+`signoff sim` of `prbs` on 2026-12-20) `skew_rise_fall` read 6.2, 10.6,
+12.0 and 3.2 ps at tt, ss_hot, ss_cold and ff_cold.
+
 The rows of the project's own are below, from the same run. The
-final-stage terminal rows are not met and are listed in `signoff/pending`
-with their cause and attempts. The kit states its 1.8 V models valid up
-to 1.95 V across drain and source and for 0.3 V of junction forward bias.
-The specification runs them at up to 1.98 V, so the rows hold the final
-stage to 1.98 V.
+final-stage terminal rows, the 1.6 GHz row and the stopped-clock hold
+row are not met and are listed in `signoff/pending` with their cause and
+attempts. The kit states its 1.8 V models valid up to 1.95 V across drain
+and source and for 0.3 V of junction forward bias. The specification runs
+them at up to 1.98 V, so the rows hold the final stage to 1.98 V.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |-----|-------|----|--------|---------|---------|-------|
-| retime_margin (bits), 1.6 GHz | at most 0 | 0 | 0 | 78 | 0 | `prbs` |
+| retime_margin (bits), 1.6 GHz | at most 0 | 0 | 0 | 69 | 0 | `prbs` |
 | retime_errors (bits), flop alone | at most 0 | 0 | 0 | 0 | 0 | `retime` |
+| retime_hold (V), flop alone, clock stopped 5 us | at least 1.45 | 1.80 | 0.06 | 1.62 | 1.98 | `hold` |
+| clock_idle (mV), clock stopped | at most 100 | 6.5 | 5.8 | 5.7 | 7.7 | `clock` |
 | drv_stress_prbs (V) | at most 1.98 | 2.07 | 1.92 | 2.01 | 2.21 | `prbs` |
 | drv_forward_prbs (V) | at most 0.3 | 0.26 | 0.28 | 0.38 | 0.19 | `prbs` |
 | drv_stress_fs4 (V) | at most 1.98 | 1.82 | 1.65 | 1.65 | 2.00 | `fs4` |
-| drv_forward_fs4 (V) | at most 0.3 | 0.02 | 0.03 | 0.02 | 0.01 | `fs4` |
-| drv_stress_dsm (V) | at most 1.98 | 2.16 | 1.99 | 2.11 | 2.27 | `dsm` |
-| drv_forward_dsm (V) | at most 0.3 | 0.37 | 0.38 | 0.51 | 0.27 | `dsm` |
-| rf_swing_low, rf_swing_high (V), fs/4 | -2 to 2 | -1.42, 1.47 | -1.24, 1.29 | -1.27, 1.30 | -1.60, 1.62 | `fs4` |
-| coil_swing_low, coil_swing_high (V), fs/4 | -2 to 2 | -1.27, 1.28 | -1.11, 1.10 | -1.11, 1.11 | -1.40, 1.40 | `fs4` |
-| coil_swing_prbs_low, _high (V) | -3.5 to 3.5 | -2.69, 2.73 | -2.39, 2.42 | -2.45, 2.48 | -3.02, 3.06 | `prbs` |
+| drv_forward_fs4 (V) | at most 0.3 | 0.02 | 0.02 | 0.02 | 0.01 | `fs4` |
+| drv_stress_dsm (V) | at most 1.98 | 2.16 | 1.99 | 2.10 | 2.25 | `dsm` |
+| drv_forward_dsm (V) | at most 0.3 | 0.37 | 0.38 | 0.51 | 0.26 | `dsm` |
+| rf_swing_low, rf_swing_high (V), fs/4 | -2 to 2 | -1.42, 1.47 | -1.24, 1.28 | -1.27, 1.30 | -1.59, 1.62 | `fs4` |
+| coil_swing_low, coil_swing_high (V), fs/4 | -2 to 2 | -1.27, 1.27 | -1.11, 1.10 | -1.11, 1.11 | -1.45, 1.45 | `fs4` |
+| coil_swing_prbs_low, _high (V) | -3.5 to 3.5 | -2.69, 2.72 | -2.39, 2.42 | -2.45, 2.48 | -3.02, 3.06 | `prbs` |
 
 The same run printed the figures below, which no row holds.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Bench |
 |--------|----|--------|---------|---------|-------|
-| `vdd` ripple, PRBS7 (mV peak to peak) | 130 | 105 | 86 | 161 | `prbs` |
-| `vdd_drv` ripple, PRBS7 (mV peak to peak) | 145 | 145 | 125 | 165 | `prbs` |
-| `vss` bounce, PRBS7 (mV peak to peak) | 100 | 79 | 83 | 149 | `prbs` |
-| `vdd_drv` ripple, fs/4 (mV peak to peak) | 88 | 79 | 66 | 102 | `fs4` |
-| `vdd_drv` power, fs/4 (mW) | 76.4 | 58.8 | 57.8 | 93.0 | `fs4` |
-| `vdd` power, fs/4 (mW) | 21.6 | 17.4 | 15.9 | 27.0 | `fs4` |
-| rise-to-fall skew at the final-stage gates (ps) | 1.4 | 2.8 | 4.1 | 0.6 | `prbs` |
+| `vdd` ripple, PRBS7 (mV peak to peak) | 131 | 104 | 85 | 160 | `prbs` |
+| `vdd_drv` ripple, PRBS7 (mV peak to peak) | 145 | 145 | 125 | 164 | `prbs` |
+| `vss` bounce, PRBS7 (mV peak to peak) | 102 | 79 | 85 | 156 | `prbs` |
+| `vdd_drv` ripple, fs/4 (mV peak to peak) | 88 | 79 | 66 | 101 | `fs4` |
+| `vdd_drv` ripple, worse of the notch patterns (mV peak to peak) | 88 | 79 | 66 | 101 | `notch` |
+| `vdd_drv` ripple, delta-sigma (mV peak to peak) | 152 | 143 | 128 | 174 | `dsm` |
+| `vdd_drv` ripple, 1100 pattern, 20 mismatch samples (mV peak to peak) | 89 to 92 | | | | `skew` |
+| `vdd_drv` power, fs/4 (mW) | 76.4 | 58.8 | 57.8 | 93.1 | `fs4` |
+| `vdd` power, fs/4 (mW) | 21.7 | 17.5 | 16.0 | 27.1 | `fs4` |
+| rise-to-fall skew at the final-stage gates (ps) | 1.4 | 2.6 | 4.7 | 0.6 | `prbs` |
 | peak coil current, PRBS7 (mA) | 46.7 | 41.2 | 42.8 | 52.4 | `prbs` |
-| driver outputs lowest and highest, PRBS7 (V) | -0.21, 2.10 | -0.25, 1.91 | -0.33, 2.01 | -0.17, 2.23 | `prbs` |
-| coil terminals lowest and highest, delta-sigma (V) | -3.58, 3.59 | -3.20, 3.20 | -3.31, 3.32 | -3.84, 3.86 | `dsm` |
+| driver outputs lowest and highest, PRBS7 (V) | -0.20, 2.07 | -0.24, 1.91 | -0.33, 2.01 | -0.17, 2.23 | `prbs` |
+| coil terminals lowest and highest, delta-sigma (V) | -3.58, 3.59 | -3.20, 3.20 | -3.31, 3.32 | -3.88, 3.82 | `dsm` |
+| clock insertion delay to D0 (ps) | 253 | 331 | 308 | 198 | `clock` |
+| duty of the receiver output `clk` (%) | 47.0 | 46.1 | 47.7 | 47.1 | `clock` |
+| `clk` at rest with the clock stopped (V) | 0.23 | 0.23 | 0.30 | 0.25 | `clock` |
+| `vss_clk` against `vss` (mV peak to peak) | 393 | 216 | 283 | 693 | `clock` |
+| `vdd_clk` ripple (mV peak to peak) | 34 | 32 | 31 | 39 | `clock` |
 
 The rise-to-fall skew at the driver outputs is mostly the pattern term of
 the combiner, not edge asymmetry. PRBS7 (x^7 + x^6 + 1) obeys
@@ -231,7 +245,8 @@ its figures.
 
 `make check` is the test command. It builds the streams and layouts from
 source, runs pytest, runs `signoff run` on each configuration in
-`signoff/` (`driver`, `retime_ff` and `stepfir`), prints `signoff/pending`
+`signoff/` (`driver`, `retime_ff` and `stepfir`) side by side, prints
+their logs (also kept in `build/check/`), prints `signoff/pending`
 and prints the wall time of each configuration and the CPU time of every
 ngspice run.
 
@@ -244,36 +259,42 @@ outputs are kept in `doc/records/`.
 
 ## 7. Run time
 
-The plan budgets 2 CPU-seconds per simulated nanosecond. The `make check`
-run of section 2 took 62 minutes on eight cores, for 365 CPU-minutes of
-ngspice, while two to four runs of `make crossed` shared the machine for
-its first 50 minutes. The wall time of each configuration is below.
+The plan budgets 2 CPU-seconds per simulated nanosecond. `make check` in
+the `.ci/run` of section 2 took 32 minutes on eight cores: 1.4 minutes
+for the Python environment, 0.7 minutes for the streams, layouts and the
+merged driver, 0.7 minutes of pytest, and 29.3 minutes for the three
+configurations, which run side by side. That is over the 30 minutes
+aimed at, which is listed as pending. The wall time of each configuration
+is below.
 
 | Configuration | Wall time | ngspice CPU time |
 |---------------|-----------|------------------|
-| `signoff/driver.toml` (DRC, LVS, four corners, planted fault) | 60 s | 120 s |
-| `signoff/retime_ff.toml` (DRC, LVS, four corners) | 14 s | 47 s |
-| `signoff/stepfir.toml` (every row, planted fault) | 3489 s | 21877 s |
+| `signoff/driver.toml` (DRC, LVS, four corners, planted fault) | 228 s | 189 s |
+| `signoff/retime_ff.toml` (DRC, LVS, four corners of two benches) | 226 s | 164 s |
+| `signoff/stepfir.toml` (every row, planted fault) | 1756 s | 10347 s |
 
-The CPU time of each ngspice run of `stepfir.toml` is below.
+The CPU time of each ngspice run of `stepfir.toml` is below, with eight
+runs sharing the eight cores. With fewer runs beside it a run is faster:
+`fs4` at tt took 96 s on a working copy with three other runs on the
+machine, against 198 s here.
 
 | Bench | Simulated | Maximum step | CPU time | Per ns |
 |-------|-----------|--------------|----------|--------|
-| `prbs`, 1.2 GHz | 131 ns | 5 ps | 721 to 824 s | 5.5 to 6.3 s |
-| `prbs`, 1.6 GHz | 98 ns | 5 ps | 648 to 722 s | 6.6 to 7.4 s |
-| `fs4` | 62 ns | 10 ps | 175 to 223 s | 2.8 to 3.6 s |
-| `notch` | 2 x 81 ns | 10 ps | 435 to 609 s | 2.7 to 3.8 s |
-| `skew`, per sample | 41 ns | 5 ps | 220 to 366 s | 5.4 to 8.9 s |
-| `dsm` | 457 ns | 10 ps | 1553 to 1689 s | 3.4 to 3.7 s |
-| `rx_start` | 1.13 us, receiver, tree and retime flops | 10 ps | 260 to 328 s | 0.2 to 0.3 s |
-| `rx_loop` | small-signal | | 3 to 30 s | |
+| `prbs`, 1.2 GHz | 131 ns | 10 ps | 372 to 409 s | 2.8 to 3.1 s |
+| `prbs`, 1.6 GHz | 99 ns | 10 ps | 192 to 263 s | 1.9 to 2.7 s |
+| `fs4` | 62 ns | 20 ps | 186 to 218 s | 3.0 to 3.5 s |
+| `notch` | 2 x 81 ns | 20 ps | 232 to 309 s | 1.4 to 1.9 s |
+| `skew`, per sample | 41 ns | 10 ps | 82 to 99 s | 2.0 to 2.4 s |
+| `dsm` | 457 ns | 20 ps | 659 to 881 s | 1.4 to 1.9 s |
+| `clock` | 50 ns | 5 ps | 153 to 168 s | 3.1 to 3.4 s |
+| `rx_start` | 1.13 us, receiver, tree and retime flops | 20 ps | 114 to 146 s | 0.1 s |
+| `rx_loop` | small-signal | | 2 to 4 s | |
 
-Every transient bench is over the budget, and `make check` is over the
-30 minutes aimed at, which is listed as pending. The chain takes the
-driver with its fingers merged, because Magic's flat driver ran the
-driver's own bench 40 to 50 times slower than its schematic. The 20
-mismatch samples of `skew` take a quarter of the CPU time, and `dsm` a
-further 30 %.
+The benches use KLU and caps of 10 or 20 ps on the time step (the failure
+log gives the runs that chose them). The chain takes the driver with its
+fingers merged, because Magic's flat driver ran the driver's own bench 40
+to 50 times slower than its schematic. The 20 mismatch samples of `skew`
+take a sixth of the CPU time, and `dsm` 30 %.
 
 ## 8. Open items
 
