@@ -50,11 +50,16 @@ build/layout/%.gds: layout/%.tcl
 	  { cat build/layout.$*.log; exit 1; }
 	@test -s $@ || { echo "make: $< wrote no $@" >&2; exit 1; }
 
-# pictures of the drawn blocks, committed in doc/plots; KLayout's Python module
-plots: $(LAYOUTS)
+# pictures of the drawn blocks (KLayout's Python module) and of the
+# chain's prbs and fs4 runs at typical, committed in doc/plots
+plots: $(LAYOUTS) $(MERGED) stimuli
 	for cell in retime_ff driver; do \
 	  $${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; \
 	done
+	$(SIM) prbs --corner tt --out build/plots/prbs
+	$(SIM) fs4 --corner tt --out build/plots/fs4
+	$(PYTHON) scripts/plots.py --prbs build/plots/prbs/spec/prbs/tt/prbs.txt \
+	  --fs4 build/plots/fs4/spec/fs4/tt/fs4.txt --run "make plots, tt, extracted"
 
 # the chain simulates the driver with its parallel fingers merged
 $(MERGED): build/layout/driver.gds scripts/merge_fingers.py cells/driver.spice
@@ -75,12 +80,13 @@ chain: stimuli layout
 test: $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, which is
-# printed once all have ended; the drawn blocks' two take a few minutes
-# against the chain's half hour.
-check: stimuli layout test
+# The configurations and pytest run side by side, each into its own log,
+# which is printed once all have ended. The drawn blocks' configurations
+# and the tests take a few minutes against the chain's half hour.
+check: stimuli layout $(VENV)/bin/python
 	@mkdir -p build/check; status=0; pids=""; \
 	configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	( $(PYTHON) -m pytest -q tests ) > build/check/pytest.log 2>&1 & pids="$$!"; \
 	for config in $$configs; do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config started"; \
@@ -93,6 +99,7 @@ check: stimuli layout test
 	  pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "== pytest"; cat build/check/pytest.log; \
 	for config in $$configs; do cat build/check/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -114,8 +121,12 @@ line: $(VENV)/bin/python
 crossed: stimuli layout
 	bash scripts/crossed.sh build/crossed
 
-spectrum:
-	@echo "make spectrum: the model is not built yet, see signoff/pending" >&2; exit 1
+# Long model records. The model bench fits the drawn blocks at every
+# corner, then scripts/spectrum.py runs the model on those fits.
+spectrum: stimuli layout
+	$(SIM) model --corner tt,ss_hot,ss_cold,ff_cold --out build/spectrum/sim
+	( echo "# make spectrum, $$(date -u +%F), model fitted to the extracted retime flop and driver"; \
+	  $(PYTHON) scripts/spectrum.py build/spectrum/sim/spec/model --run "make spectrum" ) | tee $(RECORDS)/spectrum.txt
 
 clean:
-	rm -rf build/signoff build/stim build/layout build/extracted build/merged
+	rm -rf build/signoff build/stim build/layout build/extracted build/merged build/spectrum build/plots

@@ -33,8 +33,8 @@ xdec     vdd      vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11  $ 20 pF, a
 * ----------------------------------------------------------------------
 bclk     clk_src  0        v = {vdd/2}*(1 + sin(2*pi*{fclk}*time)*u({tstopclk}-time)) - {vdd/2}*u(time-{tstopclk})
 rclk     clk_src  clk_pad  50
-xc1p     clk_b    clk_pad  vdd  vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc1n     clk_b    clk_pad  vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1p     clk_b    clk_pad  vdd  vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xc1n     clk_b    clk_pad  vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xc2p     clk      clk_b    vdd  vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ a third of the tree's retime branch
 xc2n     clk      clk_b    vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -50,10 +50,10 @@ rsign    sign_src sign     200
 * Flop and its next stage
 * ----------------------------------------------------------------------
 xdut     d sign clk qp qn vdd vss retime_ff
-xlpp     op       qp       vdd  vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlpn     op       qp       vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlnp     on       qn       vdd  vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlnn     on       qn       vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpp     op       qp       vdd  vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlpn     op       qp       vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlnp     on       qn       vdd  vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlnn     on       qn       vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * steps grow once the clock has stopped
 .tran 10p {tstop} 0 100p

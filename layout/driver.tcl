@@ -7,23 +7,23 @@
 # ----------------------------------------------------------------------
 # Total width (um) and fingers of each device of the P chain, as in the
 # schematic. The N chain is its mirror image. The final NMOS is drawn as
-# 50 fingers of 4.5 um, because the final stages pair their fingers round
-# each drain and so need an even count (the schematic has 45 of 5 um).
+# 100 fingers of 4.5 um, because the final stages pair their fingers round
+# each drain and so need an even count (the schematic has 90 of 5 um).
 array set width {
-    1n   2      1p   4
-    2n   13.5   2p   27
-    3n   78     3p   195
-    4n   225    4p   810
-    c2n  3.4    c2p  6.8
-    c3n  20     c3p  48
+    1n   3      1p   6
+    2n   27     2p   54
+    3n   156    3p   390
+    4n   450    4p   1620
+    c2n  6.8    c2p  13.6
+    c3n  40     c3p  96
 }
 array set fingers {
     1n   1      1p   1
-    2n   3      2p   6
-    3n   13     3p   39
-    4n   50     4p   162
-    c2n  1      c2p  1
-    c3n  5      c3p  12
+    2n   6      2p   12
+    3n   26     3p   78
+    4n   100    4p   324
+    c2n  2      c2p  2
+    c3n  10     c3p  24
 }
 
 # ----------------------------------------------------------------------

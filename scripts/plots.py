@@ -38,18 +38,24 @@ def fs4_plot(record_path, out, run):
 
 
 def prbs_plot(record_path, out, run):
-    names = [f"v(xdut.d_{s}{p})" for p in PATHS for s in "pn"]
+    """Eye of the differential driver outputs over two clock periods."""
+    names = ["v(vdd)", "v(xdut.clk_retime)"] + [f"v(xdut.d_{s}{p})" for p in PATHS for s in "pn"]
     record = measure.read_wrdata(record_path, names)
-    time = record["time"] * 1e9
-    show = (time > 40) & (time < 60)
-    figure, axis = plt.subplots(figsize=(7, 3.5))
-    for path in PATHS:
-        axis.plot(time[show], record[f"v(xdut.d_p{path})"][show] - record[f"v(xdut.d_n{path})"][show],
-                  label=f"path {path}")
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("d_p - d_n (V)")
-    axis.legend(loc="upper right", fontsize=8)
-    figure.suptitle(f"PRBS7, differential driver outputs ({run}, scripts/plots.py)", fontsize=9)
+    time = record["time"]
+    vdd = float(np.median(record["v(vdd)"]))
+    edges, _ = measure.crossings(time, record["v(xdut.clk_retime)"], vdd / 2)
+    period = float(np.median(np.diff(edges)))
+    figure, axes = plt.subplots(1, len(PATHS), figsize=(9, 3.2), sharey=True)
+    for axis, path in zip(axes, PATHS):
+        output = record[f"v(xdut.d_p{path})"] - record[f"v(xdut.d_n{path})"]
+        # every other edge after the preamble starts one trace
+        for edge in edges[24:-3:2]:
+            inside = (time >= edge) & (time <= edge + 2 * period)
+            axis.plot((time[inside] - edge) * 1e12, output[inside], color="C0", linewidth=0.4, alpha=0.5)
+        axis.set_title(f"path {path}", fontsize=8)
+        axis.set_xlabel("time from the retime clock edge (ps)")
+    axes[0].set_ylabel("d_p - d_n (V)")
+    figure.suptitle(f"PRBS7 eye at the driver outputs ({run}, scripts/plots.py)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

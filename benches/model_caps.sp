@@ -1,0 +1,60 @@
+model_caps: driver output capacitance and saturation current, combiner capacitors
+* ----------------------------------------------------------------------
+* model_caps.sp   driver and combiner figures of the model
+* ----------------------------------------------------------------------
+
+* ----------------------------------------------------------------------
+* Driver held at each level
+* ----------------------------------------------------------------------
+* Each output is held by a source at its own level, so the final stage
+* carries no current and the source reads the drain's capacitance. The
+* on device returns the test current to its rail, so this driver has
+* stiff supplies: a package in that path reads as reactance at 300 MHz
+* and swamps the 1 pF.
+vref     vref     0        {vdd}
+vip      ip       0        {vdd}
+vin      in       0        0
+xdrv     ip       in       op    on   vref  vref  0  driver
+vop      op       0        dc {vdd}  ac 1
+von      on       0        dc 0      ac 1
+
+* ----------------------------------------------------------------------
+* Driver shorted to the other rail, supplies through the package
+* ----------------------------------------------------------------------
+* Each final device then carries its saturation current with the whole
+* supply across it, as at the start of an edge into C1.
+vdd      vdd_pcb  0        {vdd}
+vdrv     vdrv_pcb 0        {vdd}
+lpkg_vdd vdd_pcb  vdd_bw   0.5n
+rpkg_vdd vdd_bw   vdd      0.1
+lpkg_drv vdrv_pcb vdrv_bw  0.25n
+rpkg_drv vdrv_bw  vdd_drv  0.05
+xsat     ip       in       sp    sn   vdd  vdd_drv  0  driver
+vsat_p   sp       0        dc 0
+vsat_n   sn       0        dc {vdd}
+
+* ----------------------------------------------------------------------
+* Combiner capacitors as in the combiner
+* ----------------------------------------------------------------------
+vc1      c1       0        dc 0.9 ac 1
+xc1      c1       0        sky130_fd_pr__cap_mim_m3_1 w=22.46 l=22.46 mult=3  m=3
+vcb      cb       0        dc 0.9 ac 1
+xcb      cb       0        sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 mult=18 m=18
+vc2      c2       0        dc 0   ac 1
+xc2      c2       0        sky130_fd_pr__cap_mim_m3_1 w=29.29 l=29.29 mult=9  m=9
+
+.control
+op
+let isat_up = abs(i(vsat_p))
+let isat_dn = abs(i(vsat_n))
+print isat_up isat_dn
+ac lin 1 300meg 300meg
+let w = 2*pi*300e6
+let cout_high = -imag(i(vop))/w
+let cout_low  = -imag(i(von))/w
+let c1  = -imag(i(vc1))/w
+let cb  = -imag(i(vcb))/w
+let c2  = -imag(i(vc2))/w
+print cout_high cout_low c1 cb c2
+.endc
+.end

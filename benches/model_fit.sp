@@ -1,0 +1,95 @@
+model_fit: retime flop and driver into resistors, then into C1, switch of the model
+* ----------------------------------------------------------------------
+* model_fit.sp   switch fit of the drawn retime flop and driver
+* ----------------------------------------------------------------------
+
+.param fclk  = 1.2e9
+.param tb    = {1/fclk}
+.param tins  = 100p
+.param tdin  = {tins + tb/2}
+.param rload = 100
+.include fit.inc
+
+* ----------------------------------------------------------------------
+* Supplies through the package
+* ----------------------------------------------------------------------
+* The chip's pads, decoupling and damped banks, so the switch is fitted
+* on quiet rails. With one wire and 10 pF, vdd rang from 1.33 to 1.93 V
+* at ss_hot and moved single edges by 400 ps.
+.param lbond    = 1n
+.param rbond    = 0.2
+.param pads_vdd = 2
+.param pads_drv = 4
+.param pads_vss = 6
+vdd       vdd_pcb  0        {vdd}
+vdrv      vdrv_pcb 0        {vdd}
+lpkg_vdd  vdd_pcb  vdd_bw   {lbond/pads_vdd}
+rpkg_vdd  vdd_bw   vdd      {rbond/pads_vdd}
+lpkg_drv  vdrv_pcb vdrv_bw  {lbond/pads_drv}
+rpkg_drv  vdrv_bw  vdd_drv  {rbond/pads_drv}
+lpkg_vss  0        vss_bw   {lbond/pads_vss}
+rpkg_vss  vss_bw   vss      {rbond/pads_vss}
+xdec_vdd  vdd      vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11   $ 20 pF
+xdec_drv  vdd_drv  vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56   $ 100 pF
+xbank_vdd vss      bank_vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1200  $ 400 pF
+xdamp_vdd vdd      bank_vdd sky130_fd_pr__res_generic_po w=10 l=8 m=40                                     $ 1 ohm
+xbank_drv vss      bank_drv vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3000  $ 1 nF
+xdamp_drv vdd_drv  bank_drv sky130_fd_pr__res_generic_po w=10 l=8 m=80                                     $ 0.5 ohm
+
+* ----------------------------------------------------------------------
+* Clock, sine from 50 ohm into two buffers
+* ----------------------------------------------------------------------
+vclk     clk_src  0        sin({vdd/2} {vdd/2} {fclk})
+rclk     clk_src  clk_pad  50
+xc1p     clk_b    clk_pad  vdd  vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc1n     clk_b    clk_pad  vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2p     clk_buf  clk_b    vdd  vdd  sky130_fd_pr__pfet_01v8 l=0.15 w=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xc2n     clk_buf  clk_b    vss  vss  sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cstar_a  clk_buf  vss      7.5f
+rstar    clk_buf  clk      25
+cstar_b  clk      vss      7.5f
+
+* ----------------------------------------------------------------------
+* Flop, driver and resistive load
+* ----------------------------------------------------------------------
+* A line flop on the same clock launches the data, so it reaches the
+* retime flop a clock-to-q after the edge, as a tap does in the chain.
+* 100 ohm to each rail is 50 ohm to mid-rail, about the current that a
+* driver delivers into its section at 300 MHz. The load has no capacitor,
+* so the output follows the switch within the driver's own RC.
+rdin     din_src  dl       200
+xline    dl       clk      d     vdd  vss  tspc_ff
+vsign    sign     0        0
+xrt      d        sign     clk   qp   qn   vdd  vss  retime_ff
+cwp      qp       vss      5f   $ wire to the driver, estimated
+cwn      qn       vss      5f
+xdrv     qp       qn       op    on   vdd  vdd_drv  vss  driver
+rup_p    vdd_drv  op       {rload}
+rdn_p    op       vss      {rload}
+rup_n    vdd_drv  on       {rload}
+rdn_n    on       vss      {rload}
+
+* A second path into the same resistors and the combiner's C1 gives the
+* current that the switch delivers into C1 while its gate still ramps.
+xrtc     d        sign     clk   qpc  qnc  vdd  vss  retime_ff
+cwpc     qpc      vss      5f
+cwnc     qnc      vss      5f
+xdrvc    qpc      qnc      opc   onc  vdd  vdd_drv  vss  driver
+rupc_p   vdd_drv  opc      {rload}
+rdnc_p   opc      vss      {rload}
+rupc_n   vdd_drv  onc      {rload}
+rdnc_n   onc      vss      {rload}
+xc1_p    opc      vss      sky130_fd_pr__cap_mim_m3_1 w=22.46 l=22.46 mult=3 m=3   $ C1 as in the combiner
+xc1_n    onc      vss      sky130_fd_pr__cap_mim_m3_1 w=22.46 l=22.46 mult=3 m=3
+
+.tran 2p {tstop} 0 2p
+
+.control
+save v(clk) v(op) v(on) v(opc) v(onc) v(vdd_drv) v(vss) v(vdd) v(xdrv.p3) v(xdrv.n3)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata fit.txt v(clk) v(op) v(on) v(opc) v(onc) v(vdd_drv) v(vss) v(vdd) v(xdrv.p3) v(xdrv.n3)
+rusage time
+.endc
+.end

@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# spectrum.py   long model records at every corner and sign set
+# ----------------------------------------------------------------------
+
+import argparse
+import itertools
+import math
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from stepfir import FS, dsm, fir, model_run, patterns  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+SETS = list(itertools.product((1, -1), repeat=3))
+LEAD = 2048
+TONE_COUNT = 480        # whole periods of every multiple of fs/48
+SETTLE = 4096
+
+
+def label(signs):
+    return "".join("+" if sign > 0 else "-" for sign in signs)
+
+
+def tone_bits(ratio, count=TONE_COUNT):
+    """1 where cos(2 pi ratio n + pi/96) is positive, as the logic bench."""
+    n = np.arange(count)
+    return (np.cos(2 * math.pi * ratio * n + math.pi / 96) > 0).astype(int)
+
+
+def tone_level(binary, fit, folder, name, ratio, signs):
+    bits = tone_bits(ratio)
+    output = model_run.run(binary, fit, model_run.circular(bits, len(bits)), folder, name,
+                           signs=signs, lead=len(bits))
+    return model_run.tone_dbm(output[:, 0], ratio * FS, 4)
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+def long_run(job):
+    """In-band SNDR of the long record at one corner and sign set."""
+    corner, signs, binary, fit, stream_path, folder = job
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stream = np.loadtxt(stream_path, dtype=int)
+    output = model_run.run(binary, fit, model_run.circular(stream, LEAD), folder, "dsm", signs=signs, lead=LEAD)
+    if corner == "tt" and signs == (1, 1, 1):
+        np.save(folder / "dsm_output.npy", output[:, 0])
+    return corner, signs, model_run.inband_sndr(output[:, 0], len(stream), 4)
+
+
+def short_run(job):
+    """fs/4 output of every sign set, and each set's notch depth at its own zeros."""
+    corner, binary, fit, folder = job
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    reference = tone_level(binary, fit, folder, "reference", 0.25, (1, 1, 1))
+    rows = {}
+    for signs in SETS:
+        pout = tone_level(binary, fit, folder, "fs4", 0.25, signs)
+        depths = [(zero, reference - tone_level(binary, fit, folder, "notch", zero / FS, signs))
+                  for zero in fir.zeros(signs)]
+        rows[signs] = (pout, depths)
+    return corner, rows
+
+
+# ----------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------
+def spectrum_plot(output, count, out, run):
+    spectrum = np.abs(np.fft.rfft(output)) / len(output) * 2
+    frequency = np.arange(len(spectrum)) * FS / count
+    level = 10 * np.log10(np.maximum(spectrum, 1e-12) ** 2 / 2 / 100 / 1e-3)
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5))
+    wide = (frequency > 0) & (frequency < FS / 2)
+    axes[0].plot(frequency[wide] / 1e6, level[wide], linewidth=0.3)
+    axes[0].set_ylabel("dBm a bin")
+    near = np.abs(frequency - FS / 4) < 10e6
+    axes[1].plot((frequency[near] - FS / 4) / 1e6, level[near], linewidth=0.6)
+    axes[1].axvspan(-2.5, 2.5, alpha=0.15)
+    axes[1].set_xlabel("offset from 300 MHz (MHz)")
+    axes[1].set_ylabel("dBm a bin")
+    axes[0].set_xlabel("frequency (MHz)")
+    figure.suptitle(f"model output, -6 dBFS delta-sigma tone, {count} samples ({run})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def notch_plot(binary, fit, folder, out, run):
+    ratios = np.arange(1, 24) / 48
+    grid = np.linspace(0.001, 0.499, 500)
+    figure, axis = plt.subplots(figsize=(7, 4))
+    reference = tone_level(binary, fit, folder, "reference", 0.25, (1, 1, 1))
+    for index, signs in enumerate(SETS[:4]):
+        response = 20 * np.log10(np.maximum([abs(fir.response(signs, r * FS)) for r in grid], 1e-6) / 3)
+        line, = axis.plot(grid * FS / 1e6, response, linewidth=0.8, label=f"{label(signs)} and {label([-s for s in signs])}")
+        levels = [tone_level(binary, fit, folder, "grid", ratio, signs) - reference for ratio in ratios]
+        axis.plot(ratios * FS / 1e6, np.maximum(levels, -80), "o", markersize=3, color=line.get_color())
+    axis.set_ylim(-80, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("output against fs/4, all positive (dB)")
+    axis.legend(fontsize=7, loc="lower left")
+    figure.suptitle(f"sign sets: |H|/3 (lines) and model tone patterns (dots, floored at -80 dB) ({run})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="long model records at every corner and sign set")
+    parser.add_argument("fits", help="folder holding CORNER/model_fit.txt from the model bench")
+    parser.add_argument("--count", type=int, default=262144)
+    parser.add_argument("--work", default="build/spectrum")
+    parser.add_argument("--plots", default="doc/plots")
+    parser.add_argument("--run", default="make spectrum")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args()
+
+    work = Path(args.work)
+    work.mkdir(parents=True, exist_ok=True)
+    binary = model_run.build(work / "model")
+    stream = dsm.stream(args.count, settle=SETTLE)
+    stream_path = work / "dsm_stream.txt"
+    np.savetxt(stream_path, stream, fmt="%d")
+    fits = {corner: Path(args.fits) / corner / "model_fit.txt" for corner in CORNERS}
+    missing = [str(path) for path in fits.values() if not path.is_file()]
+    if missing:
+        print(f"spectrum: no fit file {', '.join(missing)}", file=sys.stderr)
+        return 1
+
+    # long records: every corner with all taps positive, every sign set at tt
+    long_jobs = [(corner, (1, 1, 1)) for corner in CORNERS] + [("tt", signs) for signs in SETS[1:]]
+    long_jobs = [(corner, signs, binary, fits[corner], stream_path, work / corner / label(signs))
+                 for corner, signs in long_jobs]
+    short_jobs = [(corner, binary, fits[corner], work / corner / "short") for corner in CORNERS]
+    with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        sndr = {(corner, signs): value for corner, signs, value in pool.map(long_run, long_jobs)}
+        short = dict(pool.map(short_run, short_jobs))
+
+    print(f"# in-band SNDR within 2.5 MHz of 300 MHz, -6 dBFS tone, {args.count} samples,")
+    print("# every corner with all taps positive and every sign set at tt")
+    print("# fs/4 output with the 1100 pattern; notch depth of a tone pattern at each zero of the set,")
+    print("# below the all-positive fs/4 output at the same corner")
+    print(f"{'corner':<8} {'signs':<6} {'sndr_db':>8} {'pout_dbm':>9}  notch depths (MHz: dB)")
+    for corner in CORNERS:
+        for signs in SETS:
+            pout, depths = short[corner][signs]
+            value = sndr.get((corner, signs))
+            text = f"{value:8.2f}" if value is not None else f"{'not run':>8}"
+            notches = ", ".join(f"{zero / 1e6:.0f}: {depth:.0f}" for zero, depth in depths) or "no zeros"
+            print(f"{corner:<8} {label(signs):<6} {text} {pout:9.2f}  {notches}")
+
+    plots = Path(args.plots)
+    output = np.load(work / "tt" / label((1, 1, 1)) / "dsm_output.npy")
+    spectrum_plot(output, args.count, plots / "spectrum_fs4.png", f"{args.run}, tt")
+    notch_plot(binary, fits["tt"], work / "tt" / "short", plots / "notches.png", f"{args.run}, tt")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
