@@ -29,7 +29,9 @@ lpkg_vdd vdd_pcb  vdd_bw   0.5n
 rpkg_vdd vdd_bw   vdd      0.1
 lpkg_drv vdrv_pcb vdrv_bw  0.25n
 rpkg_drv vdrv_bw  vdd_drv  0.05
-xsat     ip       in       sp    sn   vdd  vdd_drv  0  driver
+xsat     ip       in       sd    sdn  vdd  vdd_drv  0  driver
+rsat_p   sd       sp       0.4   $ the top level's output wiring
+rsat_n   sdn      sn       0.4
 vsat_p   sp       0        dc 0
 vsat_n   sn       0        dc {vdd}
 

@@ -63,7 +63,10 @@ vsign    sign     0        0
 xrt      d        sign     clk   qp   qn   vdd  vss  retime_ff
 cwp      qp       vss      5f   $ wire to the driver, estimated
 cwn      qn       vss      5f
-xdrv     qp       qn       op    on   vdd  vdd_drv  vss  driver
+* The top level's estimated output wiring sits between driver and load.
+xdrv     qp       qn       dp    dn   vdd  vdd_drv  vss  driver
+rout_p   dp       op       0.4
+rout_n   dn       on       0.4
 rup_p    vdd_drv  op       {rload}
 rdn_p    op       vss      {rload}
 rup_n    vdd_drv  on       {rload}
@@ -74,7 +77,9 @@ rdn_n    on       vss      {rload}
 xrtc     d        sign     clk   qpc  qnc  vdd  vss  retime_ff
 cwpc     qpc      vss      5f
 cwnc     qnc      vss      5f
-xdrvc    qpc      qnc      opc   onc  vdd  vdd_drv  vss  driver
+xdrvc    qpc      qnc      dpc   dnc  vdd  vdd_drv  vss  driver
+routc_p  dpc      opc      0.4
+routc_n  dnc      onc      0.4
 rupc_p   vdd_drv  opc      {rload}
 rdnc_p   opc      vss      {rload}
 rupc_n   vdd_drv  onc      {rload}

@@ -28,14 +28,14 @@ xdrv0    qp0 qn0 o_p0 o_n0 vdd vdd_drv vss           driver
 xdrv1    qp1 qn1 o_p1 o_n1 vdd vdd_drv vss           driver
 xdrv2    qp2 qn2 o_p2 o_n2 vdd vdd_drv vss           driver
 
-* Metal of each output path, from the driver's drawing (0.20 ohm up and
-* 0.32 ohm down). The extraction holds capacitance only.
-rout_p0  o_p0 d_p0  0.3   $ wire load, estimated
-rout_n0  o_n0 d_n0  0.3   $ wire load, estimated
-rout_p1  o_p1 d_p1  0.3   $ wire load, estimated
-rout_n1  o_n1 d_n1  0.3   $ wire load, estimated
-rout_p2  o_p2 d_p2  0.3   $ wire load, estimated
-rout_n2  o_n2 d_n2  0.3   $ wire load, estimated
+* Metal of each output path, from the driver's drawing (0.36 ohm up and
+* 0.45 ohm down). The extraction holds capacitance only.
+rout_p0  o_p0 d_p0  0.4   $ drawn output path, 0.36 to 0.45 ohm
+rout_n0  o_n0 d_n0  0.4   $ drawn output path, 0.36 to 0.45 ohm
+rout_p1  o_p1 d_p1  0.4   $ drawn output path, 0.36 to 0.45 ohm
+rout_n1  o_n1 d_n1  0.4   $ drawn output path, 0.36 to 0.45 ohm
+rout_p2  o_p2 d_p2  0.4   $ drawn output path, 0.36 to 0.45 ohm
+rout_n2  o_n2 d_n2  0.4   $ drawn output path, 0.36 to 0.45 ohm
 xcomb    d_p0 d_p1 d_p2 d_n0 d_n1 d_n2 l_p0 l_p1 l_p2 l_n0 l_n1 l_n2 rf_p rf_n vss combiner
 
 * ----------------------------------------------------------------------

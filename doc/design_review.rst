@@ -31,15 +31,20 @@ design. The simulated results of each covering run are in the README.
      - Design budget of 8 ps rise-to-fall skew at every corner, extracted.
      - ``tests/test_sndr.py`` (clean stream at least 75 dB, 15 ps late
        rising and late falling edges within 1 dB of the plan's 52 to 54 dB).
-       The ``model`` bench is not built yet and is listed as pending.
+       The ``model`` bench at all four corners, fitted to the extracted
+       blocks (``sndr`` row). Its first figures, 47.8 dB at ss_hot with the
+       first drawn driver, led to the doubled driver (failure log).
    * - R2
      - A model on a fixed step of T/32 snaps a 15 ps asymmetry to 0 or
        26 ps, and fs/4 power cannot catch wrong edges.
      - moderate
      - The model keeps each edge's real time and fits rise and fall
        separately.
-     - Not built yet. The model and its crossing-time test are listed as
-       pending.
+     - ``tests/test_model.py``: rising edges 15 ps late and 15 ps early
+       read the numpy SNDR of ``tests/test_sndr.py`` within 1 dB, a clean
+       stream at least 75 dB, and the model's PRBS7 rise-to-fall skew is
+       within 3 ps of the ``prbs`` bench at each corner (fit files and
+       transistor figures of one named run, typed into the test).
    * - R3
      - At DC a coil is its series resistance, so paths at opposite levels
        fight through the combiner (about 350 mW at typical).
@@ -144,7 +149,9 @@ design.
        output resistance that a capacitance-only extraction omits.
      - serious
      - Final stage 1.5 times wider (225/810 um), stage 1 sized for its new
-       load, 0.3 ohm of estimated output metal in series at the top level.
+       load, estimated output metal in series at the top level. The whole
+       driver was later doubled again for the in-band SNDR (450/1620 um,
+       failure log), and the top level now carries 0.4 ohm.
      - ``prbs`` at every corner on the drawn blocks, and the driver's own
        ``skew_rise_fall`` row on its flat extraction. On the schematics
        (``signoff sim`` of ``prbs`` with the layout keys taken out of a
@@ -155,8 +162,11 @@ design.
      - Rise and fall fitted at the driver outputs book the combiner's
        pattern term as edge asymmetry.
      - moderate
-     - The model fits its edges at the switch.
-     - Not built yet. The model is listed as pending.
+     - The model fits its switch on the driver alone into resistors and
+       into C1, takes its times from the chain's final-stage gates, and
+       solves the combiner as state equations.
+     - The PRBS7 skew test of R2. The model bench also prints its own
+       ``skew_rf_ps`` at each corner.
    * - L4
      - ``make`` stopped on a fresh machine, because pydsm needs
        ``cblas.h``.

@@ -282,3 +282,74 @@ ngspice deck on the same models and is not kept.
        configurations side by side. That ``make check`` took 32 minutes,
        29.3 of them for the configurations, still over the 30 aimed at;
        listed as pending.
+   * - The model's fit of the drawn retime flop and driver moved single
+       edges by up to 400 ps at ss_hot (``model`` bench, first version).
+     - The fit deck fed one path through one bond wire and 10 pF, so
+       ``vdd`` rang between 1.33 and 1.93 V with the pre-drivers' edges.
+     - The fit deck carries the chip's pads, decoupling and damped banks.
+       ``vdd`` then moved by 25 mV.
+   * - At ss_hot and ss_cold the fitted switch times of the two sides
+       differed by up to 400 ps.
+     - Their latency from the clock is longer than one period there, and
+       each crossing was timed from the latest clock edge before it.
+     - Each edge is timed from the clock edge at which the retime flop
+       took its bit.
+   * - With the data launched at mid-period, the fitted rising edges at
+       ss_cold came 30 to 100 ps later after long runs of zeros than in
+       alternating data.
+     - The drawn retime flop's slow ``dp`` and ``x`` path (see the 1.6 GHz
+       entry) had less than half a period to settle.
+     - A line flop on the same clock launches the fit's data, as a tap does
+       in the chain.
+   * - The model read 1.8 ps of rise-to-fall skew on PRBS7 at tt against
+       the transistors' 7.4 ps, and 75.7 dB in-band SNDR.
+     - The switch was two conductances. A final device charging C1 at
+       the start of an edge carries its saturation current, so the coil
+       current of the moment moves the crossing, which a resistor does
+       not show. With each device limited to its DC saturation current
+       (``i_sat tanh(g v / i_sat)``) the model read half of the
+       transistors' skew.
+     - The saturation currents are scaled until the model's edge into C1
+       crosses mid-rail when a second fitted path, loaded with C1, does
+       (0.71 and 0.86 of the DC currents at tt). The model's PRBS7 skew
+       then came within 2.1 ps of the transistors' at every corner
+       (5.3, 9.9, 11.8 and 2.4 ps against 7.4, 11.9, 11.9 and 3.5 ps).
+   * - With the first drawn driver (final stage 225 and 810 um) the model
+       read 52.6, 47.8, 48.3 and 57.6 dB in-band SNDR at tt, ss_hot,
+       ss_cold and ff_cold, against the 55 dB of the specification.
+     - The pattern term of the combiner: the coil current at each edge
+       adds to or takes from the current that charges C1, so each edge
+       lands with the data's history. Raising the saturation currents in
+       the model alone (1.5 and 3 times) raised the SNDR at tt from 56 to
+       72 dB.
+     - First attempt: every stage of the driver twice as wide (final stage
+       450 and 1620 um, 2 ohm at tt) and stage 1 at 3 and 6 um, drawn and
+       extracted, with C1 reduced to 3.07 pF for the driver's 2.24 pF:
+       59.8, 55.8, 52.8 and 66.0 dB, read before the model's step was
+       mended (next entry). At ss_cold the fitted switch was 12 ps
+       late on rising edges, and the model with both sides made equal read
+       56.1 dB where more current (1.5 times) gave only 53.3 dB. Second
+       attempt: stage-2 cross-couplers at half of stage 2, to hold the two
+       sides together. ss_cold fell to 50.9 dB (15.5 ps), so they stay at a
+       quarter. The fit deck's own final-stage gates showed 12.1 ps of
+       rise-to-fall skew at ss_cold while the chain's gates, on the same
+       corner, showed 0.8 ps: the fit's clock and data source, not the
+       drawn blocks, made the asymmetry. The model's switch times are now
+       the chain's own final-stage gate times plus the final stage's delay
+       from gate to switch fitted on its own.
+   * - With the doubled driver the model's SNDR at ff_cold moved from 50.3
+       to 55.0 dB and its fs/4 output by 0.25 dB when every switch time
+       moved by 24 ps.
+     - The driver node's time constant (about 5 ps at ff_cold) is much
+       shorter than the 26 ps step, on which the trapezoidal rule rings,
+       and the ringing depends on where the edge falls in the step.
+     - Steps in which a switch moves, or in which its device is far from
+       linear, are taken in four parts with the devices linearised anew.
+       The SNDR at ff_cold then read 69.2 dB for both shifts.
+   * - The model's capacitance deck read -9 pF of driver output
+       capacitance at ff_cold.
+     - The on device returns the test current through the supply, and the
+       package's inductance in that path reads as negative reactance at
+       300 MHz.
+     - That driver is fed from stiff supplies, and only the saturation
+       current run goes through the package.

@@ -417,21 +417,22 @@ quit -noprompt
 # Sheet resistances are those of the kit's technology LEF: metal1 and
 # metal2 0.125, metal3 and metal4 0.047, metal5 0.0285 ohm per square.
 # Vias are 9.3 (mcon), 4.5 (via), 3.41 (via2, via3) and 0.38 (via4) ohm a
-# cut. The on path is the mirror image of the op path.
+# cut. The on path is the mirror image of the op path. The figures were
+# worked out on the first drawing (81 and 25 drain pairs, 83 um trunk)
+# and are scaled here by strap count and trunk length, not re-measured.
 #
 #   Part                                      PMOS, op up   NMOS, op down
-#   drain straps (81 or 25 pairs)               0.03 ohm      0.11 ohm
-#   output trunk to the op port                 0.13 ohm      0.16 ohm
-#   source straps and vdd_drv or vss trunk      0.04 ohm      0.05 ohm
-#   total                                       0.20 ohm      0.32 ohm
+#   drain straps (162 or 50 pairs)              0.02 ohm      0.06 ohm
+#   output trunk to the op port                 0.26 ohm      0.29 ohm
+#   source straps and vdd_drv or vss trunk      0.08 ohm      0.10 ohm
+#   total                                       0.36 ohm      0.45 ohm
 #
 # A drain strap is 5 um of metal1 and metal2 (0.26 um each, 15 via cuts)
 # along its contact, then 0.5 um of metal2 to 15 via2 cuts: 1.7 ohm to
 # the near trunk and 3.7 ohm to the far one, which it reaches under the
 # near trunk (8.2 um more). A trunk is 7 um of metal3 and metal4 under
 # 6.6 to 7 um of metal5, 1.8 to 1.9 mohm per um. The op port is at the
-# outer end of the 83 um upper trunk. The left half's pairs feed that
-# trunk along its length, and the right half's reach it through the
-# lower trunk and a metal3 crossing of about two squares, so half the
-# current runs the whole trunk. The final NMOS sits 57 um from the port,
-# hence the larger figure. The supply trunks are fed at the axis.
+# outer end of the upper trunk, about 166 um long. The left half's pairs
+# feed that trunk along its length, and the right half's reach it through
+# the lower trunk and a metal3 crossing of about two squares, so half the
+# current runs the whole trunk. The supply trunks are fed at the axis.

@@ -96,20 +96,30 @@ def spectrum_plot(output, count, out, run):
 
 
 def notch_plot(binary, fit, folder, out, run):
+    """|H|/3 of each sign set against the model's tone patterns.
+
+    A tone pattern's output is |H| times the combiner's and the pattern's
+    own gain at that frequency. That gain is taken from the set ++-, which
+    has no zero, and divided out of every set's points.
+    """
     ratios = np.arange(1, 24) / 48
     grid = np.linspace(0.001, 0.499, 500)
+    levels = {signs: np.array([tone_level(binary, fit, folder, "grid", ratio, signs) for ratio in ratios])
+              for signs in SETS[:4]}
+    gain = levels[(1, 1, -1)] - 20 * np.log10(np.abs(fir.response((1, 1, -1), ratios * FS)))
     figure, axis = plt.subplots(figsize=(7, 4))
-    reference = tone_level(binary, fit, folder, "reference", 0.25, (1, 1, 1))
-    for index, signs in enumerate(SETS[:4]):
-        response = 20 * np.log10(np.maximum([abs(fir.response(signs, r * FS)) for r in grid], 1e-6) / 3)
-        line, = axis.plot(grid * FS / 1e6, response, linewidth=0.8, label=f"{label(signs)} and {label([-s for s in signs])}")
-        levels = [tone_level(binary, fit, folder, "grid", ratio, signs) - reference for ratio in ratios]
-        axis.plot(ratios * FS / 1e6, np.maximum(levels, -80), "o", markersize=3, color=line.get_color())
+    for signs in SETS[:4]:
+        response = 20 * np.log10(np.maximum(np.abs(fir.response(signs, grid * FS)), 1e-6) / 3)
+        line, = axis.plot(grid * FS / 1e6, response, linewidth=0.8,
+                          label=f"{label(signs)} and {label([-s for s in signs])}")
+        points = levels[signs] - gain - 20 * math.log10(3)
+        axis.plot(ratios * FS / 1e6, np.maximum(points, -80), "o", markersize=3, color=line.get_color())
     axis.set_ylim(-80, 5)
     axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("output against fs/4, all positive (dB)")
+    axis.set_ylabel("|H| / 3 (dB)")
     axis.legend(fontsize=7, loc="lower left")
-    figure.suptitle(f"sign sets: |H|/3 (lines) and model tone patterns (dots, floored at -80 dB) ({run})", fontsize=9)
+    figure.suptitle(f"sign sets: |H|/3 (lines) and the model's tone patterns (dots, floored at -80 dB, "
+                    f"gain of set ++- divided out) ({run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
@@ -148,7 +158,9 @@ def main():
     print(f"# in-band SNDR within 2.5 MHz of 300 MHz, -6 dBFS tone, {args.count} samples,")
     print("# every corner with all taps positive and every sign set at tt")
     print("# fs/4 output with the 1100 pattern; notch depth of a tone pattern at each zero of the set,")
-    print("# below the all-positive fs/4 output at the same corner")
+    print("# below the all-positive fs/4 output at the same corner. The model's three paths are")
+    print("# identical, so a depth past about 150 dB is the arithmetic's floor; the transistors'")
+    print("# notch figure is the notch bench's 7fs/24 row")
     print(f"{'corner':<8} {'signs':<6} {'sndr_db':>8} {'pout_dbm':>9}  notch depths (MHz: dB)")
     for corner in CORNERS:
         for signs in SETS:
@@ -159,6 +171,7 @@ def main():
             print(f"{corner:<8} {label(signs):<6} {text} {pout:9.2f}  {notches}")
 
     plots = Path(args.plots)
+    plots.mkdir(parents=True, exist_ok=True)
     output = np.load(work / "tt" / label((1, 1, 1)) / "dsm_output.npy")
     spectrum_plot(output, args.count, plots / "spectrum_fs4.png", f"{args.run}, tt")
     notch_plot(binary, fits["tt"], work / "tt" / "short", plots / "notches.png", f"{args.run}, tt")

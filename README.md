@@ -195,8 +195,8 @@ The blocks are listed below with the choices that set their figures.
 | `tspc_ff` | nine-transistor rising-edge TSPC flop with a static output inverter |
 | `delay_line` | D0 to D16 and a dummy D17, every output carrying a 10 fF tap wire and either a retime flop input or its replica with the drawn flop's input wiring, clock spine of 17 RC segments fed at the D17 end |
 | `retime_ff` | sign and data inverters, four transmission gates, two mirrored TSPC halves on one clock, so `qp` = `d` XOR `sign` and `qn` is its complement. Drawn, 32.0 x 14.0 um. |
-| `driver` | two four-stage tapered chains (2/4, 13.5/27, 78/195, 225/810 um N/P), cross-coupled at stages 2 and 3, final stage on `vdd_drv`, interdigitated final stages in guard rings. Drawn, 174 x 60 um. |
-| `combiner` | per side three sections of C1 (4.05 pF), a 30 pF DC block and an off-core coil, the three C2 merged into 15.6 pF at the summing node, a 10 kohm `res_high_po` bleed to `vss` |
+| `driver` | two four-stage tapered chains (3/6, 27/54, 156/390, 450/1620 um N/P), cross-coupled at stages 2 and 3 by a quarter of each stage, final stage on `vdd_drv`, interdigitated final stages in guard rings. The final stage is wide enough that the current charging C1 at an edge stays well above the coil current of the moment, which sets the in-band SNDR. Drawn, 330 x 61 um. |
+| `combiner` | per side three sections of C1 (3.07 pF of MIM with the driver's 2.24 pF), a 30 pF DC block and an off-core coil, the three C2 merged into 15.6 pF at the summing node, a 10 kohm `res_high_po` bleed to `vss` |
 | `stepfir` | the chain above with 20 pF of MIM on each of `vdd` and `vdd_clk`, 100 pF on `vdd_drv`, and damped banks of gate-oxide capacitance, 400 pF behind 1 ohm on `vdd`, 1 nF behind 0.5 ohm on `vdd_drv` and 100 pF behind 4 ohm on `vdd_clk` |
 
 The damping resistors are close to sqrt(L/C) of their bank and bond
@@ -204,25 +204,76 @@ wires, so the package resonance has a Q near 1. Without them the drivers'
 edges (up to three C1 charged at once) rang the supplies by 0.5 to 0.66 V
 and the data history moved the edges.
 
-The drawn driver's output path has 0.20 ohm of metal to the pull-up and
-0.32 ohm to the pull-down (squares and vias of the drawing, in a comment
-at the end of `layout/driver.tcl`). The extraction holds capacitance only,
-so the top level carries 0.3 ohm in series with each driver output, and
-every chain bench simulates it at every corner.
+The drawn driver's output path has about 0.36 ohm of metal to the pull-up
+and 0.45 ohm to the pull-down (squares and vias, in a comment at the end of
+`layout/driver.tcl`, worked out on the first drawing and scaled by strap
+count and trunk length for the doubled one, not re-measured). The
+extraction holds capacitance only, so the top level carries 0.4 ohm in
+series with each driver output, and every chain bench simulates it at
+every corner, as does the model's fit.
 
 The driver's output capacitance is absorbed into the first shunt capacitor
-of its section. The `combine` bench on the drawn driver at typical reads
-1.50 pF with the output high and 1.01 pF low, 1.26 pF on average, of which
-about 0.53 pF is the output trunks' wiring. The driver therefore supplies
-24 % of the 5.305 pF of C1, and the MIM capacitor the other 4.05 pF.
+of its section. The `combine` bench on the drawn driver at typical
+(`signoff sim` on the working tree of commit 2becfee) reads 2.49 pF with
+the output high and 1.99 pF low, 2.24 pF on average. The driver therefore
+supplies 42 % of the 5.305 pF of C1, and the MIM capacitor the other
+3.07 pF.
 
 The chain simulates the drawn driver with its parallel fingers merged
-(`scripts/merge_fingers.py` on `signoff extract`, 604 fingers into 26
+(`scripts/merge_fingers.py` on `signoff extract`, 1188 fingers into 26
 devices, all of Magic's capacitance kept), because the flat netlist ran
 40 to 50 times slower than the schematic. The driver's own configuration
 simulates the flat netlist.
 
-## 5. Tools
+## 5. Model
+
+`model/stepfir_model.sv` is a real-number SystemVerilog model of the
+chain. On every clock edge it takes one bit into the line, forms the three
+path bits with their signs, schedules each side's switch edge at its own
+fitted time, and solves the combiner over the sample period in 32
+trapezoidal steps. The combiner is written as its state equations, with
+the driver nodes (C1 and the driver's drain), the DC blocks and coil pads,
+the coil currents, the summing nodes, the bleeds and the load. A switch is
+a pull-up and a pull-down, each `i_sat tanh(g v / i_sat)`, blended along a
+linear ramp, and its mean over a step is integrated exactly, so an edge
+keeps its real time. Steps in which a switch moves are taken in four parts,
+because the driver node's time constant (5 to 10 ps) is shorter than the
+step. It runs in Verilator; `model/stepfir_model_tb.sv` feeds it a stream
+from a file.
+
+The `model` bench fits the model at each corner from three simulations
+through signoff's configured netlists: the drawn retime flop and driver
+into resistors (on-resistance, ramps, the final stage's delay from gate to
+switch), a second such path loaded with C1 (the saturation currents, scaled
+so that the model's edge into C1 crosses mid-rail when the transistors'
+does), and the whole chain on the fs/4 pattern (the final-stage gate times
+of the chain itself, and the transistors' fs/4 output). It then runs the
+model on the fs/4 pattern (`agreement_db`, against that chain run), on
+PRBS7 (`skew_rf_ps`) and on 65536 samples of the fourth-order bandpass
+modulator's -6 dBFS tone (`sndr_db`, within 2.5 MHz of the carrier). Every
+figure is simulated in the run that prints it.
+
+`make spectrum` runs the same fits at the four corners, then the model on
+262144 samples at each corner and for every sign set at typical, and on
+tone patterns at every zero of every sign set. Its record is
+`doc/records/spectrum.txt` and it writes `doc/plots/spectrum_fs4.png` and
+`doc/plots/notches.png`.
+
+## 6. Control logic
+
+`rtl/stepfir_ctrl.sv` holds the three tap signs in an SPI register (mode
+0, 8-bit frames, MSB first, bits 2 to 0 = `sign2`, `sign1`, `sign0`,
+loaded on the 8th rising `sclk` of a frame, read back on `miso` in the same
+frame), reset asynchronously by `rst_n` to all positive. `benches/logic.sv`
+writes every sign set over SPI around the model (fitted at typical), reads
+it back, and checks the fs/4 gain of each set against |H|/3 within 1 dB and
+the depth of every zero of the set at 25 dB. `benches/logic_reset.sv`
+resets it in Icarus with its inputs unknown and at each level.
+`scripts/flow.sh` takes it through OpenROAD-flow-scripts for sky130hd at a
+50 MHz `sclk` and times the routed block at the slow and fast Liberty with
+a 5 % derate.
+
+## 7. Tools
 
 The project needs these tools on the path:
 
@@ -231,13 +282,16 @@ The project needs these tools on the path:
   failure is on the pending list in `signoff/pending`.
 - ngspice 45, Magic, KLayout and Netgen, and the SKY130 PDK under
   `$PDK_ROOT`.
+- Verilator 5 for the model and the logic bench, Icarus Verilog for the
+  reset test, and Yosys and OpenROAD with OpenROAD-flow-scripts under
+  `$FLOW_HOME` for the control logic's flow.
 - Python 3 with numpy, scipy, pytest, matplotlib and pydsm (the Python port
   of Schreier's Delta-Sigma Toolbox, which builds once Debian's
   `libopenblas-dev` is installed). `make` sets up the Python environment
   and stops at once, naming the command, when `libopenblas-dev` is missing.
   `.ci/run` installs it.
 
-## 6. Use
+## 8. Use
 
 `make` writes the data streams, draws the layouts, and runs the whole
 chain at typical (`prbs`, `fs4`, `notch`, `dsm`), then prints a table of
@@ -253,11 +307,14 @@ ngspice run.
 `make layout` draws both blocks into `build/layout/` and writes the
 driver's finger-merged netlist. `make plots` writes the pictures of the
 drawn blocks, `doc/plots/layout_retime_ff.png` and
-`doc/plots/layout_driver.png`, with `scripts/layout_png.py`. The recorded runs of the design review are
+`doc/plots/layout_driver.png`, with `scripts/layout_png.py`, and runs
+`prbs` and `fs4` at typical for `doc/plots/prbs_tt.png` (the PRBS7 eye at
+the driver outputs) and `doc/plots/fs4_tt.png`, with `scripts/plots.py`.
+`make spectrum` is described in section 5. The recorded runs of the design review are
 `make idle`, `make skew200`, `make line` and `make crossed`. Their last
 outputs are kept in `doc/records/`.
 
-## 7. Run time
+## 9. Run time
 
 The plan budgets 2 CPU-seconds per simulated nanosecond. `make check` in
 the `.ci/run` of section 2 took 32 minutes on eight cores: 1.4 minutes
@@ -296,7 +353,7 @@ fingers merged, because Magic's flat driver ran the driver's own bench 40
 to 50 times slower than its schematic. The 20 mismatch samples of `skew`
 take a sixth of the CPU time, and `dsm` 30 %.
 
-## 8. Open items
+## 10. Open items
 
 Every row that is not met, and every part that is not built yet, is listed
 in `signoff/pending`, which `make check` prints. The design review and its
