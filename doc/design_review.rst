@@ -184,7 +184,8 @@ design.
        ``vdd_clk``, and the retime flops' outputs collapsing together at
        125 C once their dynamic nodes leak, which is not mended (failure
        log).
-     - ``make crossed``, recorded in ``doc/records/crossed.txt``; the
+     - ``make crossed``, recorded in ``doc/records/crossed.txt`` on the
+       first drawn driver and not rerun on the doubled one; the
        project's row ``clock_idle`` (``clock``, every corner) and the row
        ``retime_hold`` of ``signoff/retime_ff.toml`` (``hold``, every
        corner, listed as pending).

@@ -336,7 +336,12 @@ ngspice deck on the same models and is not kept.
        corner, showed 0.8 ps: the fit's clock and data source, not the
        drawn blocks, made the asymmetry. The model's switch times are now
        the chain's own final-stage gate times plus the final stage's delay
-       from gate to switch fitted on its own.
+       from gate to switch fitted on its own. With that, the step of the
+       next entry mended and 0.4 ohm of output metal, the ``make check``
+       on 052d4d6 read 61.6, 57.9, 58.4 and 67.7 dB, and the transistors'
+       PRBS7 skew fell from 7.4, 11.9, 11.9 and 3.5 ps to 3.0, 4.6, 4.1 and
+       1.6 ps. The doubled driver costs 20 mW of supply at typical (118 mW)
+       and 42 % of C1.
    * - With the doubled driver the model's SNDR at ff_cold moved from 50.3
        to 55.0 dB and its fs/4 output by 0.25 dB when every switch time
        moved by 24 ps.

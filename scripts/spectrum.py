@@ -118,8 +118,8 @@ def notch_plot(binary, fit, folder, out, run):
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("|H| / 3 (dB)")
     axis.legend(fontsize=7, loc="lower left")
-    figure.suptitle(f"sign sets: |H|/3 (lines) and the model's tone patterns (dots, floored at -80 dB, "
-                    f"gain of set ++- divided out) ({run})", fontsize=8)
+    figure.suptitle(f"sign sets: |H|/3 (lines) and the model's tone patterns (dots)\n"
+                    f"floored at -80 dB, gain of set ++- divided out ({run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

@@ -13,7 +13,7 @@ from stepfir.measure import MeasureError
 
 ROOT = model_run.ROOT
 SOURCES = [ROOT / "rtl/stepfir_ctrl.sv", ROOT / "model/stepfir_model.sv", ROOT / "benches/logic.sv"]
-# the model fitted to the extracted blocks at typical, see its header
+# the model fitted to the extracted blocks at typical, see its first line
 FIT = ROOT / "tests/cases/model_fit_tt.txt"
 
 

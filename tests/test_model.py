@@ -16,8 +16,9 @@ from test_sndr import BINS, COUNT, HALF_BAND
 CASES = model_run.ROOT / "tests/cases"
 LEAD = 2048
 
-# rise-to-fall skew of the prbs bench, extracted, make check on 02f6714
-TRANSISTOR_SKEW_PS = {"tt": 7.4, "ss_hot": 11.9, "ss_cold": 11.9, "ff_cold": 3.5}
+# rise-to-fall skew of the prbs bench, extracted, make check on 052d4d6,
+# the run that wrote the fit files in tests/cases
+TRANSISTOR_SKEW_PS = {"tt": 3.00, "ss_hot": 4.55, "ss_cold": 4.15, "ff_cold": 1.56}
 
 pytestmark = pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
 
@@ -124,8 +125,9 @@ def test_missing_fit_file(binary, tmp_path):
 
 
 def test_garbled_fit_file(binary, tmp_path):
-    text = (CASES / "model_fit_tt.txt").read_text().replace("r_dn       3", "r_dn       x3")
-    (tmp_path / "garbled.fit").write_text(text)
+    lines = [("r_dn       x" + line.split()[1]) if line.startswith("r_dn") else line
+             for line in (CASES / "model_fit_tt.txt").read_text().splitlines()]
+    (tmp_path / "garbled.fit").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="unreadable line"):
         model_run.run(binary, tmp_path / "garbled.fit", [0, 1, 1, 0], tmp_path, "garbled")
 

@@ -1,0 +1,934 @@
+==================
+stepfir datasheet
+==================
+
+1. Description
+==============
+
+stepfir is a single-bit RF DAC and switching driver for SKY130 with a
+semi-digital FIR filter built into its output stage. A one-bit stream at
+fs = 1.2 GS/s runs down a TSPC delay line. The line's outputs at delays of
+0, 8 and 16 samples are retimed by differential TSPC flops on one clock
+edge, so the three paths have the same latency, and each path drives a
+tapered differential inverter chain. A combiner of lumped quarter-wave
+pi-sections, tuned to 300 MHz, sums the three chains into a 100 ohm
+differential load. The response is
+
+::
+
+    H(z) = s0 + s1 z^-8 + s2 z^-16
+
+where the tap signs s0, s1 and s2 are set by three pins, which the SPI
+register of the control logic ``stepfir_ctrl`` can drive. With every tap
+positive the carrier at fs/4 = 300 MHz passes with a gain of 3, and the
+notches nearest to it fall at 250 and 350 MHz.
+
+The block diagram is below.
+
+::
+
+    clk_rf -[50R]-> clock_rx -> clock_tree --+-------------------+       (vdd_clk, vss_clk)
+                                             | clk_line          | clk_retime, matched star
+    din ---------> delay_line (D0..D16, D17) +-> tap0  -> retime_ff -> driver --+
+                                                 tap8  -> retime_ff -> driver --+-> combiner -> rf_p, rf_n
+                                                 tap16 -> retime_ff -> driver --+     |   ^
+                   sign0..sign2 ---------------> (sign select in retime_ff)          v   |
+                                                                         l_p0..l_n2 -> off-core coils
+
+The receiver and clock tree sit on supply pads of their own (``vdd_clk``,
+``vss_clk``), because the drivers' ground bounce moved the clock edges by
+22 ps when they shared the core's ground. The final driver stages run from
+``vdd_drv`` and everything else in the core from ``vdd``. The six coils of
+the combiner are off the die. Each section's DC-block end is brought out as
+a pin, and its coil runs from there to ``rf_p`` or ``rf_n``.
+
+1.1 Features
+------------
+
+- One-bit input at 1.2 GS/s and a carrier at fs/4 = 300 MHz.
+- Three-tap FIR with taps 8 samples apart and one sign per tap.
+- 15.08 dBm or more at 300 MHz into 100 ohm differential over the four
+  corners, extracted, against a limit of 10 dBm (section 4).
+- Rise-to-fall skew of 4.55 ps or less per path, extracted (section 4).
+- 118.2 mW from all supplies at typical with the fs/4 pattern, and a drain
+  efficiency of 53.5 %, extracted (section 4).
+- In-band SNDR of 57.9 dB or more within 2.5 MHz of the carrier, from the
+  real-number model fitted to the extracted blocks (section 11).
+- Self-biased clock receiver for a 0 dBm sine from 50 ohm, with its own
+  supply pads.
+- Drawn differential retime flop (32.0 x 14.0 um) and driver
+  (330 x 61 um), simulated from their extraction.
+- SPI register for the tap signs in ``stepfir_ctrl``, placed and routed on
+  the sky130hd standard cells for a 50 MHz ``sclk`` (section 8).
+
+2. Ports
+========
+
+The pins of the top level ``stepfir`` are listed below. Every supply and
+ground pad takes one bond wire, which every testbench models as 1 nH and
+0.2 ohm.
+
+.. list-table:: Pins of stepfir.
+   :header-rows: 1
+   :widths: 22 12 8 58
+
+   * - Pin
+     - Direction
+     - Pads
+     - Function
+   * - ``clk_rf``
+     - input
+     - 1
+     - 1.2 GHz sine from a 50 ohm source, terminated on the die by 50 ohm
+       to ``vss_clk`` and coupled into the receiver by 1 pF
+   * - ``din``
+     - input
+     - 1
+     - one-bit stream at 1.2 GS/s, CMOS levels on ``vdd``
+   * - ``sign0``, ``sign1``, ``sign2``
+     - input
+     - 1 each
+     - sign of the taps at delays 0, 8 and 16, high for a negative tap
+   * - ``rf_p``, ``rf_n``
+     - output
+     - 1 each
+     - summing nodes of the combiner, 100 ohm differential load, each held
+       at ``vss`` by a 10 kohm bleed
+   * - ``l_p0`` to ``l_p2``, ``l_n0`` to ``l_n2``
+     - RF
+     - 1 each
+     - DC-block end of each section, one off-core coil to ``rf_p``
+       (``l_pk``) or ``rf_n`` (``l_nk``)
+   * - ``vdd``
+     - supply
+     - 2
+     - delay line, retime flops and driver pre-stages
+   * - ``vdd_drv``
+     - supply
+     - 4
+     - final driver stages
+   * - ``vdd_clk``
+     - supply
+     - 1
+     - clock receiver and tree
+   * - ``vss``
+     - ground
+     - 6
+     - ground of the core and drivers
+   * - ``vss_clk``
+     - ground
+     - 1
+     - ground of the receiver, tree and clock termination
+
+The core takes 27 pads. ``vss`` and ``vss_clk`` are separate on the die and
+must be bonded to one board ground.
+
+The control logic ``stepfir_ctrl`` has the pins below. Its outputs drive
+``sign0`` to ``sign2``. Where it is placed beside the core, those three
+become internal nets and the five SPI pins take pads instead. The flow
+routes it as a block of 60 x 60 um on its own (section 8). No top level
+joins it to the core, so its supply and pads are not fixed here.
+
+.. list-table:: Pins of stepfir_ctrl.
+   :header-rows: 1
+   :widths: 22 12 8 58
+
+   * - Pin
+     - Direction
+     - Pads
+     - Function
+   * - ``rst_n``
+     - input
+     - 1
+     - asynchronous reset, active low, sets every tap positive
+   * - ``sclk``
+     - input
+     - 1
+     - SPI clock, 50 MHz at most
+   * - ``cs_n``
+     - input
+     - 1
+     - SPI chip select, active low
+   * - ``mosi``
+     - input
+     - 1
+     - SPI data in, sampled on the rising ``sclk`` edge
+   * - ``miso``
+     - output
+     - 1
+     - SPI data out, the present register, changing on the falling
+       ``sclk`` edge
+   * - ``sign0``, ``sign1``, ``sign2``
+     - output
+     - none
+     - tap signs to the core, register bits 0 to 2
+
+3. Operating conditions
+=======================
+
+The IP is specified over the conditions below. The supply and temperature
+ranges are those of the stepfir specification.
+
+===============================  =====  =====  ====  ======
+Parameter                        Min    Typ    Max   Unit
+===============================  =====  =====  ====  ======
+vdd, vdd_drv, vdd_clk            1.62   1.80   1.98  V
+vdd_drv against vdd              -0.36  0      0.36  V
+vdd_clk against vdd              0      0      0     V
+Temperature                      -40    27     125   C
+Clock frequency                         1.2          GHz
+Clock source, open-circuit sine         0.632        V peak
+Clock source impedance                  50           ohm
+din and sign levels              0             vdd   V
+Load, rf_p to rf_n                      100          ohm
+Stopped clock, 27 C and below                  5     us
+===============================  =====  =====  ====  ======
+
+3.1 Supplies
+------------
+
+``vdd`` and ``vdd_drv`` may each sit anywhere in 1.62 to 1.98 V, so they may
+differ by up to 0.36 V either way. This rests on ``make crossed`` (run E),
+which ran the ``fs4`` and ``prbs`` benches of the chain with one supply at
+1.62 V and the other at 1.98 V, both ways, at ff 125 C and at ss -40 C.
+It was run with the first drawn driver (final stage 225/810 um N/P) and
+has not been rerun on the doubled driver. Its results are below. Errors and
+skew are on PRBS7 at 1.2 GHz, and the three stress columns are the
+final-stage terminal figures of section 4.
+
+=========  =======  ===========  ======  =========  ==========  ================  ===============  =================  ===============
+Corner     vdd (V)  vdd_drv (V)  Errors  Skew (ps)  Pout (dBm)  Stress PRBS7 (V)  Stress fs/4 (V)  Forward PRBS7 (V)  Errors, 1.6 GHz
+=========  =======  ===========  ======  =========  ==========  ================  ===============  =================  ===============
+ff, 125 C  1.62     1.98         0       7.8        16.82       2.228             1.992            0.206              no figure
+ff, 125 C  1.98     1.62         0       5.8        15.20       1.849             1.634            0.197              0
+ss, -40 C  1.62     1.98         0       8.3        16.67       2.270             2.020            0.304              67
+ss, -40 C  1.98     1.62         0       9.1        14.92       1.983             1.648            0.332              0
+=========  =======  ===========  ======  =========  ==========  ================  ===============  =================  ===============
+
+With the first drawn driver every combination ran without bit errors at
+1.2 GHz and met the output power, skew, supply power, drain efficiency and
+pin swing rows. The misses were in the final-stage terminal rows, which
+also missed on equal supplies, and in the 1.6 GHz margin. With ``vdd`` at
+1.62 V and ``vdd_drv`` at 1.98 V the PRBS7 drain-source peak reached
+2.27 V. At 1.6 GHz, ss -40 C with ``vdd`` at 1.62 V gave 67 bit errors, and
+the run at ff 125 C with ``vdd`` at 1.62 V stopped at 98.7 ns with
+``Timestep too small`` and gave no figure. The ``notch``, ``dsm``, ``skew``
+and receiver benches were not run with the supplies apart, and no other
+process corner was. On the doubled driver the final-stage terminal rows
+miss on equal supplies too (section 4), and how far a supply difference
+moves them has not been simulated.
+
+``vdd_clk`` was fed from the same board supply as ``vdd`` in every run, and
+a difference between the two is not covered.
+
+3.2 Clock and data inputs
+-------------------------
+
+Every testbench drives ``clk_rf`` with a sine of 0.632 V peak behind
+50 ohm, which is 0 dBm available and 316 mV peak at the pin across the
+on-chip termination. No other level was run. The receiver's output ``clk``
+has a duty of 46.1 to 47.7 % over the corners (run A, schematic). ``din``
+is driven through 200 ohm with 40 ps edges, launched 253 ps plus half a
+clock period after the rising zero crossing of the clock source. That
+centres it on D0's capture edge at typical, while the insertion delay to
+D0 moves from 198 to 331 ps over the corners.
+
+3.3 Stopped clock
+-----------------
+
+With ``clk_rf`` stopped, the receiver rests low and the tree at its rails.
+The retime flops keep their outputs apart only while their dynamic nodes
+hold charge. On the ``hold`` bench of the drawn flop alone (run C) the
+outputs stay apart for 5 us at tt, ss_cold and ff_cold, while at ss_hot
+they are within 0.057 V of each other after 5 us. ``make crossed`` (run E)
+showed the same collapse at every 125 C corner and at none of the -40 C
+corners. Once both outputs of a flop fall, the driver's cross-couplers
+fight. With the first drawn driver the stopped chain drew 37 to 88 mA from
+``vdd`` (operating point at every corner, on a working copy of the
+``idle`` bench, stepfir design failure log, Failures). The doubled driver's
+cross-couplers are twice as wide, and this current has not been simulated
+on it.
+
+The clock may therefore stop for up to 5 us at 27 C or below. No hold time
+is shown between 27 C and 125 C, and the hold bench samples only at 5 us,
+so the time to collapse when hot is not known more closely. Above 27 C
+``vdd`` must be taken down whenever the clock stops, until the flops get
+keepers (section 10).
+
+4. Electrical characteristics
+=============================
+
+4.1 Characteristics
+-------------------
+
+The figures in this section come from the runs below. A view of
+*extracted* means that the retime flops and drivers are their extracted
+layouts (the driver with its parallel fingers merged and all of Magic's
+capacitance kept), the other blocks are schematics with estimated wire
+loads, and every supply and ground runs through the package.
+
+.. list-table:: Runs behind the figures.
+   :header-rows: 1
+   :widths: 6 60 34
+
+   * - Run
+     - Command
+     - Netlists
+   * - A
+     - ``make check`` on a clean clone of commit 052d4d6 (2026-12-21,
+       ``.ci/run``), ``signoff run`` of ``signoff/stepfir.toml``, verdict
+       SIGNOFF OPEN
+     - extracted
+   * - B
+     - ``signoff run`` of ``signoff/driver.toml`` on the working tree of
+       052d4d6 with the bench's C1 as in the combiner (2026-12-21),
+       verdict SIGNOFF PASS
+     - drawn driver alone, Magic's flat extraction (*flat*)
+   * - C
+     - the same ``make check``, ``signoff run`` of
+       ``signoff/retime_ff.toml``, verdict SIGNOFF OPEN
+     - drawn retime flop alone, extracted
+   * - D
+     - ``signoff sim`` of ``combine`` on the working tree of commit
+       2becfee, tt
+     - drawn driver, extracted
+   * - E
+     - ``make crossed``, 2026-12-20, recorded, first drawn driver
+     - extracted
+   * - F
+     - ``make idle`` on the working tree of 052d4d6, 2026-12-21, ff_cold,
+       recorded
+     - extracted
+   * - G
+     - ``make line``, 2026-12-20, tt and ff_cold, recorded
+     - schematic
+   * - H
+     - ``make skew200``, 2026-12-20, tt, 200 mismatch samples, recorded on
+       the first cut of the design
+     - schematics of the first cut
+
+Minimum, typical and maximum are taken over the four corners of the
+stepfir specification: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C),
+ss_cold (ss, 1.62 V, -40 C) and ff_cold (ff, 1.98 V, -40 C), with resistors
+and capacitors at their high corner for ss and low corner for ff. Typical
+is tt, and a row run at typical alone gives only that figure. The limits
+of the rows of the specification are the stepfir specification's (binding
+rows, stretch rows). The project's own rows hold the final-stage terminals
+within what the kit states for its 1.8 V models (1.95 V across drain and
+source, 0.3 V of junction forward bias), taken at the specification's
+highest supply of 1.98 V, and the swing of the RF pins within the clamp
+rule of section 6. The receiver and tree are schematics only, so their
+rows are marked schematic, although their benches load them with the
+drawn retime flops. The characteristics are below.
+
+=========================================  =============  =====  ==========  =====  =======  ===  =========
+Figure                                     Limit          Min    Typ         Max    Status   Run  View
+=========================================  =============  =====  ==========  =====  =======  ===  =========
+**Rows of the specification**
+prbs_errors, PRBS7 at 1.2 GHz (bits)       at most 0      0      0           0      met      A    extracted
+pout_fs4, 1100 pattern (dBm)               at least 10    15.08  16.35       17.26  met      A    extracted
+notch_7fs24 (dB)                           at least 25    78.6   83.2        89.4   met      A    extracted
+skew_rise_fall, chain (ps)                 at most 25     1.56   3.00        4.55   met      A    extracted
+skew_rise_fall, driver alone (ps)          at most 25     6.86   6.86        14.42  met      B    flat
+skew_paths, worst of 20 samples (ps)       at most 20            5.62               met      A    extracted
+supply_power, fs/4 (mW)                    at most 160           118.2              met      A    extracted
+main_tt, main_corners (dBm)                at least 0.9   5.81   7.12        8.08   met      A    extracted
+rx_stability, phase margin (deg)           at least 60    90.2   94.3        96.4   met      A    schematic
+rx_startup (ns)                            at most 100    0.03   0.03        0.36   met      A    schematic
+prbs_1g6, stretch (bits)                   at most 0             0                  met      A    extracted
+drain_efficiency, stretch (%)              at least 40           53.5               met      A    extracted
+sndr and model_agreement                   section 11                               met      A    model
+logic and flow rows                        section 8                                met      A    RTL, flow
+**Rows of the project**
+retime_margin, 1.6 GHz (bits)              at most 0      0      0           70     unmet    A    extracted
+retime_errors, flop alone (bits)           at most 0      0      0           0      met      C    extracted
+retime_hold, flop alone (V)                at least 1.45  0.057  1.80        1.98   unmet    C    extracted
+clock_idle (mV)                            at most 100    5.7    6.5         7.7    met      A    schematic
+drv_stress_prbs (V)                        at most 1.98   1.86   2.02        2.16   unmet    A    extracted
+drv_forward_prbs (V)                       at most 0.3    0.15   0.20        0.36   unmet    A    extracted
+drv_stress_fs4 (V)                         at most 1.98   1.65   1.82        2.00   unmet    A    extracted
+drv_forward_fs4 (V)                        at most 0.3    0.02   0.02        0.03   met      A    extracted
+drv_stress_dsm (V)                         at most 1.98   1.92   2.08        2.19   unmet    A    extracted
+drv_forward_dsm (V)                        at most 0.3    0.20   0.28        0.48   unmet    A    extracted
+rf_swing_low, fs/4 (V)                     at least -2    -1.61  -1.45       -1.29  met      A    extracted
+rf_swing_high, fs/4 (V)                    at most 2      1.34   1.52        1.69   met      A    extracted
+coil_swing_low, fs/4 (V)                   at least -2    -1.48  -1.31       -1.14  met      A    extracted
+coil_swing_high, fs/4 (V)                  at most 2      1.13   1.31        1.49   met      A    extracted
+coil_swing_prbs_low (V)                    at least -3.5  -3.21  -2.90       -2.60  met      A    extracted
+coil_swing_prbs_high (V)                   at most 3.5    2.62   2.88        3.22   met      A    extracted
+**Figures held by no row**
+vdd ripple, PRBS7 (mV pp)                  none           142    216         266             A    extracted
+vdd_drv ripple, PRBS7 (mV pp)              none           154    166         198             A    extracted
+vss bounce, PRBS7 (mV pp)                  none           97     108         186             A    extracted
+vdd_drv ripple, fs/4 (mV pp)               none           81     105         125             A    extracted
+vdd_drv ripple, notch bench (mV pp)        none           81     105         125             A    extracted
+vdd_drv ripple, delta-sigma (mV pp)        none           162    187         209             A    extracted
+vdd_drv ripple, 1100, 20 samples (mV pp)   none                  106 to 110                  A    extracted
+vdd_drv power, fs/4 (mW)                   none           61.2   80.6        97.9            A    extracted
+vdd and vdd_clk power, fs/4 (mW)           none           27.7   37.6        46.6            A    extracted
+rise-to-fall skew, final-stage gates (ps)  none           0.6    1.4         5.1             A    extracted
+peak coil current, PRBS7 (mA)              none           48.3   50.5        54.7            A    extracted
+driver outputs, lowest, PRBS7 (V)          none           -0.27  -0.14       -0.13           A    extracted
+driver outputs, highest, PRBS7 (V)         none           1.86   2.02        2.17            A    extracted
+coil terminals, lowest, delta-sigma (V)    none           -4.12  -3.88       -3.72           A    extracted
+coil terminals, highest, delta-sigma (V)   none           3.70   3.89        4.15            A    extracted
+clock insertion delay to D0 (ps)           none           198    253         331             A    schematic
+duty of clk (%)                            none           46.1   47.0        47.7            A    schematic
+clk at rest, clock stopped (V)             none           0.23   0.23        0.30            A    schematic
+vss_clk against vss (mV pp)                none           216    393         693             A    schematic
+vdd_clk ripple (mV pp)                     none           31     34          39              A    schematic
+=========================================  =============  =====  ==========  =====  =======  ===  =========
+
+Rise-to-fall skew is the largest absolute difference, over the three paths,
+between the mean delays of rising and falling differential crossings at the
+driver outputs. It has two parts. One is the skew of the edges at the
+final-stage gates (0.6 to 5.1 ps), which the supplies' ripple moves. The
+other is a response of the combiner. PRBS7 obeys s[n] s[n-1] = -s[n+6], so
+with taps 8 samples apart each transition of one path meets another path
+holding a fixed level, and the back voltage through the final stage's
+output resistance moves rising and falling crossings apart. The two parts
+can take either sign, so at ss_cold the skew at the outputs (4.15 ps) is
+below that at the gates. The driver-alone bench of run B loads the
+driver with one section whose C1 is the combiner's. ``supply_power`` includes ``vdd_clk``, which shares
+the ``vdd`` source in the testbench. ``rx_startup`` is the time from the
+supply reaching 90 % to the next valid clock edge at the retime flops,
+because the receiver starts while the supply ramps.
+
+Run A caught every planted fault of ``signoff/stepfir.toml``. The receiver
+built from standard-Vt devices moved ``rx_startup`` to 243.55 ns at
+ff_cold, the driver's final NMOS at half width (with the model refitted to
+it) brought ``sndr`` down to 47.87 dB at ss_hot, and the SPI bit order
+reversed gave 36 failures on the logic bench. Run B caught its one planted
+fault, an open finger in the drawn driver, by LVS.
+
+4.2 Unmet rows
+--------------
+
+Every row of the specification is met in run A. The rows of the project
+marked unmet above are on the pending list, and section 10 gives their
+causes.
+
+4.3 Recorded runs
+-----------------
+
+The recorded runs of the design review gave the figures below. None is a
+sign-off run.
+
+.. list-table:: Figures of the recorded runs.
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - Result
+   * - E
+     - First drawn driver, not rerun on the doubled one. Every block worked
+       at every crossed corner at 1.2 GHz, with no bit errors, rise-to-fall
+       skew of at most 9.1 ps, output of at least 14.92 dBm and the retime
+       clock at rest within 8 mV with the clock stopped. The supply results
+       are in section 3.1 and the stopped-clock results in section 3.3. At
+       ff 125 C, 40 ns after the clock stopped, ``vdd_drv`` drew -49 to
+       319 uA and ``vdd`` 2.05 to 2.06 mA over the eight sign sets.
+   * - F
+     - At ff_cold, 40 ns after the clock stopped with ``din`` static,
+       ``vdd_drv`` drew -64 to 10 uA over the eight sign sets and ``vdd``
+       0.97 mA, mostly the receiver's self-biased stage.
+   * - G
+     - The line clock reached D16 first (0.5 ps) and D0 last (4.4 ps at tt,
+       4.7 ps at ff_cold). Clock-to-q of the three taps was 116.6 ps at tt
+       and 84.5 ps at ff_cold and agreed within 0.23 and 0.08 ps, with no
+       tap errors. The delay line has not changed since.
+   * - H
+     - The delay sigma of paths 0, 1 and 2 was 1.41, 1.37 and 1.49 ps,
+       against a budget of 3.5 ps, and the path-to-path skew 0.26 to
+       6.22 ps over the 200 samples. This run is of the first cut of the
+       design, before the drawn blocks and the doubled driver, and has not
+       been repeated on the present design.
+
+5. Driver output capacitance
+============================
+
+Each path's driver is two four-stage tapered inverter chains, one for each
+side, of 3/6, 27/54, 156/390 and 450/1620 um (NMOS/PMOS width),
+cross-coupled at stages 2 and 3 by a quarter of each stage. The final
+stages run from ``vdd_drv``. Drawn, the driver is 330 x 61 um. The chain
+simulates it with its parallel fingers merged (1188 fingers into 26
+devices), and the driver's own configuration simulates the flat
+extraction.
+
+The final stage is sized for the in-band SNDR. At each edge the coil
+current of the moment adds to or takes from the current that charges C1,
+so every edge lands according to the data's history. With the first drawn
+driver (final stage 225/810 um) the model read 52.6, 47.8, 48.3 and
+57.6 dB at tt, ss_hot, ss_cold and ff_cold against the 55 dB limit
+(stepfir design failure log, Failures). The doubled driver gives the
+figures of section 11.
+
+The drawn output metal is estimated at 0.36 ohm to the pull-up and
+0.45 ohm to the pull-down. The estimate was worked out on the first drawing
+and scaled by strap count and trunk length, not re-measured. The extraction
+holds capacitance only, so the top level carries 0.4 ohm in series with
+each driver output, in every chain bench and in the model's fit.
+
+Each section's first shunt capacitor C1 is 1/(w0 Z0) = 5.305 pF at
+300 MHz for Z0 = 100 ohm, and the driver's output capacitance is part of
+it. The split at typical is below, from the ``combine`` bench on the drawn
+driver (run D).
+
+=============================================  ===========  =====
+Part of C1                                     Capacitance  Share
+=============================================  ===========  =====
+drawn driver, output high                      2.49 pF
+drawn driver, output low                       1.99 pF
+drawn driver, average                          2.24 pF      42 %
+MIM capacitor (22.46 x 22.46 um, three units)  3.07 pF      58 %
+=============================================  ===========  =====
+
+Over the four corners of run A the model's fit read the driver's average
+as 2.10 to 2.34 pF (section 11) and the MIM capacitor as 2.71 pF at ff and
+3.45 pF at ss. C1 as a whole is therefore 4.81 pF at ff_cold, 5.30 pF at
+tt and 5.73 to 5.78 pF at ss.
+
+6. Off-core coils and RF pins
+=============================
+
+6.1 Coils
+---------
+
+Every section needs one off-core coil. Each testbench models it as an
+ideal 62.4 nH in series with 7.85 ohm, which is a Q of 15 at 300 MHz. The
+coil's 117.6 ohm of reactance at 300 MHz makes up the 17.7 ohm of the
+on-chip 30 pF DC block and leaves the section's 100 ohm. A coil of lower Q,
+another inductance or a self-resonance near the band has not been
+simulated. The requirements are below.
+
+.. list-table:: Coil requirements.
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Value
+     - Run
+   * - inductance
+     - 62.4 nH
+     -
+   * - series resistance at 300 MHz
+     - at most 7.85 ohm (Q of 15)
+     -
+   * - peak current, PRBS7, four corners
+     - 48.3 to 54.7 mA
+     - A
+   * - peak current, PRBS7, supplies crossed, first drawn driver
+     - 40.3 to 56.1 mA
+     - E
+
+Each coil connects as below. The design carries an estimated pad
+capacitance of 200 fF on each coil pin and 300 fF on each summing node, and
+the summing node's C2 is reduced by its pad.
+
+=====================  ==========  ==========
+Coil                   From        To
+=====================  ==========  ==========
+path 0, positive side  ``l_p0``    ``rf_p``
+path 1, positive side  ``l_p1``    ``rf_p``
+path 2, positive side  ``l_p2``    ``rf_p``
+path 0, negative side  ``l_n0``    ``rf_n``
+path 1, negative side  ``l_n1``    ``rf_n``
+path 2, negative side  ``l_n2``    ``rf_n``
+=====================  ==========  ==========
+
+6.2 Clamp rule
+--------------
+
+The summing nodes ``rf_p`` and ``rf_n`` and the coil pins ``l_p0`` to
+``l_n2`` swing about 0 V, because the bleeds hold the summing nodes at
+ground and every section is DC-blocked. They go below ground and above the
+rail. On the die they carry MIM plates, the poly bleed and pad wiring only,
+and no junction. Any pad protection on them lies outside this IP and must
+be a bidirectional clamp that does not conduct between -4.5 V and +4.5 V.
+The extremes measured in run A are below.
+
+.. list-table:: Extremes of the RF pins, run A.
+   :header-rows: 1
+   :widths: 30 30 12 12 16
+
+   * - Pins
+     - Pattern, four corners
+     - Lowest
+     - Highest
+     - Row limit
+   * - ``rf_p``, ``rf_n``
+     - fs/4
+     - -1.61 V
+     - 1.69 V
+     - -2 to 2 V
+   * - ``l_p0`` to ``l_n2``
+     - fs/4
+     - -1.48 V
+     - 1.49 V
+     - -2 to 2 V
+   * - ``l_p0`` to ``l_n2``
+     - PRBS7
+     - -3.21 V
+     - 3.22 V
+     - -3.5 to 3.5 V
+   * - ``l_p0`` to ``l_n2``
+     - PRBS7 with a 1.6 GHz clock
+     - -3.75 V
+     - 3.59 V
+     - none
+   * - ``l_p0`` to ``l_n2``
+     - delta-sigma
+     - -4.12 V
+     - 4.15 V
+     - none
+
+The rows hold the pins to 2 V on the tone and to 3.5 V on PRBS7. The
+delta-sigma stream, whose long runs charge the DC blocks, takes the coil
+pins to -4.12 and +4.15 V at ff_cold, 0.35 V inside the clamp rule, and no
+row holds it. The DC blocks also carry an offset of up to VDD/2 for about
+1 us after power-up or after a change of the mean data level (section 9).
+On the tone, 1.69 V with 0.99 V of offset on top stays inside 4.5 V. No
+run has combined the start-up offset with PRBS7 or the delta-sigma stream.
+With the first drawn driver, the crossed-supply runs (run E) reached -3.98
+and +3.83 V at the coil pins on PRBS7 at 1.6 GHz, and they were not rerun
+on the doubled driver.
+
+7. Tap signs
+============
+
+A sign pin held high makes its tap negative, and held low makes it
+positive. The eight sign sets give the responses below, computed from H
+with ``stepfir/fir.py``. The zeros are those of s0 + s1 w + s2 w^2 with
+w = exp(-j 2 pi f 8 / fs) between 0 and fs/2 = 600 MHz, and the gain at
+fs/4 is s0 + s1 + s2, because w = 1 there.
+
+=================  ==  ==  ==  ======================================  ============
+Register bits 2:0  s0  s1  s2  Zeros between 0 and 600 MHz (MHz)       Gain at fs/4
+=================  ==  ==  ==  ======================================  ============
+000                \+  \+  \+  50, 100, 200, 250, 350, 400, 500, 550    3
+001                \-  \+  \+  none                                    1
+010                \+  \-  \+  25, 125, 175, 275, 325, 425, 475, 575    1
+011                \-  \-  \+  none                                    -1
+100                \+  \+  \-  none                                    1
+101                \-  \+  \-  25, 125, 175, 275, 325, 425, 475, 575    -1
+110                \+  \-  \-  none                                    -1
+111                \-  \-  \-  50, 100, 200, 250, 350, 400, 500, 550    -3
+=================  ==  ==  ==  ======================================  ============
+
+Bit 0 of the register is ``sign0`` and bit 2 is ``sign2``. A negative gain
+is the carrier inverted. With every tap alike the notches nearest the
+carrier are at fs/4 plus and minus 50 MHz, and with the middle tap alone
+of the other sign they are at fs/4 plus and minus 25 MHz with a carrier
+gain of 1. Where the outer taps differ (s0 = -s2) H has no zero on the
+unit circle. Its magnitude then runs from 1 at multiples of 75 MHz, the
+carrier among them, up to the square root of 5 at 37.5 MHz plus multiples
+of 75 MHz, so those sets give no notch.
+
+The logic bench of run A wrote every set over SPI into the model fitted at
+typical. Each set's fs/4 output came within 0.01 dB of its gain above, and
+every zero of the table lay more than 200 dB below the fs/4 output on the
+model. On transistors only the set with every tap positive has had its
+notch measured (``notch_7fs24``, section 4).
+
+8. Control logic
+================
+
+8.1 Register and protocol
+-------------------------
+
+``stepfir_ctrl`` holds the three tap signs in one register written over
+SPI. The register map is below.
+
+====  ==========  =====  =============================================
+Bits  Name        Reset  Function
+====  ==========  =====  =============================================
+7:3   reserved           write 0, read as 0
+2     ``sign2``   0      sign of the tap at delay 16, 1 for negative
+1     ``sign1``   0      sign of the tap at delay 8, 1 for negative
+0     ``sign0``   0      sign of the tap at delay 0, 1 for negative
+====  ==========  =====  =============================================
+
+The port is SPI mode 0 (CPOL = 0, CPHA = 0). A frame is 8 bits, MSB first,
+sent while ``cs_n`` is low, and ``mosi`` is sampled on the rising edge of
+``sclk``. The register loads on the 8th rising edge. Bits after the 8th are
+ignored, and a frame that ends before the 8th rising edge changes nothing.
+``miso`` shifts out the present register MSB first. Its first bit is valid
+once ``cs_n`` falls, and it changes on each falling edge of ``sclk``, so a
+frame reads back the register that it replaces. ``rst_n`` low clears the
+register at once, with every tap positive.
+
+::
+
+    cs_n  ~~~~\_______________________________________________________/~~~~~
+    sclk  __________/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__/~~\__________
+    mosi  -------< b7 >< b6 >< b5 >< b4 >< b3 >< b2 >< b1 >< b0 >-----------
+    miso  -----<  r7  >< r6 >< r5 >< r4 >< r3 >< r2 >< r1 >< r0 >-----------
+                                                              ^ register loads
+
+The timing is below, at the block's pins. It is the budget of an SPI
+master that launches ``mosi`` on the falling ``sclk`` edge and samples
+``miso`` on the rising edge.
+
+.. list-table:: SPI timing.
+   :header-rows: 1
+   :widths: 56 22 22
+
+   * - Parameter
+     - Min
+     - Max
+   * - ``sclk`` period
+     - 20 ns
+     -
+   * - ``mosi`` change after falling ``sclk``
+     - 0 ns
+     - 5 ns
+   * - ``cs_n`` low to first rising ``sclk``
+     - 10 ns
+     -
+   * - ``miso`` valid ahead of rising ``sclk``, for the master's setup and
+       return path
+     - 5 ns
+     -
+   * - ``miso`` held after rising ``sclk``
+     - 1 ns
+     -
+   * - ``sign0`` to ``sign2`` settled after the 8th rising ``sclk``
+     -
+     - 20 ns
+
+Recovery and removal of ``cs_n`` and ``rst_n`` against ``sclk`` are not
+timed, so both must change while ``sclk`` is low.
+
+The flow timed the routed block at the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty of the sky130hd cells with a 5 % derate and
+0.2 ns of setup and 0.05 ns of hold uncertainty on ``sclk`` (run A). The
+worst setup slack is 3.049 ns, at the slow corner, and the worst hold slack
+0.158 ns, at the fast corner. The routed block has no routing or antenna
+violation.
+
+8.2 Sign changes
+----------------
+
+The sign outputs act on the retime flops' sign select at once, without
+regard to the 1.2 GHz clock. A sign change can therefore disturb the output
+for one or two clock cycles. For a stream whose mean is not half scale, a
+sign change also moves the mean level of its path, and the DC blocks take
+about 1 us to settle (section 9).
+
+8.3 Rows
+--------
+
+The logic is held by five rows of the specification, all met in run A.
+The self-checking bench (``benches/logic.sv`` in Verilator) writes every
+sign set over SPI into the model fitted at typical, reads it back, and
+checks each set's fs/4 output against its gain in section 7 within 1 dB
+and every zero of the set at least 25 dB down. It reported no failure. The reset
+test (``benches/logic_reset.sv`` in Icarus) resets the block with its
+inputs unknown and at each level, and found no unknown output and no wrong
+reset value over 4 outputs at 120 points and 8 read-back bits in 8 resets.
+The flow (``scripts/flow.sh``) takes the RTL through the stock
+OpenROAD-flow-scripts for sky130hd into a 60 x 60 um die and gives the
+slacks of section 8.1.
+
+9. Power-up
+===========
+
+The one power-up run is ``rx_start`` (run A), which ramps ``vdd`` and
+``vdd_clk`` together from 0 V in 1 us with the clock running, and carries
+the receiver, the tree and the drawn retime flops. The receiver starts
+while the supply ramps and gives a valid clock at the retime flops 0.03 to
+0.36 ns after the supply reaches 90 %. Its loop has a phase margin of 90.2
+to 96.4 degrees. The order of ``vdd_drv`` against ``vdd`` and a ramp
+without the clock have not been run.
+
+The clock should run by the time ``vdd`` is up. Without a clock the retime
+flops have no defined state, and the operating point of the stopped chain
+has both outputs of each flop at one level, where the drivers'
+cross-couplers fight (section 3.3).
+
+At power-up the DC blocks are uncharged, so the coil pins and summing nodes
+start with an offset of up to VDD/2. The 10 kohm bleeds discharge the
+90 pF of DC blocks on each side in about 1 us (10 kohm times 90 pF), and the
+same offset follows any change of the mean data level. This time is
+estimated from those values. The chain benches start with the DC blocks at
+their mean charge and the retime flops at complementary outputs, and do not
+simulate it.
+
+``rst_n`` low sets every tap positive, which is the set that every chain
+bench uses. Until the register is written, the output is H with every tap
+positive.
+
+10. Open items
+==============
+
+Every item that is not met is on the pending list of the configurations,
+which ``make check`` prints. The items are below, with their figures in
+run A or C.
+
+.. list-table:: Open items.
+   :header-rows: 1
+   :widths: 24 50 26
+
+   * - Item
+     - Reason
+     - Best figure
+   * - ``stepfir:spec:drv_stress_prbs``
+     - The final stage's gate edge kicks its drain through the gate-drain
+       capacitance while the coil current still flows. Three recorded
+       attempts failed, and a stacked or thick-oxide output stage is
+       needed.
+     - 2.16 V at ff_cold and 2.02 V at tt
+   * - ``stepfir:spec:drv_forward_prbs``
+     - Same cause as the PRBS7 drain-source row.
+     - 0.36 V at ss_cold
+   * - ``stepfir:spec:drv_stress_fs4``
+     - The 1.98 V rail with its ripple, and the same kick.
+     - 2.00 V at ff_cold
+   * - ``stepfir:spec:drv_stress_dsm``
+     - Same cause as the PRBS7 drain-source row.
+     - 2.19 V at ff_cold, 2.08 V at tt and 2.06 V at ss_cold
+   * - ``stepfir:spec:drv_forward_dsm``
+     - Same cause as the PRBS7 drain-source row.
+     - 0.48 V at ss_cold and 0.31 V at ss_hot
+   * - ``stepfir:spec:retime_margin``
+     - The drawn retime flop's slow path through ``d_b``, ``dp`` and ``x``
+       carries too much wire for 1.6 GHz at ss_cold. Five floorplans
+       brought the flop alone to 64 errors, and about 20 % less wire on
+       those nets is still needed.
+     - 70 errors at ss_cold, 0 elsewhere
+   * - ``retime_ff:spec:retime_hold``
+     - With the clock stopped low, ``z`` floats in both halves of the flop
+       and leaks high within 5 us at 125 C. Keepers drawn three ways each
+       gave 32 bit errors at ss_cold at 1.2 GHz, and they wait for a
+       floorplan with a shorter ``dp`` and ``x`` path.
+     - 0.057 V at ss_hot
+   * - ``runtime``
+     - ``make check`` takes longer than the 30 minutes aimed at, since the
+       model bench, the flow and the model's planted fault were added.
+       Merged driver fingers, KLU with wider step caps and the
+       configurations run side by side were tried.
+     - 2627 s of wall time for ``signoff/stepfir.toml`` alone, 606 s of
+       it for the planted faults
+
+11. Model
+=========
+
+``model/stepfir_model.sv`` is a real-number SystemVerilog model of the
+chain, run in Verilator. On every clock edge it takes one bit into the
+line, forms the three path bits with their signs, and schedules each
+side's switch edge at its own fitted time. A switch is a pull-up and a
+pull-down, each ``i_sat tanh(g v / i_sat)``, blended along a linear ramp.
+The combiner is solved as its state equations over each sample period in
+32 trapezoidal steps, with the driver nodes (C1 and the driver's drain),
+the DC blocks and coil pads, the coil currents, the summing nodes, the
+bleeds and the load. A switch's mean over a step is integrated exactly, so
+an edge keeps its real time. A step in which a switch moves is taken in
+four parts, because the driver node's time constant (5 to 10 ps) is
+shorter than the step.
+
+The ``model`` bench fits the model at each corner from three simulations
+of the configured netlists, which are the drawn retime flop and driver,
+extracted. The first drives resistors (on-resistance, ramps and the final
+stage's delay from gate to switch). The second is loaded with C1, and the
+saturation currents are scaled until the model's edge into C1 crosses
+mid-rail when the transistors' does. The third is the whole chain on the
+fs/4 pattern, which gives the chain's own final-stage gate times and the
+transistors' fs/4 output. The bench then runs the model on the fs/4
+pattern (``model_agreement``, against that chain run), on PRBS7, and on
+65536 samples of the -6 dBFS tone of a fourth-order fs/4 bandpass
+delta-sigma modulator in Python (``sndr``, within 2.5 MHz of the carrier).
+The model's figures from run A are below.
+
+====================================  ===========  =====  ======  =======  =======
+Figure                                Limit        tt     ss_hot  ss_cold  ff_cold
+====================================  ===========  =====  ======  =======  =======
+sndr (dB)                             at least 55  61.6   57.9    58.4     67.7
+model_agreement (dB)                  at most 1    0.088  0.100   0.096    0.077
+fs/4 output, model (dBm)                           16.26  14.98   15.02    17.18
+fs/4 output, transistors (dBm)                     16.35  15.08   15.12    17.26
+rise-to-fall skew, PRBS7, model (ps)               2.72   3.41    2.54     1.18
+====================================  ===========  =====  ======  =======  =======
+
+Both rows are met at every corner. The model's PRBS7 skew is within
+1.7 ps of the transistors' (section 4), and below it at every corner. The
+fitted parameters are below. Switch times count from the capturing clock
+edge and are those of the positive side, and the negative side's are
+within 1.1 ps of them.
+
+=================================  =====  ======  =======  =======
+Parameter                          tt     ss_hot  ss_cold  ff_cold
+=================================  =====  ======  =======  =======
+pull-up resistance (ohm)           2.49   3.05    3.08     2.10
+pull-down resistance (ohm)         2.13   3.08    2.13     1.37
+pull-up saturation current (mA)    221    161     175      296
+pull-down saturation current (mA)  213    131     142      390
+driver output capacitance (pF)     2.23   2.34    2.28     2.10
+switch time, rising (ps)           501    695     707      364
+switch time, falling (ps)          540    737     767      394
+ramp, rising (ps)                  48.6   69.0    64.8     33.2
+ramp, falling (ps)                 42.9   57.9    57.1     32.8
+=================================  =====  ======  =======  =======
+
+``make spectrum`` on the working tree of 052d4d6 (2026-12-21) repeats the
+same fits and runs the model on 262144 samples at each corner with every
+tap positive and for every sign set at typical, and on a tone pattern at
+every zero of every sign set. Its in-band SNDR is below, from
+``doc/records/spectrum.txt``.
+
+=====================  =====  ======  =======  =======
+Record                 tt     ss_hot  ss_cold  ff_cold
+=====================  =====  ======  =======  =======
++++, 262144 samples    62.1   58.1    58.3     68.3
+=====================  =====  ======  =======  =======
+
+At typical the eight sign sets read 57.0 dB (++-) to 63.0 dB (---) on the
+long record. The sets whose gain at fs/4 is 1 give 9.5 dB less output
+than those whose gain is 3, as the magnitude of H says. Every zero of every set lies more
+than 190 dB below the all-positive fs/4 output in the model, which is the
+floor of its arithmetic because its three paths are identical; the
+transistors' notch is the ``notch_7fs24`` row of section 4.
+
+.. image:: plots/spectrum_fs4.png
+   :alt: model output spectrum of the delta-sigma tone
+
+``spectrum_fs4.png``, the model's output spectrum for the -6 dBFS tone on
+262144 samples at typical, whole band and within 10 MHz of the carrier
+(model, make spectrum).
+
+.. image:: plots/notches.png
+   :alt: notch responses of the sign sets
+
+``notches.png``, ``|H|/3`` of the sign sets and the model's tone patterns at
+every multiple of 25 MHz, with the gain of the set ++- divided out (model,
+make spectrum).
+
+12. Plots
+=========
+
+The plots below are in ``doc/plots``.
+
+.. image:: plots/fs4_tt.png
+   :alt: driver outputs and differential output on the fs/4 pattern
+
+``fs4_tt.png``, the outputs of path 0's driver and the differential output
+on the fs/4 pattern with every tap positive at typical, drawn by
+``scripts/plots.py`` from the records of run A at tt (extracted).
+
+.. image:: plots/prbs_tt.png
+   :alt: PRBS7 eye at the differential driver outputs of the three paths
+
+``prbs_tt.png``, the PRBS7 eye at the differential driver outputs of the
+three paths at typical, from the same run and script (extracted).
+
+.. image:: plots/layout_driver.png
+   :alt: layout of the drawn driver
+
+``layout_driver.png``, the drawn driver (330 x 61 um), by
+``scripts/layout_png.py`` on the layout of commit 052d4d6.
+
+.. image:: plots/layout_retime_ff.png
+   :alt: layout of the drawn retime flop
+
+``layout_retime_ff.png``, the drawn retime flop (32.0 x 14.0 um), from
+``make plots`` (``scripts/layout_png.py`` on the layout of
+``make layout``).

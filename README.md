@@ -36,36 +36,48 @@ from cycle to cycle.
 
 ## 2. Results
 
-The table below holds every row of the specification with its figure at
-each corner, from the `signoff run` of `make check` on a clean clone of
-commit 02f6714 (2026-12-21, `.ci/run`, verdict SIGNOFF OPEN). The retime
-flops and drivers are their extracted layouts (the driver with its
-fingers merged), the other blocks are schematics with estimated wire
-loads, and every supply and ground runs through the package. The
-driver-alone row is from `signoff run signoff/driver.toml` in the same
-`make check`, on Magic's flat extraction.
+The full characteristics, with minimum, typical and maximum over the
+corners, the sign sets, the register map and the open items, are in the
+datasheet, `doc/datasheet.rst`. The table below holds every row of the
+specification with its figure at each corner, from the `signoff run` of
+`make check` on a clean clone of commit 052d4d6 (2026-12-21, `.ci/run`,
+verdict SIGNOFF OPEN). The retime flops and drivers are their extracted
+layouts (the driver with its fingers merged), the other blocks are
+schematics with estimated wire loads, and every supply and ground runs
+through the package. The model rows are the real-number model fitted in
+the same run to the extracted blocks, and its agreement is against the
+whole chain's `fs4` deck rerun inside the `model` bench at each corner.
+The driver-alone row is from `signoff run signoff/driver.toml` on the
+working tree of 052d4d6 with its bench's C1 made that of the combiner
+(2026-12-21, verdict SIGNOFF PASS), on Magic's flat extraction.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |-----|-------|----|--------|---------|---------|-------|
 | prbs_errors (bits), extracted | at most 0 | 0 | 0 | 0 | 0 | `prbs` |
-| pout_fs4 (dBm), extracted | at least 10 | 16.13 | 14.78 | 14.87 | 17.12 | `fs4` |
-| notch_7fs24 (dB) | at least 25 | 83.0 | 89.2 | 78.2 | 86.3 | `notch` |
-| skew_rise_fall (ps), extracted | at most 25 | 7.4 | 11.9 | 11.9 | 3.5 | `prbs` |
-| skew_rise_fall (ps), driver alone into one section | at most 25 | 5.2 | 7.9 | 8.5 | 8.0 | `driver` |
-| skew_paths (ps), worst of 20 samples | at most 20 | 4.36 | | | | `skew` |
-| supply_power (mW) | at most 160 | 98.1 | | | | `fs4` |
-| main_tt, main_corners (dBm) | at least 0.9 | 6.87 | 5.48 | 5.57 | 7.92 | `dsm` |
-| rx_stability (deg) | at least 60 | 94.3 | 93.1 | 90.2 | 96.4 | `rx_loop` |
+| pout_fs4 (dBm), extracted | at least 10 | 16.35 | 15.08 | 15.12 | 17.26 | `fs4` |
+| notch_7fs24 (dB) | at least 25 | 83.2 | 89.4 | 78.6 | 85.4 | `notch` |
+| skew_rise_fall (ps), extracted | at most 25 | 3.0 | 4.6 | 4.1 | 1.6 | `prbs` |
+| skew_rise_fall (ps), driver alone into one section | at most 25 | 6.9 | 10.8 | 14.4 | 13.7 | `driver` |
+| skew_paths (ps), worst of 20 samples | at most 20 | 5.62 | | | | `skew` |
+| supply_power (mW) | at most 160 | 118.2 | | | | `fs4` |
+| sndr (dB), model | at least 55 | 61.6 | 57.9 | 58.4 | 67.7 | `model` |
+| model_agreement (dB) | at most 1 | 0.09 | 0.10 | 0.10 | 0.08 | `model` |
+| main_tt, main_corners (dBm) | at least 0.9 | 7.12 | 5.81 | 5.86 | 8.08 | `dsm` |
+| rx_stability (deg) | at least 60 | 94.4 | 93.2 | 90.2 | 96.4 | `rx_loop` |
 | rx_startup (ns) | at most 100 | 0.03 | 0.04 | 0.36 | 0.03 | `rx_start` |
 | prbs_1g6 (bits), stretch | at most 0 | 0 | | | | `prbs` at 1.6 GHz |
-| drain_efficiency (%), stretch | at least 40 | 53.6 | | | | `fs4` |
-| sndr (dB), model | at least 55 | not built | | | | `model` |
-| model_agreement (dB) | at most 1 | not built | | | | `model` |
-| logic and flow rows | | not built | | | | `logic`, `logic_reset`, `flow` |
+| drain_efficiency (%), stretch | at least 40 | 53.5 | | | | `fs4` |
+| logic_bench (failures) | at most 0 | 0 | | | | `logic` |
+| logic_reset (unknown outputs) | at most 0 | 0 | | | | `logic_reset` |
+| flow_setup, flow_hold (ns), slow and fast corners, 5 % derate | at least 0 | 3.049, 0.158 | | | | `flow` |
+| flow_routed (violations) | at most 0 | 0 | | | | `flow` |
 
-On the schematics (no layout keys, a working copy of the configuration,
-`signoff sim` of `prbs` on 2026-12-20) `skew_rise_fall` read 6.2, 10.6,
-12.0 and 3.2 ps at tt, ss_hot, ss_cold and ff_cold.
+The model's own rise-to-fall skew on PRBS7 read 2.7, 3.4, 2.5 and 1.2 ps
+against the transistors' 3.0, 4.6, 4.1 and 1.6 ps. Every planted fault was
+caught: the receiver built from standard-threshold devices (`rx_startup`),
+the driver's final NMOS at half width (`sndr`, through the model refitted
+to the faulty driver), the SPI bit order reversed (`logic_bench`), and an
+open final-stage finger in the driver's drawing (`lvs` of `driver.toml`).
 
 The rows of the project's own are below, from the same run. The
 final-stage terminal rows, the 1.6 GHz row and the stopped-clock hold
@@ -76,51 +88,49 @@ them at up to 1.98 V, so the rows hold the final stage to 1.98 V.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |-----|-------|----|--------|---------|---------|-------|
-| retime_margin (bits), 1.6 GHz | at most 0 | 0 | 0 | 69 | 0 | `prbs` |
+| retime_margin (bits), 1.6 GHz | at most 0 | 0 | 0 | 70 | 0 | `prbs` |
 | retime_errors (bits), flop alone | at most 0 | 0 | 0 | 0 | 0 | `retime` |
 | retime_hold (V), flop alone, clock stopped 5 us | at least 1.45 | 1.80 | 0.06 | 1.62 | 1.98 | `hold` |
 | clock_idle (mV), clock stopped | at most 100 | 6.5 | 5.8 | 5.7 | 7.7 | `clock` |
-| drv_stress_prbs (V) | at most 1.98 | 2.07 | 1.92 | 2.01 | 2.21 | `prbs` |
-| drv_forward_prbs (V) | at most 0.3 | 0.26 | 0.28 | 0.38 | 0.19 | `prbs` |
+| drv_stress_prbs (V) | at most 1.98 | 2.02 | 1.86 | 1.97 | 2.16 | `prbs` |
+| drv_forward_prbs (V) | at most 0.3 | 0.20 | 0.22 | 0.36 | 0.15 | `prbs` |
 | drv_stress_fs4 (V) | at most 1.98 | 1.82 | 1.65 | 1.65 | 2.00 | `fs4` |
-| drv_forward_fs4 (V) | at most 0.3 | 0.02 | 0.02 | 0.02 | 0.01 | `fs4` |
-| drv_stress_dsm (V) | at most 1.98 | 2.16 | 1.99 | 2.10 | 2.25 | `dsm` |
-| drv_forward_dsm (V) | at most 0.3 | 0.37 | 0.38 | 0.51 | 0.26 | `dsm` |
-| rf_swing_low, rf_swing_high (V), fs/4 | -2 to 2 | -1.42, 1.47 | -1.24, 1.28 | -1.27, 1.30 | -1.59, 1.62 | `fs4` |
-| coil_swing_low, coil_swing_high (V), fs/4 | -2 to 2 | -1.27, 1.27 | -1.11, 1.10 | -1.11, 1.11 | -1.45, 1.45 | `fs4` |
-| coil_swing_prbs_low, _high (V) | -3.5 to 3.5 | -2.69, 2.72 | -2.39, 2.42 | -2.45, 2.48 | -3.02, 3.06 | `prbs` |
+| drv_forward_fs4 (V) | at most 0.3 | 0.02 | 0.02 | 0.02 | 0.03 | `fs4` |
+| drv_stress_dsm (V) | at most 1.98 | 2.08 | 1.92 | 2.06 | 2.19 | `dsm` |
+| drv_forward_dsm (V) | at most 0.3 | 0.28 | 0.31 | 0.48 | 0.20 | `dsm` |
+| rf_swing_low, rf_swing_high (V), fs/4 | -2 to 2 | -1.45, 1.52 | -1.29, 1.34 | -1.30, 1.35 | -1.61, 1.69 | `fs4` |
+| coil_swing_low, coil_swing_high (V), fs/4 | -2 to 2 | -1.31, 1.31 | -1.14, 1.13 | -1.14, 1.14 | -1.48, 1.49 | `fs4` |
+| coil_swing_prbs_low, _high (V) | -3.5 to 3.5 | -2.90, 2.88 | -2.60, 2.62 | -2.63, 2.67 | -3.21, 3.22 | `prbs` |
 
 The same run printed the figures below, which no row holds.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Bench |
 |--------|----|--------|---------|---------|-------|
-| `vdd` ripple, PRBS7 (mV peak to peak) | 131 | 104 | 85 | 160 | `prbs` |
-| `vdd_drv` ripple, PRBS7 (mV peak to peak) | 145 | 145 | 125 | 164 | `prbs` |
-| `vss` bounce, PRBS7 (mV peak to peak) | 102 | 79 | 85 | 156 | `prbs` |
-| `vdd_drv` ripple, fs/4 (mV peak to peak) | 88 | 79 | 66 | 101 | `fs4` |
-| `vdd_drv` ripple, worse of the notch patterns (mV peak to peak) | 88 | 79 | 66 | 101 | `notch` |
-| `vdd_drv` ripple, delta-sigma (mV peak to peak) | 152 | 143 | 128 | 174 | `dsm` |
-| `vdd_drv` ripple, 1100 pattern, 20 mismatch samples (mV peak to peak) | 89 to 92 | | | | `skew` |
-| `vdd_drv` power, fs/4 (mW) | 76.4 | 58.8 | 57.8 | 93.1 | `fs4` |
-| `vdd` power, fs/4 (mW) | 21.7 | 17.5 | 16.0 | 27.1 | `fs4` |
-| rise-to-fall skew at the final-stage gates (ps) | 1.4 | 2.6 | 4.7 | 0.6 | `prbs` |
-| peak coil current, PRBS7 (mA) | 46.7 | 41.2 | 42.8 | 52.4 | `prbs` |
-| driver outputs lowest and highest, PRBS7 (V) | -0.20, 2.07 | -0.24, 1.91 | -0.33, 2.01 | -0.17, 2.23 | `prbs` |
-| coil terminals lowest and highest, delta-sigma (V) | -3.58, 3.59 | -3.20, 3.20 | -3.31, 3.32 | -3.88, 3.82 | `dsm` |
+| `vdd` ripple, PRBS7 (mV peak to peak) | 216 | 176 | 142 | 266 | `prbs` |
+| `vdd_drv` ripple, PRBS7 (mV peak to peak) | 166 | 173 | 154 | 198 | `prbs` |
+| `vss` bounce, PRBS7 (mV peak to peak) | 108 | 97 | 103 | 186 | `prbs` |
+| `vdd_drv` ripple, fs/4 (mV peak to peak) | 105 | 95 | 81 | 125 | `fs4` |
+| `vdd_drv` ripple, delta-sigma (mV peak to peak) | 187 | 177 | 162 | 209 | `dsm` |
+| `vdd_drv` power, fs/4 (mW) | 80.6 | 63.0 | 61.2 | 97.9 | `fs4` |
+| `vdd` power, fs/4 (mW) | 37.6 | 30.3 | 27.7 | 46.6 | `fs4` |
+| rise-to-fall skew at the final-stage gates (ps) | 1.4 | 2.7 | 5.1 | 0.6 | `prbs` |
+| peak coil current, PRBS7 (mA) | 50.5 | 48.3 | 49.6 | 54.7 | `prbs` |
+| driver outputs lowest and highest, PRBS7 (V) | -0.14, 2.02 | -0.17, 1.86 | -0.27, 1.98 | -0.13, 2.17 | `prbs` |
+| coil terminals lowest and highest, delta-sigma (V) | -3.88, 3.89 | -3.72, 3.70 | -3.80, 3.79 | -4.12, 4.15 | `dsm` |
 | clock insertion delay to D0 (ps) | 253 | 331 | 308 | 198 | `clock` |
 | duty of the receiver output `clk` (%) | 47.0 | 46.1 | 47.7 | 47.1 | `clock` |
 | `clk` at rest with the clock stopped (V) | 0.23 | 0.23 | 0.30 | 0.25 | `clock` |
-| `vss_clk` against `vss` (mV peak to peak) | 393 | 216 | 283 | 693 | `clock` |
 | `vdd_clk` ripple (mV peak to peak) | 34 | 32 | 31 | 39 | `clock` |
 
 The rise-to-fall skew at the driver outputs is mostly the pattern term of
 the combiner, not edge asymmetry. PRBS7 (x^7 + x^6 + 1) obeys
 s[n] s[n-1] = -s[n+6], so with taps 8 samples apart every transition of
 path 2 meets path 1 holding its bit of two samples earlier at one fixed
-level, and that back voltage moves rising and falling crossings apart. It
-grows with the square of the final stage's output resistance, which the
-1.5 times wider final stage brought down. The rest is the supplies' ripple
-moving the pre-drivers, seen as the skew at the final-stage gates.
+level, and that back voltage moves rising and falling crossings apart. The
+same term, through the coil current that each edge meets while it charges
+C1, sets the model's in-band SNDR, which is why the driver was doubled
+(failure log). The rest is the supplies' ripple moving the pre-drivers,
+seen as the skew at the final-stage gates.
 
 The receiver starts while the supply ramps, so the start-up figure is the
 time from the supply reaching 90 % to the next valid clock edge.
@@ -129,13 +139,14 @@ The recorded runs of the design review gave the results below.
 
 | Run | Result | Record |
 |-----|--------|--------|
-| `make idle`, ff_cold, this design | `vdd_drv` current from -16 to 4 uA 40 ns after the clock stops, every sign set, the bleed discharging the DC blocks; 0.97 mA from `vdd`, mostly the receiver's self-biased stage | `doc/records/idle.txt` |
-| `make line`, tt and ff_cold, this design | clock reaches D16 first (0.5 ps) and D0 last (4.4 and 4.7 ps), clock-to-q of the three taps within 0.23 and 0.08 ps | `doc/records/line.txt` |
+| `make idle`, ff_cold, working tree of 052d4d6 | `vdd_drv` current from -64 to 10 uA 40 ns after the clock stops, every sign set, the bleed discharging the DC blocks; 0.97 mA from `vdd`, mostly the receiver's self-biased stage | `doc/records/idle.txt` |
+| `make line`, tt and ff_cold, delay line unchanged since | clock reaches D16 first (0.5 ps) and D0 last (4.4 and 4.7 ps), clock-to-q of the three taps within 0.23 and 0.08 ps | `doc/records/line.txt` |
 | `make skew200`, tt, 200 mismatch samples, first cut | mean delay sigma of 1.41, 1.37 and 1.49 ps for paths 0, 1 and 2 (budget 3.5 ps) | `doc/records/skew200.txt` |
-| `make crossed`, this design | every block works at every crossed corner at 1.2 GHz: no bit errors, rise-to-fall skew at most 9.1 ps, output at least 14.9 dBm, the receiver and tree at rest within 8 mV with the clock stopped; the final-stage terminal rows miss with `vdd_drv` at 1.98 V, the 1.6 GHz row misses at ss -40 C with `vdd` at 1.62 V (67 errors) and its run at ff 125 C with `vdd` at 1.62 V stopped with `Timestep too small` at 98.7 of 98.7 ns, and the retime flops' outputs collapse with the clock stopped at every 125 C corner | `doc/records/crossed.txt` |
+| `make crossed`, first drawn driver (225/810 um) | every block worked at every crossed corner at 1.2 GHz: no bit errors, rise-to-fall skew at most 9.1 ps, output at least 14.9 dBm, the receiver and tree at rest within 8 mV with the clock stopped; the final-stage terminal rows missed with `vdd_drv` at 1.98 V, the 1.6 GHz row missed at ss -40 C with `vdd` at 1.62 V (67 errors) and its run at ff 125 C with `vdd` at 1.62 V stopped with `Timestep too small` at 98.7 of 98.7 ns, and the retime flops' outputs collapsed with the clock stopped at every 125 C corner | `doc/records/crossed.txt` |
+| `make spectrum`, working tree of 052d4d6, model | see section 5 | `doc/records/spectrum.txt` |
 
-The skew200 record is of the first cut and is not yet rerun on this
-design.
+The skew200 record is of the first cut and the crossed record of the first
+drawn driver. Neither has been rerun on the doubled driver.
 
 ## 3. Ports
 
@@ -160,7 +171,9 @@ The supplies take 1.62 to 1.98 V. `vdd` and `vdd_drv` may sit anywhere
 in that range apart from each other, so they may differ by up to 0.36 V
 in either sense: the crossed-corner runs at 1.62 V against 1.98 V, both
 ways, at ff 125 C and ss -40 C, had no bit errors at 1.2 GHz and missed
-only the final-stage terminal rows that also miss on equal supplies.
+only the final-stage terminal rows that also miss on equal supplies. Those
+runs were made on the first drawn driver and are not repeated on the
+doubled one.
 `vdd_clk` was only run equal to `vdd`. Every ground pad is bonded to one
 board ground.
 
@@ -177,9 +190,9 @@ The summing nodes and coil terminals swing about 0 V, since the bleed
 resistors hold the summing nodes at ground and every section is DC-blocked.
 They carry MIM plates, the poly bleed and pad wiring only. Any pad
 protection on them is outside this IP and must be a bidirectional clamp that
-does not conduct within plus or minus 4 V. The summing nodes reach
-plus or minus 1.6 V, and the coil terminals plus or minus 3.1 V on PRBS7
-and 3.9 V on the delta-sigma stream at ff_cold, whose long runs charge the DC blocks.
+does not conduct within plus or minus 4.5 V. The summing nodes reach
+plus or minus 1.7 V, and the coil terminals plus or minus 3.2 V on PRBS7
+and 4.15 V on the delta-sigma stream at ff_cold, whose long runs charge the DC blocks.
 The DC blocks also carry
 an offset of up to VDD/2 for about 1 us after power-up or a change of the
 mean data level.
@@ -251,13 +264,26 @@ of the chain itself, and the transistors' fs/4 output). It then runs the
 model on the fs/4 pattern (`agreement_db`, against that chain run), on
 PRBS7 (`skew_rf_ps`) and on 65536 samples of the fourth-order bandpass
 modulator's -6 dBFS tone (`sndr_db`, within 2.5 MHz of the carrier). Every
-figure is simulated in the run that prints it.
+figure is simulated in the run that prints it. Its figures are in the
+table of section 2, and the fitted parameters of each corner are printed
+by the bench (`fit_*`) and kept in `tests/cases/model_fit_*.txt`, which
+the model's tests read.
+
+`tests/test_model.py` holds the model's known answers: a clean stream reads
+at least 75 dB, rising edges 15 ps late and 15 ps early read the numpy SNDR
+of `tests/test_sndr.py` within 1 dB, an ideal switch into a lossless
+combiner gives the ideal 3 x 2 x (2/pi) x vdd x 50/100 peak within 0.3 dB,
+the model's PRBS7 skew with each corner's fit is within 3 ps of the `prbs`
+bench's, and a missing, garbled or short fit file stops the model with a
+message naming it.
 
 `make spectrum` runs the same fits at the four corners, then the model on
 262144 samples at each corner and for every sign set at typical, and on
 tone patterns at every zero of every sign set. Its record is
 `doc/records/spectrum.txt` and it writes `doc/plots/spectrum_fs4.png` and
-`doc/plots/notches.png`.
+`doc/plots/notches.png`. On the working tree of 052d4d6 it read 62.1,
+58.1, 58.3 and 68.3 dB in-band SNDR at tt, ss_hot, ss_cold and ff_cold on
+262144 samples, and 57.0 to 63.0 dB over the eight sign sets at typical.
 
 ## 6. Control logic
 
@@ -298,11 +324,11 @@ chain at typical (`prbs`, `fs4`, `notch`, `dsm`), then prints a table of
 its figures.
 
 `make check` is the test command. It builds the streams and layouts from
-source, runs pytest, runs `signoff run` on each configuration in
+source, then runs pytest and `signoff run` on each configuration in
 `signoff/` (`driver`, `retime_ff` and `stepfir`) side by side, prints
 their logs (also kept in `build/check/`), prints `signoff/pending`
 and prints the wall time of each configuration and the CPU time of every
-ngspice run.
+ngspice deck.
 
 `make layout` draws both blocks into `build/layout/` and writes the
 driver's finger-merged netlist. `make plots` writes the pictures of the
@@ -310,48 +336,50 @@ drawn blocks, `doc/plots/layout_retime_ff.png` and
 `doc/plots/layout_driver.png`, with `scripts/layout_png.py`, and runs
 `prbs` and `fs4` at typical for `doc/plots/prbs_tt.png` (the PRBS7 eye at
 the driver outputs) and `doc/plots/fs4_tt.png`, with `scripts/plots.py`.
-`make spectrum` is described in section 5. The recorded runs of the design review are
+`make spectrum` is described in section 5. The plots in `doc/plots/` name
+the run that made them. The recorded runs of the design review are
 `make idle`, `make skew200`, `make line` and `make crossed`. Their last
 outputs are kept in `doc/records/`.
 
 ## 9. Run time
 
 The plan budgets 2 CPU-seconds per simulated nanosecond. `make check` in
-the `.ci/run` of section 2 took 32 minutes on eight cores: 1.4 minutes
-for the Python environment, 0.7 minutes for the streams, layouts and the
-merged driver, 0.7 minutes of pytest, and 29.3 minutes for the three
-configurations, which run side by side. That is over the 30 minutes
-aimed at, which is listed as pending. The wall time of each configuration
-is below.
+the `.ci/run` of section 2 took 46 minutes on eight cores, almost all of
+it the `stepfir.toml` configuration, which the two drawn blocks'
+configurations and pytest run beside. That is over the 30 minutes aimed
+at, which is listed as pending. The wall time of each configuration is
+below.
 
-| Configuration | Wall time | ngspice CPU time |
-|---------------|-----------|------------------|
-| `signoff/driver.toml` (DRC, LVS, four corners, planted fault) | 228 s | 189 s |
-| `signoff/retime_ff.toml` (DRC, LVS, four corners of two benches) | 226 s | 164 s |
-| `signoff/stepfir.toml` (every row, planted fault) | 1756 s | 10347 s |
+| Configuration | Wall time | ngspice CPU time of its decks |
+|---------------|-----------|-------------------------------|
+| `signoff/driver.toml` (DRC, LVS, four corners, planted fault) | 506 s | 1484 s |
+| `signoff/retime_ff.toml` (DRC, LVS, four corners of two benches) | 233 s | 390 s |
+| `signoff/stepfir.toml` (every row, three planted faults) | 2627 s | 11764 s |
 
-The CPU time of each ngspice run of `stepfir.toml` is below, with eight
-runs sharing the eight cores. With fewer runs beside it a run is faster:
-`fs4` at tt took 96 s on a working copy with three other runs on the
-machine, against 198 s here.
+In `stepfir.toml` the rows took 2020 s and the three planted faults 606 s,
+most of it the model's fault, which redraws the driver and reruns the
+`model` bench at every corner. The `model` bench runs the whole chain's
+`fs4` deck and two short fit decks through ngspice at each corner, which
+the table below leaves out, builds the model with Verilator, and runs it
+for about a minute. The CPU time of each deck of `stepfir.toml` is below,
+with eight runs sharing the eight cores.
 
 | Bench | Simulated | Maximum step | CPU time | Per ns |
 |-------|-----------|--------------|----------|--------|
-| `prbs`, 1.2 GHz | 131 ns | 10 ps | 372 to 409 s | 2.8 to 3.1 s |
-| `prbs`, 1.6 GHz | 99 ns | 10 ps | 192 to 263 s | 1.9 to 2.7 s |
-| `fs4` | 62 ns | 20 ps | 186 to 218 s | 3.0 to 3.5 s |
-| `notch` | 2 x 81 ns | 20 ps | 232 to 309 s | 1.4 to 1.9 s |
-| `skew`, per sample | 41 ns | 10 ps | 82 to 99 s | 2.0 to 2.4 s |
-| `dsm` | 457 ns | 20 ps | 659 to 881 s | 1.4 to 1.9 s |
-| `clock` | 50 ns | 5 ps | 153 to 168 s | 3.1 to 3.4 s |
-| `rx_start` | 1.13 us, receiver, tree and retime flops | 20 ps | 114 to 146 s | 0.1 s |
+| `prbs`, 1.2 GHz | 131 ns | 10 ps | 457 to 499 s | 3.5 to 3.8 s |
+| `prbs`, 1.6 GHz | 99 ns | 10 ps | 243 to 283 s | 2.5 to 2.9 s |
+| `fs4` | 62 ns | 20 ps | 193 to 250 s | 3.1 to 4.0 s |
+| `notch` | 2 x 81 ns | 20 ps | 306 to 388 s | 1.9 to 2.4 s |
+| `skew`, per sample | 41 ns | 10 ps | 77 to 102 s | 1.9 to 2.5 s |
+| `dsm` | 457 ns | 20 ps | 723 to 956 s | 1.6 to 2.1 s |
+| `clock` | 50 ns | 5 ps | 139 to 162 s | 2.8 to 3.2 s |
+| `rx_start` | 1.13 us, receiver, tree and retime flops | 20 ps | 160 to 203 s | 0.2 s |
 | `rx_loop` | small-signal | | 2 to 4 s | |
 
 The benches use KLU and caps of 10 or 20 ps on the time step (the failure
 log gives the runs that chose them). The chain takes the driver with its
 fingers merged, because Magic's flat driver ran the driver's own bench 40
-to 50 times slower than its schematic. The 20 mismatch samples of `skew`
-take a sixth of the CPU time, and `dsm` 30 %.
+to 50 times slower than its schematic.
 
 ## 10. Open items
 
