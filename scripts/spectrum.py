@@ -30,14 +30,9 @@ def label(signs):
     return "".join("+" if sign > 0 else "-" for sign in signs)
 
 
-def tone_bits(ratio, count=TONE_COUNT):
-    """1 where cos(2 pi ratio n + pi/96) is positive, as the logic bench."""
-    n = np.arange(count)
-    return (np.cos(2 * math.pi * ratio * n + math.pi / 96) > 0).astype(int)
-
-
 def tone_level(binary, fit, folder, name, ratio, signs):
-    bits = tone_bits(ratio)
+    # phase pi/96 as the logic bench, so no sample sits on a zero of the cosine
+    bits = patterns.tone(ratio, TONE_COUNT, math.pi / 96)
     output = model_run.run(binary, fit, model_run.circular(bits, len(bits)), folder, name,
                            signs=signs, lead=len(bits))
     return model_run.tone_dbm(output[:, 0], ratio * FS, 4)

@@ -55,7 +55,7 @@ def run(binary, fit, bits, folder, name, signs=(1, 1, 1), points=4, lead=0, driv
     with open(folder / f"{name}.log", "w") as log:
         code = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / f"{name}.log").read_text()
-    if code != 0 or "$finish" not in text.replace("Verilog $finish", "$finish"):
+    if code != 0 or "$finish" not in text:
         tail = "\n".join(text.splitlines()[-6:])
         raise MeasureError(f"model run {name} failed (exit {code}):\n{tail}")
     values = np.loadtxt(record, ndmin=2)

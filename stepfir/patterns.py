@@ -23,6 +23,12 @@ def fs4(count, phase=0):
     return np.array([1, 1, 0, 0] * (count // 4 + 2))[phase:phase + count]
 
 
+def tone(ratio, count, phase=0.0):
+    """1 where cos(2 pi ratio n + phase) is positive, a square wave at ratio times fs."""
+    n = np.arange(count)
+    return (np.cos(2 * np.pi * ratio * n + phase) > 0).astype(int)
+
+
 def pattern_7fs24(count):
     """1 where cos(2 pi 7n/24 + pi/24) is positive, a square wave near 7fs/24."""
     n = np.arange(count)

@@ -40,3 +40,7 @@ def test_pwl_edges():
 def test_pwl_rejects_levels():
     with pytest.raises(ValueError):
         patterns.pwl([0, 2], "vdin", "src 0")
+
+
+def test_tone_at_fs4_is_1001():
+    assert list(patterns.tone(0.25, 8, np.pi / 8)) == [1, 0, 0, 1, 1, 0, 0, 1]
