@@ -81,18 +81,27 @@ test: $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
 # The configurations and pytest run side by side, each into its own log,
-# which is printed once all have ended. The drawn blocks' configurations
-# and the tests take a few minutes against the chain's half hour.
+# which is printed once all have ended. The chain's configuration takes
+# every core; the drawn blocks' configurations take one each, and end
+# long before the chain does, so the machine is never held at twice its
+# cores. Each log closes with the configuration's CPU time, children
+# included, and the ngspice time of each deck.
+CORES    := $(shell nproc)
+CHAINCFG := stepfir
+
 check: stimuli layout $(VENV)/bin/python
 	@mkdir -p build/check; status=0; pids=""; \
 	configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
-	( $(PYTHON) -m pytest -q tests ) > build/check/pytest.log 2>&1 & pids="$$!"; \
+	( /usr/bin/time -f "== CPU time of pytest: %U s user, %S s system, wall %e s" \
+	    $(PYTHON) -m pytest -q tests ) > build/check/pytest.log 2>&1 & pids="$$!"; \
 	for config in $$configs; do \
-	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config started"; \
+	  name=$$(basename $$config .toml); jobs=1; \
+	  if [ $$name = $(CHAINCFG) ]; then jobs=$(CORES); fi; \
+	  echo "== signoff run $$config started, $$jobs cores"; \
 	  ( start=$$(date +%s); code=0; \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || code=1; \
+	    /usr/bin/time -f "== CPU time of $$config: %U s user, %S s system, wall %e s" \
+	      signoff run -j $$jobs $$config || code=1; \
 	    echo "== wall time of $$config: $$(( $$(date +%s) - start )) s"; \
 	    $(PYTHON) scripts/cputime.py build/signoff/$$name; \
 	    exit $$code ) > build/check/$$name.log 2>&1 & \

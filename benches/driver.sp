@@ -49,20 +49,22 @@ xfeed_n  src_n    in       vdd  vss  feed
 * ----------------------------------------------------------------------
 * 150 ohm to ground a side presents the 66.7 ohm that each driver sees
 * through its section in the whole chain.
-xdut     ip in d_p d_n vdd vdd_drv vss driver
+xdut     ip in o_p o_n vdd vdd_drv vss driver
+.include $ROOT/cells/combiner.spice
+.include $ROOT/benches/coils.spice
 
-xc1_p    d_p      vss      sky130_fd_pr__cap_mim_m3_1 w=22.46 l=22.46 mult=3  m=3   $ C1 as in the combiner
-xcb_p    d_p      l_p      sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 mult=18 m=18  $ DC block, 30 pF
-lcoil_p  l_p      coil_p   62.4n
-rcoil_p  coil_p   rf_p     7.85
-xc2_p    rf_p     vss      sky130_fd_pr__cap_mim_m3_1 w=29.29 l=29.29 mult=3  m=3   $ C2, 5.3 pF
+xout_p   o_p      d_p      output_metal
+xc1_p    d_p      vss      combiner_c1
+xcb_p    d_p      l_p      combiner_dc_block
+xcoil_p  l_p      rf_p     coil
+xc2_p    rf_p     vss      combiner_c2
 rload_p  rf_p     0        150
 
-xc1_n    d_n      vss      sky130_fd_pr__cap_mim_m3_1 w=22.46 l=22.46 mult=3  m=3
-xcb_n    d_n      l_n      sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 mult=18 m=18
-lcoil_n  l_n      coil_n   62.4n
-rcoil_n  coil_n   rf_n     7.85
-xc2_n    rf_n     vss      sky130_fd_pr__cap_mim_m3_1 w=29.29 l=29.29 mult=3  m=3
+xout_n   o_n      d_n      output_metal
+xc1_n    d_n      vss      combiner_c1
+xcb_n    d_n      l_n      combiner_dc_block
+xcoil_n  l_n      rf_n     coil
+xc2_n    rf_n     vss      combiner_c2
 rload_n  rf_n     0        150
 
 * DC blocks start at their mean charge

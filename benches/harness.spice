@@ -32,22 +32,7 @@ vsign2   sign2    0        {vdd*s2}
 * ----------------------------------------------------------------------
 * Package
 * ----------------------------------------------------------------------
-* Bond wires in parallel, mutual coupling neglected
-.param lbond    = 1n
-.param rbond    = 0.2
-.param pads_vdd = 2
-.param pads_drv = 4
-.param pads_vss = 6
-lpkg_vdd vdd_pcb  vdd_bw   {lbond/pads_vdd}
-rpkg_vdd vdd_bw   vdd      {rbond/pads_vdd}
-lpkg_drv vdrv_pcb vdrv_bw  {lbond/pads_drv}
-rpkg_drv vdrv_bw  vdd_drv  {rbond/pads_drv}
-lpkg_clk vdd_pcb  vclk_bw  {lbond}
-rpkg_clk vclk_bw  vdd_clk  {rbond}
-lpkg_gck 0        gclk_bw  {lbond}
-rpkg_gck gclk_bw  vss_clk  {rbond}
-lpkg_vss 0        vss_bw   {lbond/pads_vss}
-rpkg_vss vss_bw   vss      {rbond/pads_vss}
+.include $ROOT/benches/package.spice
 
 * ----------------------------------------------------------------------
 * Chain, off-core coils and load
@@ -78,6 +63,7 @@ rload    rf_p     rf_n     100
 .include $ROOT/cells/stepfir.spice
 .include $ROOT/cells/delay_line.spice
 .include $ROOT/cells/combiner.spice
+.include $ROOT/cells/decoupling.spice
 .include $ROOT/cells/clock_rx.spice
 .include $ROOT/cells/clock_tree.spice
 .include $ROOT/cells/tspc_ff.spice

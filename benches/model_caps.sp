@@ -25,13 +25,10 @@ von      on       0        dc 0      ac 1
 * supply across it, as at the start of an edge into C1.
 vdd      vdd_pcb  0        {vdd}
 vdrv     vdrv_pcb 0        {vdd}
-lpkg_vdd vdd_pcb  vdd_bw   0.5n
-rpkg_vdd vdd_bw   vdd      0.1
-lpkg_drv vdrv_pcb vdrv_bw  0.25n
-rpkg_drv vdrv_bw  vdd_drv  0.05
-xsat     ip       in       sd    sdn  vdd  vdd_drv  0  driver
-rsat_p   sd       sp       0.4   $ the top level's output wiring
-rsat_n   sdn      sn       0.4
+.include $ROOT/benches/package.spice
+xsat     ip       in       sd    sdn  vdd  vdd_drv  vss  driver
+xsat_mp  sd       sp       output_metal
+xsat_mn  sdn      sn       output_metal
 vsat_p   sp       0        dc 0
 vsat_n   sn       0        dc {vdd}
 
@@ -39,11 +36,15 @@ vsat_n   sn       0        dc {vdd}
 * Combiner capacitors as in the combiner
 * ----------------------------------------------------------------------
 vc1      c1       0        dc 0.9 ac 1
-xc1      c1       0        sky130_fd_pr__cap_mim_m3_1 w=22.46 l=22.46 mult=3  m=3
+xc1      c1       0        combiner_c1
 vcb      cb       0        dc 0.9 ac 1
-xcb      cb       0        sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 mult=18 m=18
+xcb      cb       0        combiner_dc_block
+* the three sections' C2 at one summing node
 vc2      c2       0        dc 0   ac 1
-xc2      c2       0        sky130_fd_pr__cap_mim_m3_1 w=29.29 l=29.29 mult=9  m=9
+xc2a     c2       0        combiner_c2
+xc2b     c2       0        combiner_c2
+xc2c     c2       0        combiner_c2
+.include $ROOT/cells/combiner.spice
 
 .control
 op

@@ -16,25 +16,11 @@ model_fit: retime flop and driver into resistors, then into C1, switch of the mo
 * The chip's pads, decoupling and damped banks, so the switch is fitted
 * on quiet rails. With one wire and 10 pF, vdd rang from 1.33 to 1.93 V
 * at ss_hot and moved single edges by 400 ps.
-.param lbond    = 1n
-.param rbond    = 0.2
-.param pads_vdd = 2
-.param pads_drv = 4
-.param pads_vss = 6
 vdd       vdd_pcb  0        {vdd}
 vdrv      vdrv_pcb 0        {vdd}
-lpkg_vdd  vdd_pcb  vdd_bw   {lbond/pads_vdd}
-rpkg_vdd  vdd_bw   vdd      {rbond/pads_vdd}
-lpkg_drv  vdrv_pcb vdrv_bw  {lbond/pads_drv}
-rpkg_drv  vdrv_bw  vdd_drv  {rbond/pads_drv}
-lpkg_vss  0        vss_bw   {lbond/pads_vss}
-rpkg_vss  vss_bw   vss      {rbond/pads_vss}
-xdec_vdd  vdd      vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11   $ 20 pF
-xdec_drv  vdd_drv  vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56   $ 100 pF
-xbank_vdd vss      bank_vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1200  $ 400 pF
-xdamp_vdd vdd      bank_vdd sky130_fd_pr__res_generic_po w=10 l=8 m=40                                     $ 1 ohm
-xbank_drv vss      bank_drv vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3000  $ 1 nF
-xdamp_drv vdd_drv  bank_drv sky130_fd_pr__res_generic_po w=10 l=8 m=80                                     $ 0.5 ohm
+.include $ROOT/benches/package.spice
+xdec      vdd vdd_drv vdd_clk vss_clk vss decoupling
+.include $ROOT/cells/decoupling.spice
 
 * ----------------------------------------------------------------------
 * Clock, sine from 50 ohm into two buffers
@@ -65,8 +51,8 @@ cwp      qp       vss      5f   $ wire to the driver, estimated
 cwn      qn       vss      5f
 * The top level's estimated output wiring sits between driver and load.
 xdrv     qp       qn       dp    dn   vdd  vdd_drv  vss  driver
-rout_p   dp       op       0.4
-rout_n   dn       on       0.4
+xout_p   dp       op       output_metal
+xout_n   dn       on       output_metal
 rup_p    vdd_drv  op       {rload}
 rdn_p    op       vss      {rload}
 rup_n    vdd_drv  on       {rload}
@@ -78,16 +64,17 @@ xrtc     d        sign     clk   qpc  qnc  vdd  vss  retime_ff
 cwpc     qpc      vss      5f
 cwnc     qnc      vss      5f
 xdrvc    qpc      qnc      dpc   dnc  vdd  vdd_drv  vss  driver
-routc_p  dpc      opc      0.4
-routc_n  dnc      onc      0.4
+xoutc_p  dpc      opc      output_metal
+xoutc_n  dnc      onc      output_metal
 rupc_p   vdd_drv  opc      {rload}
 rdnc_p   opc      vss      {rload}
 rupc_n   vdd_drv  onc      {rload}
 rdnc_n   onc      vss      {rload}
-xc1_p    opc      vss      sky130_fd_pr__cap_mim_m3_1 w=22.46 l=22.46 mult=3 m=3   $ C1 as in the combiner
-xc1_n    onc      vss      sky130_fd_pr__cap_mim_m3_1 w=22.46 l=22.46 mult=3 m=3
+xc1_p    opc      vss      combiner_c1
+xc1_n    onc      vss      combiner_c1
+.include $ROOT/cells/combiner.spice
 
-.tran 2p {tstop} 0 2p
+.tran 2p {tstop} 0 5p
 
 .control
 save v(clk) v(op) v(on) v(opc) v(onc) v(vdd_drv) v(vss) v(vdd) v(xdrv.p3) v(xdrv.n3)

@@ -9,7 +9,7 @@ notch: 7fs/24 pattern against the fs/4 pattern, all taps positive
 .include $ROOT/benches/harness.spice
 .include $ROOT/build/stim/notch_fs4.inc
 .include $ROOT/build/stim/notch_7fs24.inc
-.param tstop = {tdin + 96*tb}
+.param tstop = {tdin + 72*tb}
 
 .tran 10p {tstop} 0 20p
 

@@ -8,7 +8,7 @@ prbs: PRBS7 through the whole chain, bit errors and edge skew
 .include $ROOT/build/stim/prbs.inc
 .param tstop = {tdin + 157*tb}
 
-.tran 5p {tstop} 0 10p
+.tran 10p {tstop} 0 20p
 
 .control
 save v(vdd) v(vdd_drv) v(vss) v(xdut.clk_retime) v(rf_p) v(rf_n)

@@ -11,26 +11,14 @@ clock receiver start-up on a supply ramp, retime flops and line clock load
 .include $ROOT/cells/retime_ff.spice
 
 * ----------------------------------------------------------------------
-* Supplies through the package
+* Supplies through the package, decoupling as in the top level
 * ----------------------------------------------------------------------
-* The receiver and tree have pads of their own, as in the top level. A bond
-* wire is 1 nH and 0.2 ohm, one each on vdd_clk and vss_clk, two on vdd
-* and six on vss.
+* The receiver and tree have pads of their own, as in the top level.
 vsup     vdd_pcb  0        pwl(0 0 1u {vdd})
-lpkg_clk vdd_pcb  vclk_bw  1n
-rpkg_clk vclk_bw  vdd_clk  0.2
-lpkg_gck 0        gclk_bw  1n
-rpkg_gck gclk_bw  vss_clk  0.2
-lpkg_vdd vdd_pcb  vdd_bw   0.5n
-rpkg_vdd vdd_bw   vdd      0.1
-lpkg_vss 0        vss_bw   {1n/6}
-rpkg_vss vss_bw   vss      {0.2/6}
-
-* decoupling as in the top level
-xdec_clk  vdd_clk  vss_clk  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
-xdec_vdd  vdd      vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
-xbank_vdd vss      bank_vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1200
-xdamp_vdd vdd      bank_vdd sky130_fd_pr__res_generic_po w=10 l=8 m=40
+vdrv     vdrv_pcb 0        pwl(0 0 1u {vdd})
+.include $ROOT/benches/package.spice
+xdec     vdd vdd_drv vdd_clk vss_clk vss decoupling
+.include $ROOT/cells/decoupling.spice
 
 * ----------------------------------------------------------------------
 * Clock source
@@ -54,11 +42,7 @@ xrt2     vss      vdd      clk_retime qp2    qn2      vdd      vss      retime_f
 * ----------------------------------------------------------------------
 * Driver input loads
 * ----------------------------------------------------------------------
-.subckt driver_input a vdd vss
-xp       y        a        vdd      vdd      sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn       y        a        vss      vss      sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwire    a        vss      5f   $ wire load, estimated
-.ends driver_input
+.include $ROOT/benches/driver_input.spice
 xlp0     qp0      vdd      vss      driver_input
 xln0     qn0      vdd      vss      driver_input
 xlp1     qp1      vdd      vss      driver_input

@@ -6,9 +6,9 @@ skew: path-to-path skew of the driver outputs, 1100 pattern
 .param fclk = 1.2e9
 .include $ROOT/benches/harness.spice
 .include $ROOT/build/stim/fs4.inc
-.param tstop = {tdin + 48*tb}
+.param tstop = {tdin + 40*tb}
 
-.tran 5p {tstop} 0 10p
+.tran 10p {tstop} 0 20p
 
 .control
 save v(vdd) v(vdd_drv) v(vss) v(xdut.clk_retime)

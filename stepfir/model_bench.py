@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -71,8 +72,18 @@ def model_figures(binary, fit, folder):
 
 def main(argv):
     header, netlist, folder = spice.environment()
-    values, offsets, fit_gates = fits(header, netlist, folder)
-    transistors, chain, period = reference(header, netlist, folder)
+    # The chain's deck does not depend on the fit decks or the model's
+    # build, so it runs beside them, two processes of one thread each:
+    # the fits and the build take less time than the chain, whose run
+    # then sets the corner's wall time.
+    spice.prepare(folder)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        referred = pool.submit(reference, header, netlist, folder)
+        fitted = pool.submit(fits, header, netlist, folder)
+        built = pool.submit(model_run.build, folder / "model")
+        values, offsets, fit_gates = fitted.result()
+        transistors, chain, period = referred.result()
+        binary = built.result()
 
     # The switch times follow the chain's own final-stage gates, where its
     # clock, line and retime flops have set them, and the final stage's
@@ -93,7 +104,6 @@ def main(argv):
     for key in ("t_up_p", "t_dn_p", "t_up_n", "t_dn_n", "ramp_up", "ramp_dn"):
         print(f"fit_{key}_ps = {values[key] * 1e12:.4g}")
 
-    binary = model_run.build(folder / "model")
     figures = model_figures(binary, folder / "model_fit.txt", folder)
 
     print("# agreement against the whole chain, fs4 deck at this corner, fits to the extracted blocks")

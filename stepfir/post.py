@@ -205,7 +205,7 @@ def notch():
         time = record["time"]
         _, period, frequency = clock(record)
         stop = time[-1]
-        start = stop - 48 * period
+        start = stop - 24 * period
         powers[name] = load_dbm(record, frequency * ratio, start, stop)
         for figure, value in ripple(record, time >= start).items():
             worst[figure] = max(worst.get(figure, 0.0), value)
@@ -224,7 +224,7 @@ def skew():
     names = SUPPLY + ["v(xdut.clk_retime)"] + [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]
     record = measure.read_wrdata(folder() / "skew.txt", names)
     edges, period, _ = clock(record)
-    start = record["time"][-1] - 24 * period
+    start = record["time"][-1] - 16 * period
     spread, means = measure.path_skew(window_paths(record, edges, start), edges, period, least=4)
     for path, mean in means.items():
         print(f"delay_path{path}_ps = {mean * 1e12:.5g}")

@@ -69,10 +69,20 @@ def compose(deck, out, header, netlist, dropped):
     Path(out).write_text("\n".join(body) + "\n")
 
 
+def prepare(folder):
+    """ngspice's start-up file in `folder`, written only where it differs.
+
+    Runs that share a folder side by side then never read it half written.
+    """
+    init = Path(folder) / ".spiceinit"
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        init.write_text(SPICEINIT)
+
+
 def run(deck, folder, log):
     """ngspice in batch in `folder`; a failed run raises with the log's tail."""
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    prepare(folder)
     with open(folder / log, "w") as handle:
         code = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder,
                               stdout=handle, stderr=subprocess.STDOUT).returncode

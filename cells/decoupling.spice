@@ -1,0 +1,19 @@
+* ----------------------------------------------------------------------
+* decoupling.spice   on-chip decoupling of the three supply domains
+* ----------------------------------------------------------------------
+
+* MIM capacitors beside the blocks, and damped banks of gate oxide behind
+* them. Each series resistor is near sqrt(L/C) of its bank and the bond
+* wires, so the package resonance is held to a Q near 1.
+.subckt decoupling vdd vdd_drv vdd_clk vss_clk vss
+xdec_vdd   vdd      vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11   $ 20 pF beside the flops and pre-drivers
+xdec_drv   vdd_drv  vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56   $ 100 pF beside the final stages
+xdec_clk   vdd_clk  vss_clk  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11   $ 20 pF, receiver and tree
+
+xbank_vdd  vss      bank_vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1200  $ 400 pF of gate oxide
+xdamp_vdd  vdd      bank_vdd sky130_fd_pr__res_generic_po w=10 l=8 m=40                                     $ 1 ohm in all
+xbank_drv  vss      bank_drv vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3000  $ 1 nF of gate oxide
+xdamp_drv  vdd_drv  bank_drv sky130_fd_pr__res_generic_po w=10 l=8 m=80                                     $ 0.5 ohm in all
+xbank_clk  vss_clk  bank_clk vss_clk vss_clk sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=300  $ 100 pF of gate oxide
+xdamp_clk  vdd_clk  bank_clk sky130_fd_pr__res_generic_po w=10 l=8 m=10                                     $ 4 ohm in all, 2 nH of wires
+.ends decoupling
