@@ -85,7 +85,7 @@ test: $(VENV)/bin/python
 # every core; the drawn blocks' configurations take one each, and end
 # long before the chain does, so the machine is never held at twice its
 # cores. Each log closes with the configuration's CPU time, children
-# included, and the ngspice time of each deck.
+# included, and the analysis time (elapsed) of each ngspice deck.
 CORES    := $(shell nproc)
 CHAINCFG := stepfir
 

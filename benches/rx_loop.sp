@@ -85,16 +85,20 @@ let loop_phase = 180/pi*cph(loop)
 * ----------------------------------------------------------------------
 * Crossover and margin
 * ----------------------------------------------------------------------
-meas ac f_cross     when loop_mag=0 fall=1 > /dev/null
-meas ac phase_cross find loop_phase at=f_cross > /dev/null
+* A loop without gain at low frequency never crosses 0 dB and has no
+* margin to print: the stage then cannot square the clock, which the
+* gain figure shows, and the margin row reads no value.
 meas ac gain_low    find loop_mag   at=1e4 > /dev/null
-let phase_margin_deg = 180 + phase_cross
-let crossover_mhz    = f_cross/1e6
 let loop_gain_db     = gain_low
-
-echo "phase_margin_deg = $&phase_margin_deg"
 echo "loop_gain_db = $&loop_gain_db"
-echo "crossover_mhz = $&crossover_mhz"
+if gain_low gt 0
+  meas ac f_cross     when loop_mag=0 fall=1 > /dev/null
+  meas ac phase_cross find loop_phase at=f_cross > /dev/null
+  let phase_margin_deg = 180 + phase_cross
+  let crossover_mhz    = f_cross/1e6
+  echo "phase_margin_deg = $&phase_margin_deg"
+  echo "crossover_mhz = $&crossover_mhz"
+end
 rusage time
 .endc
 

@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# cputime.py   CPU time of every ngspice run of a sign-off
+# cputime.py   analysis time of every ngspice run of a sign-off
 # ----------------------------------------------------------------------
+# ngspice's "Total analysis time" is elapsed time: a run that shares its
+# core with others reads longer than its CPU time (16 copies of one deck
+# on eight cores read 41 s each against 23 s of CPU). The CPU time of a
+# whole configuration is the one that make check takes from the kernel.
+#
 # Each run folder holds the log of its deck (run.log) and, for a command
 # bench, the logs of the decks that the command ran itself (the model
-# bench's fit, capacitance and chain decks). Every ngspice log is counted,
+# bench's fit, capacitance and chain decks). Every ngspice log is listed,
 # those of the planted faults' reruns too (faults/NAME/run/spec/...).
 
 import re
@@ -23,7 +28,7 @@ def main(folder):
         print(f"cputime: no runs under {folder}")
         return 0
     total = 0.0
-    print(f"{'bench':<24} {'run':<20} {'deck':<10} {'cpu s':>9}")
+    print(f"{'bench':<24} {'run':<20} {'deck':<10} {'elapsed s':>9}")
     for run in runs:
         bench = run.parent.name
         if run.parent.parent.parent.name == "run":
