@@ -240,7 +240,7 @@ With ``clk_rf`` stopped, the receiver rests low and the tree at its rails.
 The retime flops keep their outputs apart only while their dynamic nodes
 hold charge. On the ``hold`` bench of the drawn flop alone (run C) the
 outputs stay apart for 5 us at tt, ss_cold and ff_cold, while at ss_hot
-they are within 0.057 V of each other after 5 us. ``make crossed`` (run E)
+they are within 0.056 V of each other after 5 us. ``make crossed`` (run E)
 showed the same collapse at every 125 C corner and at none of the -40 C
 corners. Once both outputs of a flop fall, the driver's cross-couplers
 fight. With the first drawn driver the stopped chain drew 37 to 88 mA from
@@ -275,13 +275,12 @@ loads, and every supply and ground runs through the package.
      - Command
      - Netlists
    * - A
-     - ``make check`` on a clean clone of commit 052d4d6 (2026-12-21,
+     - ``make check`` on a clean clone of commit 6fad362 (2026-12-21,
        ``.ci/run``), ``signoff run`` of ``signoff/stepfir.toml``, verdict
        SIGNOFF OPEN
      - extracted
    * - B
-     - ``signoff run`` of ``signoff/driver.toml`` on the working tree of
-       052d4d6 with the bench's C1 as in the combiner (2026-12-21),
+     - the same ``make check``, ``signoff run`` of ``signoff/driver.toml``,
        verdict SIGNOFF PASS
      - drawn driver alone, Magic's flat extraction (*flat*)
    * - C
@@ -327,55 +326,56 @@ Figure                                     Limit          Min    Typ         Max
 **Rows of the specification**
 prbs_errors, PRBS7 at 1.2 GHz (bits)       at most 0      0      0           0      met      A    extracted
 pout_fs4, 1100 pattern (dBm)               at least 10    15.08  16.35       17.26  met      A    extracted
-notch_7fs24 (dB)                           at least 25    78.6   83.2        89.4   met      A    extracted
-skew_rise_fall, chain (ps)                 at most 25     1.56   3.00        4.55   met      A    extracted
-skew_rise_fall, driver alone (ps)          at most 25     6.86   6.86        14.42  met      B    flat
-skew_paths, worst of 20 samples (ps)       at most 20            5.62               met      A    extracted
+notch_7fs24 (dB)                           at least 25    74.0   80.6        83.3   met      A    extracted
+skew_rise_fall, chain (ps)                 at most 25     1.56   3.14        4.70   met      A    extracted
+skew_rise_fall, driver alone (ps)          at most 25     6.82   6.82        14.34  met      B    flat
+skew_paths, worst of 20 samples (ps)       at most 20            5.59               met      A    extracted
 supply_power, fs/4 (mW)                    at most 160           118.2              met      A    extracted
 main_tt, main_corners (dBm)                at least 0.9   5.81   7.12        8.08   met      A    extracted
 rx_stability, phase margin (deg)           at least 60    90.2   94.3        96.4   met      A    schematic
-rx_startup (ns)                            at most 100    0.03   0.03        0.36   met      A    schematic
+rx_startup (ns)                            at most 100    0.04   0.04        0.40   met      A    schematic
 prbs_1g6, stretch (bits)                   at most 0             0                  met      A    extracted
 drain_efficiency, stretch (%)              at least 40           53.5               met      A    extracted
 sndr and model_agreement                   section 11                               met      A    model
 logic and flow rows                        section 8                                met      A    RTL, flow
 **Rows of the project**
-retime_margin, 1.6 GHz (bits)              at most 0      0      0           70     unmet    A    extracted
+retime_margin, 1.6 GHz (bits)              at most 0      0      0           71     unmet    A    extracted
 retime_errors, flop alone (bits)           at most 0      0      0           0      met      C    extracted
-retime_hold, flop alone (V)                at least 1.45  0.057  1.80        1.98   unmet    C    extracted
-clock_idle (mV)                            at most 100    5.7    6.5         7.7    met      A    schematic
-drv_stress_prbs (V)                        at most 1.98   1.86   2.02        2.16   unmet    A    extracted
-drv_forward_prbs (V)                       at most 0.3    0.15   0.20        0.36   unmet    A    extracted
+retime_hold, flop alone (V)                at least 1.45  0.056  1.80        1.98   unmet    C    extracted
+clock_idle (mV)                            at most 100    4.9    5.6         7.1    met      A    schematic
+rx_gain, receiver loop gain (dB)           at least 10    17.6   19.1        20.8   met      A    schematic
+drv_stress_prbs (V)                        at most 1.98   1.86   2.02        2.14   unmet    A    extracted
+drv_forward_prbs (V)                       at most 0.3    0.14   0.20        0.35   unmet    A    extracted
 drv_stress_fs4 (V)                         at most 1.98   1.65   1.82        2.00   unmet    A    extracted
 drv_forward_fs4 (V)                        at most 0.3    0.02   0.02        0.03   met      A    extracted
 drv_stress_dsm (V)                         at most 1.98   1.92   2.08        2.19   unmet    A    extracted
 drv_forward_dsm (V)                        at most 0.3    0.20   0.28        0.48   unmet    A    extracted
-rf_swing_low, fs/4 (V)                     at least -2    -1.61  -1.45       -1.29  met      A    extracted
+rf_swing_low, fs/4 (V)                     at least -2    -1.62  -1.45       -1.29  met      A    extracted
 rf_swing_high, fs/4 (V)                    at most 2      1.34   1.52        1.69   met      A    extracted
 coil_swing_low, fs/4 (V)                   at least -2    -1.48  -1.31       -1.14  met      A    extracted
 coil_swing_high, fs/4 (V)                  at most 2      1.13   1.31        1.49   met      A    extracted
 coil_swing_prbs_low (V)                    at least -3.5  -3.21  -2.90       -2.60  met      A    extracted
-coil_swing_prbs_high (V)                   at most 3.5    2.62   2.88        3.22   met      A    extracted
+coil_swing_prbs_high (V)                   at most 3.5    2.62   2.88        3.21   met      A    extracted
 **Figures held by no row**
-vdd ripple, PRBS7 (mV pp)                  none           142    216         266             A    extracted
-vdd_drv ripple, PRBS7 (mV pp)              none           154    166         198             A    extracted
-vss bounce, PRBS7 (mV pp)                  none           97     108         186             A    extracted
+vdd ripple, PRBS7 (mV pp)                  none           142    216         267             A    extracted
+vdd_drv ripple, PRBS7 (mV pp)              none           154    167         198             A    extracted
+vss bounce, PRBS7 (mV pp)                  none           97     111         188             A    extracted
 vdd_drv ripple, fs/4 (mV pp)               none           81     105         125             A    extracted
 vdd_drv ripple, notch bench (mV pp)        none           81     105         125             A    extracted
 vdd_drv ripple, delta-sigma (mV pp)        none           162    187         209             A    extracted
 vdd_drv ripple, 1100, 20 samples (mV pp)   none                  106 to 110                  A    extracted
 vdd_drv power, fs/4 (mW)                   none           61.2   80.6        97.9            A    extracted
 vdd and vdd_clk power, fs/4 (mW)           none           27.7   37.6        46.6            A    extracted
-rise-to-fall skew, final-stage gates (ps)  none           0.6    1.4         5.1             A    extracted
+rise-to-fall skew, final-stage gates (ps)  none           0.6    1.5         5.0             A    extracted
 peak coil current, PRBS7 (mA)              none           48.3   50.5        54.7            A    extracted
-driver outputs, lowest, PRBS7 (V)          none           -0.27  -0.14       -0.13           A    extracted
-driver outputs, highest, PRBS7 (V)         none           1.86   2.02        2.17            A    extracted
+driver outputs, lowest, PRBS7 (V)          none           -0.26  -0.14       -0.14           A    extracted
+driver outputs, highest, PRBS7 (V)         none           1.86   2.02        2.15            A    extracted
 coil terminals, lowest, delta-sigma (V)    none           -4.12  -3.88       -3.72           A    extracted
 coil terminals, highest, delta-sigma (V)   none           3.70   3.89        4.15            A    extracted
 clock insertion delay to D0 (ps)           none           198    253         331             A    schematic
 duty of clk (%)                            none           46.1   47.0        47.7            A    schematic
 clk at rest, clock stopped (V)             none           0.23   0.23        0.30            A    schematic
-vss_clk against vss (mV pp)                none           216    393         693             A    schematic
+vss_clk against vss (mV pp)                none           200    362         637             A    schematic
 vdd_clk ripple (mV pp)                     none           31     34          39              A    schematic
 =========================================  =============  =====  ==========  =====  =======  ===  =========
 
@@ -387,17 +387,18 @@ other is a response of the combiner. PRBS7 obeys s[n] s[n-1] = -s[n+6], so
 with taps 8 samples apart each transition of one path meets another path
 holding a fixed level, and the back voltage through the final stage's
 output resistance moves rising and falling crossings apart. The two parts
-can take either sign, so at ss_cold the skew at the outputs (4.15 ps) is
+can take either sign, so at ss_cold the skew at the outputs (4.24 ps) is
 below that at the gates. The driver-alone bench of run B loads the
-driver with one section whose C1 is the combiner's. ``supply_power`` includes ``vdd_clk``, which shares
+driver with one section built from the combiner's own parts and output
+metal. ``supply_power`` includes ``vdd_clk``, which shares
 the ``vdd`` source in the testbench. ``rx_startup`` is the time from the
 supply reaching 90 % to the next valid clock edge at the retime flops,
 because the receiver starts while the supply ramps.
 
 Run A caught every planted fault of ``signoff/stepfir.toml``. The receiver
-built from standard-Vt devices moved ``rx_startup`` to 243.55 ns at
-ff_cold, the driver's final NMOS at half width (with the model refitted to
-it) brought ``sndr`` down to 47.87 dB at ss_hot, and the SPI bit order
+built from standard-Vt devices brought ``rx_gain`` down to -5.02 dB at
+ss_cold, the driver's final NMOS at half width (with the model refitted to
+it) brought ``sndr`` down to 47.96 dB at ss_hot, and the SPI bit order
 reversed gave 36 failures on the logic bench. Run B caught its one planted
 fault, an open finger in the drawn driver, by LVS.
 
@@ -777,10 +778,10 @@ run A or C.
        capacitance while the coil current still flows. Three recorded
        attempts failed, and a stacked or thick-oxide output stage is
        needed.
-     - 2.16 V at ff_cold and 2.02 V at tt
+     - 2.14 V at ff_cold and 2.02 V at tt
    * - ``stepfir:spec:drv_forward_prbs``
      - Same cause as the PRBS7 drain-source row.
-     - 0.36 V at ss_cold
+     - 0.35 V at ss_cold
    * - ``stepfir:spec:drv_stress_fs4``
      - The 1.98 V rail with its ripple, and the same kick.
      - 2.00 V at ff_cold
@@ -795,20 +796,27 @@ run A or C.
        carries too much wire for 1.6 GHz at ss_cold. Five floorplans
        brought the flop alone to 64 errors, and about 20 % less wire on
        those nets is still needed.
-     - 70 errors at ss_cold, 0 elsewhere
+     - 71 errors at ss_cold, 0 elsewhere
    * - ``retime_ff:spec:retime_hold``
      - With the clock stopped low, ``z`` floats in both halves of the flop
        and leaks high within 5 us at 125 C. Keepers drawn three ways each
        gave 32 bit errors at ss_cold at 1.2 GHz, and they wait for a
        floorplan with a shorter ``dp`` and ``x`` path.
-     - 0.057 V at ss_hot
+     - 0.056 V at ss_hot
    * - ``runtime``
-     - ``make check`` takes longer than the 30 minutes aimed at, since the
-       model bench, the flow and the model's planted fault were added.
-       Merged driver fingers, KLU with wider step caps and the
-       configurations run side by side were tried.
-     - 2627 s of wall time for ``signoff/stepfir.toml`` alone, 606 s of
-       it for the planted faults
+     - ``make check`` takes longer than the 30 minutes aimed at, and its
+       CPU time fell by a ratio of 1.41, not the 1.5 aimed at. The four
+       ``dsm`` runs hold the critical path and the model refitted to the
+       faulty driver most of the planted faults' time. The attempts are
+       in the README (section 9) and the failure log; the cuts left would
+       lose coverage.
+     - 2244 s of ``.ci/run`` and 189 CPU-minutes (run A), against 2963 s
+       and 266 CPU-minutes for commit 5c3eba7 on the same machine
+   * - ``shared_runs``
+     - signoff runs every bench's own simulations and lets no bench read
+       another's results, so the ``fs4`` deck's pattern runs again in
+       ``notch`` and in the model bench (a ``tool:`` item).
+     - about 1400 s of the 10155 s of ngspice analysis time of run A
 
 11. Model
 =========
@@ -842,11 +850,11 @@ The model's figures from run A are below.
 ====================================  ===========  =====  ======  =======  =======
 Figure                                Limit        tt     ss_hot  ss_cold  ff_cold
 ====================================  ===========  =====  ======  =======  =======
-sndr (dB)                             at least 55  61.6   57.9    58.4     67.7
+sndr (dB)                             at least 55  61.7   57.9    58.4     68.5
 model_agreement (dB)                  at most 1    0.088  0.100   0.096    0.077
 fs/4 output, model (dBm)                           16.26  14.98   15.02    17.18
 fs/4 output, transistors (dBm)                     16.35  15.08   15.12    17.26
-rise-to-fall skew, PRBS7, model (ps)               2.72   3.41    2.54     1.18
+rise-to-fall skew, PRBS7, model (ps)               2.72   3.40    2.54     0.81
 ====================================  ===========  =====  ======  =======  =======
 
 Both rows are met at every corner. The model's PRBS7 skew is within
@@ -860,13 +868,13 @@ Parameter                          tt     ss_hot  ss_cold  ff_cold
 =================================  =====  ======  =======  =======
 pull-up resistance (ohm)           2.49   3.05    3.08     2.10
 pull-down resistance (ohm)         2.13   3.08    2.13     1.37
-pull-up saturation current (mA)    221    161     175      296
-pull-down saturation current (mA)  213    131     142      390
+pull-up saturation current (mA)    223    161     176      301
+pull-down saturation current (mA)  214    131     142      392
 driver output capacitance (pF)     2.23   2.34    2.28     2.10
 switch time, rising (ps)           501    695     707      364
 switch time, falling (ps)          540    737     767      394
-ramp, rising (ps)                  48.6   69.0    64.8     33.2
-ramp, falling (ps)                 42.9   57.9    57.1     32.8
+ramp, rising (ps)                  49.2   69.6    65.3     33.8
+ramp, falling (ps)                 43.3   58.1    57.5     33.0
 =================================  =====  ======  =======  =======
 
 ``make spectrum`` on the working tree of 052d4d6 (2026-12-21) repeats the

@@ -217,3 +217,39 @@ design.
        stretch its 1.1 us ramp to about 20 CPU-minutes. The tree was
        resized on these loads.
      - ``clock``, ``rx_loop`` and ``rx_start`` at every corner.
+
+3. Review of the built IP
+=========================
+
+The built IP, with every row of the specification met, was reviewed again
+by a second reader with the project, the requirements, the plan and the
+earlier findings, and by short runs. Findings B1 to B7 of that review
+(the combiner's out-of-band impedance, the SNDR of every sign set, the
+pre-driver supply, the notch under mismatch, the coil pins' clamp rule,
+the clock grounds on one substrate, and the retime flop's hold and
+margin) have no covering test or run yet. B8 is below.
+
+.. list-table:: Findings on the built IP and their coverage.
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B8
+     - ``make check`` took 46 minutes and about 227 CPU-minutes on the CI
+       machine, so a two-core machine would take about two hours, CI's
+       limit.
+     - moderate
+     - Shorter windows and wider step caps where the figures allow, KLU for
+       the flat driver, one core for each drawn block's configuration, the
+       model bench's decks side by side, the receiver fault aimed at the
+       small-signal bench, and one include for what the benches share.
+       Cuts that lose coverage were tried and not kept.
+     - ``make check`` prints the CPU and wall time of each configuration.
+       On a clean clone of 6fad362: 37.4 minutes and 189 CPU-minutes
+       against 49.4 minutes and 266 CPU-minutes for 5c3eba7 on the same
+       machine (README, section 9). Neither the 30 minutes nor a CPU
+       ratio of 1.5 is reached; ``runtime`` stays pending.

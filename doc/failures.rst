@@ -358,3 +358,64 @@ ngspice deck on the same models and is not kept.
        300 MHz.
      - That driver is fed from stiff supplies, and only the saturation
        current run goes through the package.
+   * - ``make check`` took 49 minutes (2963 s of ``.ci/run``) and 266
+       CPU-minutes on eight cores, on a clean clone of commit 5c3eba7
+       (2026-12-21, CPU time of each configuration from the kernel).
+     - The three configurations each ran eight jobs at once, so up to 25
+       processes shared the eight cores. The drawn driver's flat
+       netlist (1188 fingers) ran on the default sparse solver. The
+       ``prbs`` and ``skew`` decks were capped at a 10 ps step, the
+       ``notch`` bench took 48 periods of each pattern, the fit deck of
+       the model 2 ps, and the model bench ran its chain deck after its
+       fit decks. The receiver fault reran the 1.1 us ``rx_start`` ramp at
+       every corner. The delta-sigma run on the critical path (``dsm``,
+       548 periods) could start only after the 37 runs of the rows listed
+       ahead of it.
+     - The drawn blocks' configurations take one core each and the chain
+       every core; KLU for the flat driver (97 s against 187 s of
+       analysis at tt, same 6.8156 ps); 20 ps caps on ``prbs`` (270 s
+       against 327 s at tt, rise-to-fall skew 3.14 against 3.00 ps) and
+       ``skew`` (40 periods and a 16-period window, 53 s against 80 s a
+       sample); ``notch`` 72 periods of each pattern and a 24-period
+       window (121 s against 163 s, 80.6 against 83.2 dB); a 5 ps cap on
+       the fit deck (14 s against 43 s, SNDR 61.66 against 61.61 dB at
+       tt); the model bench's chain deck beside its fit decks and build;
+       the receiver fault aimed at a new gain row on the 3 s
+       small-signal bench. Times are ngspice's analysis time (elapsed) at
+       tt on working copies, old beside new where it says so. The
+       ``make check`` on a clean clone of 6fad362 then took 37.4 minutes
+       and 189 CPU-minutes (README, section 9): still over the 30 minutes
+       and short of a CPU ratio of 1.5, and listed as pending.
+   * - Three cuts were tried and not kept.
+     - A 256-sample delta-sigma stream halved ``dsm`` (388 s against
+       688 s at tt) and read its tone 0.21 dB lower, but the final-stage
+       extremes fell from 2.080 to 1.978 V and the coil pins from 3.89 to
+       3.29 V: the shorter stream lacks the stretches that stress the
+       final stage, and the ``drv_stress_dsm`` row would have read met at
+       tt. ``fs4`` over 60 periods instead of 72 read the same power
+       (16.345 against 16.346 dBm) but coil pins of 1.41 against 1.31 V,
+       not yet settled, and moved the model's SNDR by 0.5 dB through the
+       chain's gate times. A 40 ps cap saved 4 % on ``fs4`` (90 s against
+       95 s, side by side); on ``rx_start`` it saved nothing (169 s against
+       139 s, in different batches) and moved the start-up from 0.04 to
+       0.41 ns; a 10 ps cap on ``clock`` saved 15 % and moved its edge
+       times by up to 1.4 ps. The truncation error, not the cap, sets
+       most steps of these decks.
+     - The delta-sigma stream keeps 512 samples, ``fs4`` 72 periods, and
+       ``fs4``, ``dsm``, ``clock`` and ``rx_start`` their caps.
+   * - The ``clock``, ``rx_loop`` and ``rx_start`` benches loaded each
+       retime flop output with a driver input of 2 and 4 um, the first
+       driver's stage 1, after the driver had been doubled to 3 and 6 um.
+       The driver bench had no output metal between the driver and its C1.
+     - Each bench carried its own copy of the loads, the package and the
+       decoupling, and the driver bench and the model's decks typed the
+       combiner's sizes.
+     - One include for each: ``benches/package.spice`` (bond wires),
+       ``cells/decoupling.spice`` (the top level's decoupling and banks),
+       ``benches/flop_fixture.spice`` (supply, clock buffer and loads of
+       one retime flop, for ``retime`` and ``hold``),
+       ``benches/driver_input.spice``, and the section parts and output
+       metal in ``cells/combiner.spice``. At tt the clock bench then read
+       rise times of 51.8 against 52.6 ps at D0, ``rx_loop`` 94.345
+       against 94.347 degrees, and the driver alone 6.816 against
+       6.858 ps of rise-to-fall skew.

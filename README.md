@@ -29,6 +29,15 @@ the combiner are off the die. Each coil runs from a core terminal
 `rf_n`, and `benches/coils.spice` models them as 62.4 nH with a series
 7.85 ohm (Q = 15 at 300 MHz).
 
+What the benches share is written once: the chip's bond wires in
+`benches/package.spice`, the top level's decoupling and banks in
+`cells/decoupling.spice`, the parts of one combiner section (C1, DC block,
+C2) and the driver's output metal in `cells/combiner.spice`, one coil in
+`benches/coils.spice`, a driver input as the load of a retime flop output
+in `benches/driver_input.spice`, and the supply, clock buffer and loads of
+one retime flop in `benches/flop_fixture.spice`. The benches that load a
+driver alone (`driver`) and the model's fit decks take those same parts.
+
 The receiver and clock tree sit on supply pads of their own (`vdd_clk`,
 `vss_clk`). The receiver's input is a sine referred to board ground, and
 on the core's ground the drivers' bounce moved the clock edges by 22 ps
@@ -40,31 +49,31 @@ The full characteristics, with minimum, typical and maximum over the
 corners, the sign sets, the register map and the open items, are in the
 datasheet, `doc/datasheet.rst`. The table below holds every row of the
 specification with its figure at each corner, from the `signoff run` of
-`make check` on a clean clone of commit 052d4d6 (2026-12-21, `.ci/run`,
+`make check` on a clean clone of commit 6fad362 (2026-12-21, `.ci/run`,
 verdict SIGNOFF OPEN). The retime flops and drivers are their extracted
 layouts (the driver with its fingers merged), the other blocks are
 schematics with estimated wire loads, and every supply and ground runs
 through the package. The model rows are the real-number model fitted in
 the same run to the extracted blocks, and its agreement is against the
 whole chain's `fs4` deck rerun inside the `model` bench at each corner.
-The driver-alone row is from `signoff run signoff/driver.toml` on the
-working tree of 052d4d6 with its bench's C1 made that of the combiner
-(2026-12-21, verdict SIGNOFF PASS), on Magic's flat extraction.
+The driver-alone row is from the `signoff run` of `signoff/driver.toml` in
+the same `make check` (verdict SIGNOFF PASS), on Magic's flat extraction,
+with the combiner's own section parts and output metal on the driver.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |-----|-------|----|--------|---------|---------|-------|
 | prbs_errors (bits), extracted | at most 0 | 0 | 0 | 0 | 0 | `prbs` |
 | pout_fs4 (dBm), extracted | at least 10 | 16.35 | 15.08 | 15.12 | 17.26 | `fs4` |
-| notch_7fs24 (dB) | at least 25 | 83.2 | 89.4 | 78.6 | 85.4 | `notch` |
-| skew_rise_fall (ps), extracted | at most 25 | 3.0 | 4.6 | 4.1 | 1.6 | `prbs` |
-| skew_rise_fall (ps), driver alone into one section | at most 25 | 6.9 | 10.8 | 14.4 | 13.7 | `driver` |
-| skew_paths (ps), worst of 20 samples | at most 20 | 5.62 | | | | `skew` |
+| notch_7fs24 (dB) | at least 25 | 80.6 | 83.3 | 74.0 | 81.4 | `notch` |
+| skew_rise_fall (ps), extracted | at most 25 | 3.1 | 4.7 | 4.2 | 1.6 | `prbs` |
+| skew_rise_fall (ps), driver alone into one section | at most 25 | 6.8 | 10.7 | 14.3 | 13.7 | `driver` |
+| skew_paths (ps), worst of 20 samples | at most 20 | 5.59 | | | | `skew` |
 | supply_power (mW) | at most 160 | 118.2 | | | | `fs4` |
-| sndr (dB), model | at least 55 | 61.6 | 57.9 | 58.4 | 67.7 | `model` |
+| sndr (dB), model | at least 55 | 61.7 | 57.9 | 58.4 | 68.5 | `model` |
 | model_agreement (dB) | at most 1 | 0.09 | 0.10 | 0.10 | 0.08 | `model` |
 | main_tt, main_corners (dBm) | at least 0.9 | 7.12 | 5.81 | 5.86 | 8.08 | `dsm` |
 | rx_stability (deg) | at least 60 | 94.4 | 93.2 | 90.2 | 96.4 | `rx_loop` |
-| rx_startup (ns) | at most 100 | 0.03 | 0.04 | 0.36 | 0.03 | `rx_start` |
+| rx_startup (ns) | at most 100 | 0.04 | 0.05 | 0.05 | 0.40 | `rx_start` |
 | prbs_1g6 (bits), stretch | at most 0 | 0 | | | | `prbs` at 1.6 GHz |
 | drain_efficiency (%), stretch | at least 40 | 53.5 | | | | `fs4` |
 | logic_bench (failures) | at most 0 | 0 | | | | `logic` |
@@ -72,9 +81,10 @@ working tree of 052d4d6 with its bench's C1 made that of the combiner
 | flow_setup, flow_hold (ns), slow and fast corners, 5 % derate | at least 0 | 3.049, 0.158 | | | | `flow` |
 | flow_routed (violations) | at most 0 | 0 | | | | `flow` |
 
-The model's own rise-to-fall skew on PRBS7 read 2.7, 3.4, 2.5 and 1.2 ps
-against the transistors' 3.0, 4.6, 4.1 and 1.6 ps. Every planted fault was
-caught: the receiver built from standard-threshold devices (`rx_startup`),
+The model's own rise-to-fall skew on PRBS7 read 2.7, 3.4, 2.5 and 0.8 ps
+against the transistors' 3.1, 4.7, 4.2 and 1.6 ps. Every planted fault was
+caught: the receiver built from standard-threshold devices (`rx_gain`,
+-5.0 dB of loop gain at ss_cold),
 the driver's final NMOS at half width (`sndr`, through the model refitted
 to the faulty driver), the SPI bit order reversed (`logic_bench`), and an
 open final-stage finger in the driver's drawing (`lvs` of `driver.toml`).
@@ -88,34 +98,35 @@ them at up to 1.98 V, so the rows hold the final stage to 1.98 V.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |-----|-------|----|--------|---------|---------|-------|
-| retime_margin (bits), 1.6 GHz | at most 0 | 0 | 0 | 70 | 0 | `prbs` |
+| retime_margin (bits), 1.6 GHz | at most 0 | 0 | 0 | 71 | 0 | `prbs` |
 | retime_errors (bits), flop alone | at most 0 | 0 | 0 | 0 | 0 | `retime` |
 | retime_hold (V), flop alone, clock stopped 5 us | at least 1.45 | 1.80 | 0.06 | 1.62 | 1.98 | `hold` |
-| clock_idle (mV), clock stopped | at most 100 | 6.5 | 5.8 | 5.7 | 7.7 | `clock` |
-| drv_stress_prbs (V) | at most 1.98 | 2.02 | 1.86 | 1.97 | 2.16 | `prbs` |
-| drv_forward_prbs (V) | at most 0.3 | 0.20 | 0.22 | 0.36 | 0.15 | `prbs` |
+| clock_idle (mV), clock stopped | at most 100 | 5.6 | 4.9 | 5.0 | 7.1 | `clock` |
+| rx_gain (dB), receiver loop gain at its bias point | at least 10 | 19.1 | 19.7 | 20.8 | 17.6 | `rx_loop` |
+| drv_stress_prbs (V) | at most 1.98 | 2.02 | 1.86 | 1.97 | 2.14 | `prbs` |
+| drv_forward_prbs (V) | at most 0.3 | 0.20 | 0.22 | 0.35 | 0.14 | `prbs` |
 | drv_stress_fs4 (V) | at most 1.98 | 1.82 | 1.65 | 1.65 | 2.00 | `fs4` |
 | drv_forward_fs4 (V) | at most 0.3 | 0.02 | 0.02 | 0.02 | 0.03 | `fs4` |
 | drv_stress_dsm (V) | at most 1.98 | 2.08 | 1.92 | 2.06 | 2.19 | `dsm` |
 | drv_forward_dsm (V) | at most 0.3 | 0.28 | 0.31 | 0.48 | 0.20 | `dsm` |
-| rf_swing_low, rf_swing_high (V), fs/4 | -2 to 2 | -1.45, 1.52 | -1.29, 1.34 | -1.30, 1.35 | -1.61, 1.69 | `fs4` |
+| rf_swing_low, rf_swing_high (V), fs/4 | -2 to 2 | -1.45, 1.52 | -1.29, 1.34 | -1.30, 1.35 | -1.62, 1.69 | `fs4` |
 | coil_swing_low, coil_swing_high (V), fs/4 | -2 to 2 | -1.31, 1.31 | -1.14, 1.13 | -1.14, 1.14 | -1.48, 1.49 | `fs4` |
-| coil_swing_prbs_low, _high (V) | -3.5 to 3.5 | -2.90, 2.88 | -2.60, 2.62 | -2.63, 2.67 | -3.21, 3.22 | `prbs` |
+| coil_swing_prbs_low, _high (V) | -3.5 to 3.5 | -2.90, 2.88 | -2.60, 2.62 | -2.63, 2.67 | -3.21, 3.21 | `prbs` |
 
 The same run printed the figures below, which no row holds.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Bench |
 |--------|----|--------|---------|---------|-------|
-| `vdd` ripple, PRBS7 (mV peak to peak) | 216 | 176 | 142 | 266 | `prbs` |
-| `vdd_drv` ripple, PRBS7 (mV peak to peak) | 166 | 173 | 154 | 198 | `prbs` |
-| `vss` bounce, PRBS7 (mV peak to peak) | 108 | 97 | 103 | 186 | `prbs` |
+| `vdd` ripple, PRBS7 (mV peak to peak) | 216 | 176 | 142 | 267 | `prbs` |
+| `vdd_drv` ripple, PRBS7 (mV peak to peak) | 167 | 172 | 154 | 198 | `prbs` |
+| `vss` bounce, PRBS7 (mV peak to peak) | 111 | 97 | 102 | 188 | `prbs` |
 | `vdd_drv` ripple, fs/4 (mV peak to peak) | 105 | 95 | 81 | 125 | `fs4` |
 | `vdd_drv` ripple, delta-sigma (mV peak to peak) | 187 | 177 | 162 | 209 | `dsm` |
 | `vdd_drv` power, fs/4 (mW) | 80.6 | 63.0 | 61.2 | 97.9 | `fs4` |
 | `vdd` power, fs/4 (mW) | 37.6 | 30.3 | 27.7 | 46.6 | `fs4` |
-| rise-to-fall skew at the final-stage gates (ps) | 1.4 | 2.7 | 5.1 | 0.6 | `prbs` |
+| rise-to-fall skew at the final-stage gates (ps) | 1.5 | 2.8 | 5.0 | 0.6 | `prbs` |
 | peak coil current, PRBS7 (mA) | 50.5 | 48.3 | 49.6 | 54.7 | `prbs` |
-| driver outputs lowest and highest, PRBS7 (V) | -0.14, 2.02 | -0.17, 1.86 | -0.27, 1.98 | -0.13, 2.17 | `prbs` |
+| driver outputs lowest and highest, PRBS7 (V) | -0.14, 2.02 | -0.17, 1.86 | -0.26, 1.97 | -0.14, 2.15 | `prbs` |
 | coil terminals lowest and highest, delta-sigma (V) | -3.88, 3.89 | -3.72, 3.70 | -3.80, 3.79 | -4.12, 4.15 | `dsm` |
 | clock insertion delay to D0 (ps) | 253 | 331 | 308 | 198 | `clock` |
 | duty of the receiver output `clk` (%) | 47.0 | 46.1 | 47.7 | 47.1 | `clock` |
@@ -209,8 +220,9 @@ The blocks are listed below with the choices that set their figures.
 | `delay_line` | D0 to D16 and a dummy D17, every output carrying a 10 fF tap wire and either a retime flop input or its replica with the drawn flop's input wiring, clock spine of 17 RC segments fed at the D17 end |
 | `retime_ff` | sign and data inverters, four transmission gates, two mirrored TSPC halves on one clock, so `qp` = `d` XOR `sign` and `qn` is its complement. Drawn, 32.0 x 14.0 um. |
 | `driver` | two four-stage tapered chains (3/6, 27/54, 156/390, 450/1620 um N/P), cross-coupled at stages 2 and 3 by a quarter of each stage, final stage on `vdd_drv`, interdigitated final stages in guard rings. The final stage is wide enough that the current charging C1 at an edge stays well above the coil current of the moment, which sets the in-band SNDR. Drawn, 330 x 61 um. |
-| `combiner` | per side three sections of C1 (3.07 pF of MIM with the driver's 2.24 pF), a 30 pF DC block and an off-core coil, the three C2 merged into 15.6 pF at the summing node, a 10 kohm `res_high_po` bleed to `vss` |
-| `stepfir` | the chain above with 20 pF of MIM on each of `vdd` and `vdd_clk`, 100 pF on `vdd_drv`, and damped banks of gate-oxide capacitance, 400 pF behind 1 ohm on `vdd`, 1 nF behind 0.5 ohm on `vdd_drv` and 100 pF behind 4 ohm on `vdd_clk` |
+| `combiner` | per side three sections of C1 (3.07 pF of MIM with the driver's 2.24 pF), a 30 pF DC block and an off-core coil, the three C2 (5.3 pF each) at the summing node, a 10 kohm `res_high_po` bleed to `vss`; 0.4 ohm of drawn output metal between each driver and its section |
+| `decoupling` | 20 pF of MIM on each of `vdd` and `vdd_clk`, 100 pF on `vdd_drv`, and damped banks of gate-oxide capacitance, 400 pF behind 1 ohm on `vdd`, 1 nF behind 0.5 ohm on `vdd_drv` and 100 pF behind 4 ohm on `vdd_clk` |
+| `stepfir` | the chain above with its decoupling |
 
 The damping resistors are close to sqrt(L/C) of their bank and bond
 wires, so the package resonance has a Q near 1. Without them the drivers'
@@ -325,10 +337,10 @@ its figures.
 
 `make check` is the test command. It builds the streams and layouts from
 source, then runs pytest and `signoff run` on each configuration in
-`signoff/` (`driver`, `retime_ff` and `stepfir`) side by side, prints
-their logs (also kept in `build/check/`), prints `signoff/pending`
-and prints the wall time of each configuration and the CPU time of every
-ngspice deck.
+`signoff/` (`driver` and `retime_ff` on one core each, `stepfir` on every
+core) side by side, prints their logs (also kept in `build/check/`) with
+the CPU and wall time of each configuration and the analysis time of every
+ngspice deck, and prints `signoff/pending`.
 
 `make layout` draws both blocks into `build/layout/` and writes the
 driver's finger-merged netlist. `make plots` writes the pictures of the
@@ -343,43 +355,104 @@ outputs are kept in `doc/records/`.
 
 ## 9. Run time
 
-The plan budgets 2 CPU-seconds per simulated nanosecond. `make check` in
-the `.ci/run` of section 2 took 46 minutes on eight cores, almost all of
-it the `stepfir.toml` configuration, which the two drawn blocks'
-configurations and pytest run beside. That is over the 30 minutes aimed
-at, which is listed as pending. The wall time of each configuration is
-below.
+`make check` runs pytest and the three configurations side by side. The
+chain's configuration takes every core (`signoff run -j` with the
+machine's core count) and the two drawn blocks' configurations one core
+each, so the machine is never held at two or three times its cores. Each
+configuration's log closes with its CPU time from the kernel (user and
+system, every child process included) and its wall time, then the
+analysis time of each ngspice deck (`scripts/cputime.py`). ngspice's
+analysis time is elapsed time: a deck that shares its core reads longer
+than its CPU time (16 copies of one deck on the eight cores read 41 s
+each against 23 s of CPU).
 
-| Configuration | Wall time | ngspice CPU time of its decks |
-|---------------|-----------|-------------------------------|
-| `signoff/driver.toml` (DRC, LVS, four corners, planted fault) | 506 s | 1484 s |
-| `signoff/retime_ff.toml` (DRC, LVS, four corners of two benches) | 233 s | 390 s |
-| `signoff/stepfir.toml` (every row, three planted faults) | 2627 s | 11764 s |
+Both runs below were made on this machine (eight cores) on 2026-12-21, as
+`.ci/run` on a clean clone with `../shared` beside it and an empty HOME.
+*Before* is commit 5c3eba7 with only the CPU-time lines of `make check`
+added to its Makefile, so each of its configurations ran with signoff's
+default of eight jobs. *After* is commit 6fad362, the run of section 2.
 
-In `stepfir.toml` the rows took 2020 s and the three planted faults 606 s,
-most of it the model's fault, which redraws the driver and reruns the
-`model` bench at every corner. The `model` bench runs the whole chain's
-`fs4` deck and two short fit decks through ngspice at each corner, which
-the table below leaves out, builds the model with Verilator, and runs it
-for about a minute. The CPU time of each deck of `stepfir.toml` is below,
-with eight runs sharing the eight cores.
+| Configuration | Wall before | Wall after | CPU before | CPU after |
+|---------------|-------------|------------|------------|-----------|
+| pytest | 316 s | 222 s | 185 s | 165 s |
+| `signoff/driver.toml` | 518 s | 679 s | 1063 s | 513 s |
+| `signoff/retime_ff.toml` | 215 s | 581 s | 547 s | 445 s |
+| `signoff/stepfir.toml` | 2805 s (rows 2182 s, faults 620 s) | 2099 s (rows 1607 s, faults 490 s) | 14157 s | 10206 s |
+| all of `make check` | | | 15951 s (266 min) | 11329 s (189 min) |
+| `.ci/run` | 2963 s (49.4 min) | 2244 s (37.4 min) | | |
 
-| Bench | Simulated | Maximum step | CPU time | Per ns |
-|-------|-----------|--------------|----------|--------|
-| `prbs`, 1.2 GHz | 131 ns | 10 ps | 457 to 499 s | 3.5 to 3.8 s |
-| `prbs`, 1.6 GHz | 99 ns | 10 ps | 243 to 283 s | 2.5 to 2.9 s |
-| `fs4` | 62 ns | 20 ps | 193 to 250 s | 3.1 to 4.0 s |
-| `notch` | 2 x 81 ns | 20 ps | 306 to 388 s | 1.9 to 2.4 s |
-| `skew`, per sample | 41 ns | 10 ps | 77 to 102 s | 1.9 to 2.5 s |
-| `dsm` | 457 ns | 20 ps | 723 to 956 s | 1.6 to 2.1 s |
-| `clock` | 50 ns | 5 ps | 139 to 162 s | 2.8 to 3.2 s |
-| `rx_start` | 1.13 us, receiver, tree and retime flops | 20 ps | 160 to 203 s | 0.2 s |
-| `rx_loop` | small-signal | | 2 to 4 s | |
+The CPU time fell by 29 % (a ratio of 1.41) and the wall time by 24 %.
+Neither reaches what was aimed at, a ratio of 1.5 and 30 minutes, so
+`runtime` stays in `signoff/pending`. On a two-core machine the 189
+CPU-minutes would take about 95 minutes, inside CI's two hours.
 
-The benches use KLU and caps of 10 or 20 ps on the time step (the failure
-log gives the runs that chose them). The chain takes the driver with its
-fingers merged, because Magic's flat driver ran the driver's own bench 40
-to 50 times slower than its schematic.
+The analysis time of the decks of `signoff/stepfir.toml`, summed over
+their runs, is below (elapsed, so the before column also carries the
+sharing of the cores by three configurations of eight jobs each).
+
+| Bench | Runs | Before | After | Change |
+|-------|------|--------|-------|--------|
+| `dsm` | 4 | 3968 s | 3003 s | none |
+| `prbs`, 1.2 and 1.6 GHz | 8 | 3112 s | 1884 s | cap 10 to 20 ps |
+| `skew` | 20 | 1911 s | 1483 s | cap 10 to 20 ps, 48 to 40 periods, window 24 to 16 periods |
+| `notch` | 4 | 1393 s | 867 s | 96 to 72 periods a pattern, window 48 to 24 periods |
+| `fs4` | 4 | 881 s | 548 s | none |
+| `model`, its fit and chain decks | 8 | 618 s | 747 s | fit deck capped at 5 ps, not 2 ps; chain deck beside the fit decks and the model's build |
+| `clock` | 4 | 717 s | 514 s | none |
+| `rx_start` | 4 | 784 s | 576 s | none |
+| `rx_loop` | 4 | 13 s | 10 s | margin measured only where the loop has gain |
+| fault `driver_nmos_half` (`model`) | 8 | 590 s | 506 s | as `model` |
+| fault `rx_standard_vt` | 4 | 586 s (`rx_start`) | 16 s (`rx_loop`) | aimed at the receiver's gain row |
+
+The drawn driver's bench fell from 1476 s to 451 s of analysis over its
+four corners, with KLU on the flat extraction, and the retime flop's two
+benches from 372 s to 199 s.
+
+Each change was held to the figures it may move, at tt, before (run of
+5c3eba7) and after (run of 6fad362). The tolerance stated is the one each
+figure was checked against.
+
+| Bench | Figure at tt | Before | After | Tolerance |
+|-------|--------------|--------|-------|-----------|
+| `prbs` | bit errors, 1.2 and 1.6 GHz | 0, 0 | 0, 0 | equal |
+| `prbs` | skew_rise_fall (ps) | 3.00 | 3.14 | 0.4 ps |
+| `prbs` | drv_stress_prbs (V), coil peak (mA) | 2.019, 50.47 | 2.019, 50.50 | 15 mV, 1 % |
+| `skew` | path_skew, worst of 20 samples (ps) | 5.62 | 5.59 | 0.4 ps a sample (largest change 0.36 ps) |
+| `notch` | rejection (dB), fs/4 output (dBm) | 83.2, 16.3465 | 80.6, 16.3464 | 6 dB, 0.01 dB |
+| `model` | sndr (dB), model_agreement (dB) | 61.61, 0.0885 | 61.66, 0.0884 | 0.1 dB, 0.01 dB |
+| `driver` | skew_rise_fall, driver alone (ps) | 6.858 | 6.816 | 0.4 ps |
+| `clock` | clock_idle (mV), D0 delay (ps) | 6.5, 253.1 | 5.6, 253.0 | 2 mV, 1 ps |
+| `rx_loop` | rx_stability (deg) | 94.35 | 94.35 | 0.1 degree |
+| `rx_start` | rx_startup (ns) | 0.03 | 0.04 | 1 ns |
+| `hold` | retime_hold at ss_hot (V) | 0.057 | 0.056 | 10 mV |
+
+At the other corners the notch reads 74.0 to 83.3 dB against 78.6 to
+89.4 dB (4.6 to 6.1 dB lower, still 49 dB or more above the limit), read
+on a window of one period of the 7fs/24 pattern instead of two (the cause
+of the difference was not traced); the model's SNDR moved by 0.05 dB or less except at
+ff_cold, 68.47 against 67.71 dB, where the final stage's ramps are
+shortest and the 5 ps cap of the fit moved them by up to 0.6 ps;
+`retime_margin` reads 71 against 70 errors at ss_cold. The clock benches
+and the retime flop's benches changed for another reason: their loads and
+package now come from the shared includes of section 1, where the clock
+benches had loaded each retime flop output with the first driver's stage 1
+(failure log).
+
+What is left of the time is known. The four `dsm` runs hold the critical
+path: in the locked order of the rows they start after the 37 runs ahead
+of them, 9 to 11 minutes into the configuration, and the one at ff_cold
+then runs 15 minutes beside the others. The planted faults then
+take 8 minutes, most of them the model refitted to the faulty driver at
+four corners, two at a time (signoff gives each of the three faults a
+third of the cores). The fs/4 pattern of the `fs4` deck runs again as the
+first half of `notch` and as the model bench's chain deck at every
+corner, and in the model's fault: signoff runs each bench's own
+simulations and lets no bench read another's, so these runs stay (about
+1400 s of the 10155 s of analysis time; a `tool:` item in
+`signoff/pending`). Cuts that lost coverage were tried and not kept
+(failure log): a 256-sample delta-sigma stream hid the final-stage
+extremes, and `fs4` over 60 periods read the coil pins before they had
+settled.
 
 ## 10. Open items
 
