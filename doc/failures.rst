@@ -384,8 +384,9 @@ ngspice deck on the same models and is not kept.
        small-signal bench. Times are ngspice's analysis time (elapsed) at
        tt on working copies, old beside new where it says so. The
        ``make check`` on a clean clone of 6fad362 then took 37.4 minutes
-       and 189 CPU-minutes (README, section 9): still over the 30 minutes
-       and short of a CPU ratio of 1.5, and listed as pending.
+       and 189 CPU-minutes, and on d090c94 (same design) 33.7 minutes and
+       181 CPU-minutes (README, section 9): still over the 30 minutes and
+       short of a CPU ratio of 1.5, and listed as pending.
    * - Three cuts were tried and not kept.
      - A 256-sample delta-sigma stream halved ``dsm`` (388 s against
        688 s at tt) and read its tone 0.21 dB lower, but the final-stage

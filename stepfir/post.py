@@ -205,6 +205,7 @@ def notch():
         time = record["time"]
         _, period, frequency = clock(record)
         stop = time[-1]
+        # one period of the 7fs/24 pattern and six of the fs/4 pattern
         start = stop - 24 * period
         powers[name] = load_dbm(record, frequency * ratio, start, stop)
         for figure, value in ripple(record, time >= start).items():
@@ -224,6 +225,8 @@ def skew():
     names = SUPPLY + ["v(xdut.clk_retime)"] + [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]
     record = measure.read_wrdata(folder() / "skew.txt", names)
     edges, period, _ = clock(record)
+    # 16 periods of the 1100 pattern hold four rising and four falling
+    # crossings of each path, the least that path_skew is given
     start = record["time"][-1] - 16 * period
     spread, means = measure.path_skew(window_paths(record, edges, start), edges, period, least=4)
     for path, mean in means.items():
