@@ -804,16 +804,17 @@ run A or C.
        floorplan with a shorter ``dp`` and ``x`` path.
      - 0.056 V at ss_hot
    * - ``runtime``
-     - ``make check`` takes longer than the 30 minutes aimed at, and its
-       CPU time fell by a ratio of 1.41 in run A and 1.47 in a second run
-       of the same design, not the 1.5 aimed at. The four
+     - ``make check`` took longer than the 30 minutes aimed at in two of
+       three runs of the same design, and its CPU time fell by ratios of
+       1.41, 1.47 and 1.94 against the 1.5 aimed at; the machine's speed
+       spread by a factor of 1.4 over those runs. The four
        ``dsm`` runs hold the critical path and the model refitted to the
        faulty driver most of the planted faults' time. The attempts are
        in the README (section 9) and the failure log; the cuts left would
        lose coverage.
      - 2244 s of ``.ci/run`` and 189 CPU-minutes (run A), 2023 s and
-       181 CPU-minutes (commit d090c94), against 2963 s and 266
-       CPU-minutes for commit 5c3eba7 on the same machine
+       181 (commit d090c94), 1535 s and 137 (commit 65f3cb4), against
+       2963 s and 266 CPU-minutes for commit 5c3eba7 on the same machine
    * - ``shared_runs``
      - signoff runs every bench's own simulations and lets no bench read
        another's results, so the ``fs4`` deck's pattern runs again in

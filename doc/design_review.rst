@@ -249,8 +249,9 @@ margin) have no covering test or run yet. B8 is below.
        small-signal bench, and one include for what the benches share.
        Cuts that lose coverage were tried and not kept.
      - ``make check`` prints the CPU and wall time of each configuration.
-       On clean clones of 6fad362 and of d090c94 (one design): 37.4 and
-       33.7 minutes, 189 and 181 CPU-minutes, against 49.4 minutes and
-       266 CPU-minutes for 5c3eba7 on the same machine (README, section
-       9). Neither the 30 minutes nor a CPU ratio of 1.5 is reached;
-       ``runtime`` stays pending.
+       On clean clones of 6fad362, d090c94 and 65f3cb4 (one design):
+       37.4, 33.7 and 25.6 minutes, 189, 181 and 137 CPU-minutes, against
+       49.4 minutes and 266 CPU-minutes for 5c3eba7 on the same machine
+       (README, section 9). Only the third run reaches 30 minutes and a
+       CPU ratio of 1.5, and the machine's speed spread by a factor of
+       1.4 over the three; ``runtime`` stays pending.

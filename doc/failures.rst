@@ -384,9 +384,11 @@ ngspice deck on the same models and is not kept.
        small-signal bench. Times are ngspice's analysis time (elapsed) at
        tt on working copies, old beside new where it says so. The
        ``make check`` on a clean clone of 6fad362 then took 37.4 minutes
-       and 189 CPU-minutes, and on d090c94 (same design) 33.7 minutes and
-       181 CPU-minutes (README, section 9): still over the 30 minutes and
-       short of a CPU ratio of 1.5, and listed as pending.
+       and 189 CPU-minutes, on d090c94 (same design) 33.7 minutes and
+       181 CPU-minutes, and on 65f3cb4 (same design) 25.6 minutes and 137
+       CPU-minutes (README, section 9). The machine's speed moved by a
+       factor of 1.4 between those runs, so the 30 minutes and a CPU ratio
+       of 1.5, met in one run of three, stay listed as pending.
    * - Three cuts were tried and not kept.
      - A 256-sample delta-sigma stream halved ``dsm`` (388 s against
        688 s at tt) and read its tone 0.21 dB lower, but the final-stage

@@ -370,27 +370,32 @@ The runs below were made on this machine (eight cores) on 2026-12-21, as
 `.ci/run` on a clean clone with `../shared` beside it and an empty HOME.
 *Before* is commit 5c3eba7 with only the CPU-time lines of `make check`
 added to its Makefile, so each of its configurations ran with signoff's
-default of eight jobs. *After* was run twice on the same design: on
-commit 6fad362 (the run of section 2) and on commit d090c94, which
-changes only documents; the two read the same figures to the last digit.
+default of eight jobs. *After* was run three times on the same design:
+on commit 6fad362 (the run of section 2), and on commits d090c94 and
+65f3cb4, which change only documents and comments; the three read the
+same figures to the last digit.
 
-| Configuration | Wall before | Wall after | CPU before | CPU after |
-|---------------|-------------|------------|------------|-----------|
-| pytest | 316 s | 222 s, 263 s | 185 s | 165 s, 192 s |
-| `signoff/driver.toml` | 518 s | 679 s, 764 s | 1063 s | 513 s, 560 s |
-| `signoff/retime_ff.toml` | 215 s | 581 s, 710 s | 547 s | 445 s, 527 s |
-| `signoff/stepfir.toml` | 2805 s (rows 2182 s, faults 620 s) | 2099 s (rows 1607 s, faults 490 s), 1846 s (rows 1518 s, faults 294 s) | 14157 s | 10206 s, 9604 s |
-| all of `make check` | | | 15951 s (266 min) | 11329 s (189 min), 10883 s (181 min) |
-| `.ci/run` | 2963 s (49.4 min) | 2244 s (37.4 min), 2023 s (33.7 min) | | |
+| Configuration | Wall before | Wall after, three runs | CPU before | CPU after, three runs |
+|---------------|-------------|------------------------|------------|-----------------------|
+| pytest | 316 s | 222, 263, 155 s | 185 s | 165, 192, 119 s |
+| `signoff/driver.toml` | 518 s | 679, 764, 515 s | 1063 s | 513, 560, 393 s |
+| `signoff/retime_ff.toml` | 215 s | 581, 710, 464 s | 547 s | 445, 527, 347 s |
+| `signoff/stepfir.toml` | 2805 s (rows 2182 s, faults 620 s) | 2099, 1846, 1428 s (rows 1607, 1518, 1126 s; faults 490, 294, 301 s) | 14157 s | 10206, 9604, 7350 s |
+| all of `make check` | | | 15951 s (266 min) | 11329, 10883, 8209 s (189, 181, 137 min) |
+| `.ci/run` | 2963 s (49.4 min) | 2244, 2023, 1535 s (37.4, 33.7, 25.6 min) | | |
 
-The CPU time fell by 29 % and 32 % (ratios of 1.41 and 1.47) and the
-wall time by 24 % and 32 %. The two runs of one design differ by 4 % in
-CPU time and 10 % in wall time, most of it in the planted faults, where
-the model refitted to the faulty driver took 2 minutes a corner in the
-second run against 3.5 in the first. Neither run reaches what was aimed
-at, a ratio of 1.5 and 30 minutes, so `runtime` stays in
-`signoff/pending`. On a two-core machine the 181 to 189 CPU-minutes would
-take about 95 minutes, inside CI's two hours.
+Against the one run before, the CPU time fell by ratios of 1.41, 1.47
+and 1.94, and the wall time to 37.4, 33.7 and 25.6 minutes. The three
+runs of one design spread by a factor of 1.38 in CPU time and 1.46 in
+wall time: this machine's speed moved that much from one run to the next
+(the model refitted to the faulty driver took 3.5 minutes a corner in the
+first run and 2 in the second), so one run before and one after do not
+settle a ratio of 1.5. Only the third run reaches both what was aimed at,
+a ratio of 1.5 and 30 minutes, and `runtime` stays in `signoff/pending`
+until a repeated comparison does. The side-by-side runs of single decks in
+the failure log, old beside new at the same load, measure the cuts
+without that spread. On a two-core machine the 137 to 189 CPU-minutes
+would take 70 to 95 minutes, inside CI's two hours.
 
 The analysis time of the decks of `signoff/stepfir.toml`, summed over
 their runs, is below (elapsed, so the before column also carries the
