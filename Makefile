@@ -13,7 +13,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := build/layout/retime_ff.gds build/layout/driver.gds
 MERGED   := build/merged/driver.spice
 
-.PHONY: all stimuli layout plots test check chain idle skew200 line crossed spectrum clean
+.PHONY: all stimuli layout plots test check chain idle skew200 line crossed spectrum sndr_long clean
 
 # benches call python3 from the path, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -136,6 +136,18 @@ spectrum: stimuli layout
 	$(SIM) model --corner tt,ss_hot,ss_cold,ff_cold --out build/spectrum/sim
 	( echo "# make spectrum, $$(date -u +%F), model fitted to the extracted retime flop and driver"; \
 	  $(PYTHON) scripts/spectrum.py build/spectrum/sim/spec/model --run "make spectrum" ) | tee $(RECORDS)/spectrum.txt
+
+# Long transistor record of the in-band SNDR, outside make check: the
+# whole chain on one circular 2048-sample period of the delta-sigma stream
+# at ss_hot and tt, each corner on one core. Every run is added to the
+# record under SNDR_LABEL, with its CPU time, failures too.
+SNDR_LABEL ?= $(shell git rev-parse --short HEAD)
+SNDR_OUT   ?= build/sndr_long
+sndr_long: stimuli layout
+	@( echo "# make sndr_long, $$(date -u +%F), $(SNDR_LABEL)"; \
+	  { /usr/bin/time -f "CPU time of both corners: %U s user, %S s system, wall %e s" \
+	    $(SIM) sndr_long --corner ss_hot,tt --out $(SNDR_OUT); } 2>&1; \
+	  echo "exit status $$?"; echo ) | tee -a $(RECORDS)/sndr_long.txt
 
 clean:
 	rm -rf build/signoff build/stim build/layout build/extracted build/merged build/spectrum build/plots

@@ -56,6 +56,7 @@ xdut     ip in o_p o_n vdd vdd_drv vss driver
 xout_p   o_p      d_p      output_metal
 xc1_p    d_p      vss      combiner_c1
 xcb_p    d_p      l_p      combiner_dc_block
+xsn_p    d_p      l_p      vss      combiner_snubber
 xcoil_p  l_p      rf_p     coil
 xc2_p    rf_p     vss      combiner_c2
 rload_p  rf_p     0        150
@@ -63,6 +64,7 @@ rload_p  rf_p     0        150
 xout_n   o_n      d_n      output_metal
 xc1_n    d_n      vss      combiner_c1
 xcb_n    d_n      l_n      combiner_dc_block
+xsn_n    d_n      l_n      vss      combiner_snubber
 xcoil_n  l_n      rf_n     coil
 xc2_n    rf_n     vss      combiner_c2
 rload_n  rf_n     0        150

@@ -7,7 +7,9 @@ idle: driver supply current with the clock stopped, every sign set
 .include $ROOT/benches/harness.spice
 .param tstopclk = {30*tb}
 vdin din_src 0 {vdd}
-.param tstop = {tstopclk + 40n}
+* 300 ns after the clock stops: the load discharges the DC blocks and
+* their snubbers apart with a time constant of about 22 ns
+.param tstop = {tstopclk + 300n}
 
 .tran 10p {tstop} 0 20p
 

@@ -37,8 +37,12 @@ vsat_n   sn       0        dc {vdd}
 * ----------------------------------------------------------------------
 vc1      c1       0        dc 0.9 ac 1
 xc1      c1       0        combiner_c1
+* the DC block and its snubber, each driven on its driver side with its
+* coil side held
 vcb      cb       0        dc 0.9 ac 1
 xcb      cb       0        combiner_dc_block
+vsnb     snb      0        dc 0.9 ac 1
+xsnb     snb      0        0        combiner_snubber
 * the three sections' C2 at one summing node
 vc2      c2       0        dc 0   ac 1
 xc2a     c2       0        combiner_c2
@@ -57,7 +61,10 @@ let cout_high = -imag(i(vop))/w
 let cout_low  = -imag(i(von))/w
 let c1  = -imag(i(vc1))/w
 let cb  = -imag(i(vcb))/w
+let zsn = -1/i(vsnb)
+let r_snub = real(zsn)
+let c_snub = -1/(w*imag(zsn))
 let c2  = -imag(i(vc2))/w
-print cout_high cout_low c1 cb c2
+print cout_high cout_low c1 cb r_snub c_snub c2
 .endc
 .end

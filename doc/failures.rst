@@ -422,3 +422,67 @@ ngspice deck on the same models and is not kept.
        rise times of 51.8 against 52.6 ps at D0, ``rx_loop`` 94.345
        against 94.347 degrees, and the driver alone 6.816 against
        6.858 ps of rise-to-fall skew.
+   * - The whole chain on transistors read 46.96 dB of in-band SNDR at
+       ss_hot on a circular 2048-sample period of the delta-sigma stream,
+       against 59.08 dB for the model on the same stream and the 55 dB of
+       the specification (design review, B3).
+     - Two causes acting together. The DC block and coil of each section
+       resonate in series at 116 MHz, where a path that moves alone drove
+       6.4 to 6.6 times the carrier's coil current per volt round the
+       other sections (``combiner_ac``), and each edge met that current.
+       Each edge also takes about 5.4 pC from ``vdd`` into a final-stage
+       gate, and the 478 ps from a retimed output to its final-stage gate
+       moves by about 0.5 ps a millivolt of ``vdd``, so the last few bits
+       moved each edge: 5.3 to 8.4 ps rms at ss_hot and up to 10.6 ps at
+       ss_cold (``prbs``).
+     - A snubber across each DC block and 5 nF more decoupling on
+       ``vdd``, each chosen from the trials below; ``make sndr_long``
+       records the SNDR before and after each.
+   * - A 75 ohm and then a 68 ohm resistor across each DC block held the
+       coil current ratio to 2.0 to 2.3 (``combiner_ac``, four corners)
+       for 0.51 dB at the carrier, but ``fs4`` at ff_cold read the
+       summing nodes up to 2.51 V against the 2.0 V of ``rf_swing_high``,
+       and the coil pins up to 2.28 V.
+     - The resistor is a DC path from each driver, whose mean level is
+       VDD/2, through its coil to the summing node, so the summing nodes
+       rest near VDD/2 instead of ``vss`` (the 10 kohm bleed cannot hold
+       them against three 76 ohm paths), and static data would draw about
+       12 mA.
+     - Not kept.
+   * - 70 ohm from each coil pin to ``vss`` held the ratio to 1.66 to
+       2.22 without a DC path, but ``fs4`` at tt then drew 141.6 mW from
+       ``vdd_drv`` against 78.5 mW, a drain efficiency of 23.3 % and
+       179.2 mW of supply against the 160 mW of ``supply_power``.
+     - The coil pin carries about 1.3 V of the carrier, which the resistor
+       to ground burns (an AC sweep with ideal sources had shown the
+       output power, not the power drawn).
+     - Not kept. The snubber across the block (55 ohm and 120 pF, the
+       block 25.9 pF so that the pair is still 17.6 ohm at 300 MHz) holds
+       the ratio to 2.05 to 2.20 with no DC path, and ``fs4`` reads
+       15.59 dBm and 116.4 mW at tt (16.35 dBm and 118.2 mW before).
+   * - The first ``combiner_ac`` showed no resonance at 116 MHz.
+     - It drove the three paths in phase, so the summing node moved with
+       them and the load damped every section; the resonance lives in the
+       mode where paths move apart and their current circulates through
+       the shared summing node.
+     - The bench drives one path at a time, the others resting on their
+       on-resistance.
+   * - Means of a quiet pre-driver supply that were tried on ``prbs`` at
+       ss_hot, each with an ideal 75 ohm across each DC block (7.23 ps of
+       per-edge spread with the decoupling as it was), and not kept.
+     - A replica retime flop and driver on each path, fed each tap XOR a
+       toggle at fs/2 so that every clock period has one edge per path,
+       read 1.54 ps at ss_hot but 2.51 ps at ss_cold, and ``fs4`` at tt
+       164.8 mW against the 160 mW of ``supply_power`` (the pre-drivers
+       and flops draw about 34 mW, which the replicas double). Replicas of
+       stages 1 to 3 alone with the final gates as MOS loads read 2.83 to
+       3.07 ps. Four ``vdd`` pads instead of two read 7.47 ps: the ripple
+       is the edge charge against the die's capacitance, not the bond
+       wires. A 4 nF bank behind a 0.34 ohm damping resistor read
+       2.06 ps, against 1.31 ps with no resistor: the resistor is in the
+       path of the edge charge. Stage 3 moved to ``vdd_drv`` was not run,
+       because signoff refuses an extraction that the layout does not
+       give.
+     - 4 nF of gate oxide on ``vdd`` with no series resistor and 1 nF of
+       MIM over it (0.48 mm2) read 0.98 ps at ss_hot and 1.51 ps at
+       ss_cold there, and 1.53 ps at ss_cold with the snubbers.

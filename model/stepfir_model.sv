@@ -24,23 +24,24 @@ module stepfir_model #(
 );
 
     localparam int SIDES = 6;               // p0 p1 p2 n0 n1 n2
-    localparam int N     = 20;              // 10 states a side
+    localparam int N     = 26;              // 13 states a side
     localparam int D     = 0;               // driver nodes, C1 and drain
     localparam int L     = 3;               // coil terminals, DC block and pad
     localparam int RF    = 6;               // summing node
     localparam int I     = 7;               // coil currents
+    localparam int SN    = 10;              // snubber nodes, across each DC block
 
     // ------------------------------------------------------------------
     // Parameters from the fit file
     // ------------------------------------------------------------------
-    real vdrv, r_up, r_dn, i_up, i_dn, c_out, c1, cb, c2;
+    real vdrv, r_up, r_dn, i_up, i_dn, c_out, c1, cb, r_snub, c_snub, c2;
     real t_up_p, t_dn_p, t_up_n, t_dn_n, ramp_up, ramp_dn;
-    real l_coil, r_coil, c_pad_l, c_pad_rf, r_bleed, r_load;
+    real l_coil, r_coil, c_pad_l, c_pad_rf, c_pad_sn, r_bleed, r_load;
 
-    localparam int KEYS = 21;
-    string key_name [KEYS] = '{"vdrv", "r_up", "r_dn", "i_up", "i_dn", "c_out", "c1", "cb", "c2",
+    localparam int KEYS = 24;
+    string key_name [KEYS] = '{"vdrv", "r_up", "r_dn", "i_up", "i_dn", "c_out", "c1", "cb", "r_snub", "c_snub", "c2",
                                "t_up_p", "t_dn_p", "t_up_n", "t_dn_n", "ramp_up", "ramp_dn",
-                               "l_coil", "r_coil", "c_pad_l", "c_pad_rf", "r_bleed", "r_load"};
+                               "l_coil", "r_coil", "c_pad_l", "c_pad_rf", "c_pad_sn", "r_bleed", "r_load"};
 
     task automatic read_fit(input string path);
         int    fd, got, line_number, found;
@@ -76,6 +77,8 @@ module stepfir_model #(
                 "c_out":    c_out    = value[k];
                 "c1":       c1       = value[k];
                 "cb":       cb       = value[k];
+                "r_snub":   r_snub   = value[k];
+                "c_snub":   c_snub   = value[k];
                 "c2":       c2       = value[k];
                 "t_up_p":   t_up_p   = value[k];
                 "t_dn_p":   t_dn_p   = value[k];
@@ -87,6 +90,7 @@ module stepfir_model #(
                 "r_coil":   r_coil   = value[k];
                 "c_pad_l":  c_pad_l  = value[k];
                 "c_pad_rf": c_pad_rf = value[k];
+                "c_pad_sn": c_pad_sn = value[k];
                 "r_bleed":  r_bleed  = value[k];
                 "r_load":   r_load   = value[k];
                 default:    $fatal(1, "stepfir_model: key %s has no parameter", key_name[k]);
@@ -104,7 +108,7 @@ module stepfir_model #(
     real g_up, g_dn, period, step;
 
     function automatic int at(input int side, input int offset);
-        return side * 10 + offset;
+        return side * 13 + offset;
     endfunction
 
     task automatic build();
@@ -119,12 +123,24 @@ module stepfir_model #(
                 int d_node = at(side, D + k);
                 int l_node = at(side, L + k);
                 int coil   = at(side, I + k);
+                int sn_node = at(side, SN + k);
 
                 // C1 and the drain, DC block, coil pad
                 e[d_node][d_node] += c1 + c_out + cb;
                 e[l_node][l_node] += cb + c_pad_l;
                 e[d_node][l_node] -= cb;
                 e[l_node][d_node] -= cb;
+
+                // snubber across the DC block: r_snub from the driver
+                // node to its own node, c_snub from there to the coil pin
+                e[sn_node][sn_node] += c_snub + c_pad_sn;
+                e[l_node][l_node]   += c_snub;
+                e[sn_node][l_node]  -= c_snub;
+                e[l_node][sn_node]  -= c_snub;
+                a0[d_node][d_node]   -= 1.0 / r_snub;
+                a0[sn_node][sn_node] -= 1.0 / r_snub;
+                a0[d_node][sn_node]  += 1.0 / r_snub;
+                a0[sn_node][d_node]  += 1.0 / r_snub;
 
                 // coil: L di/dt = v(l) - v(rf) - R i
                 e[coil][coil]     = l_coil;
@@ -375,10 +391,14 @@ module stepfir_model #(
         g_dn    = 1.0 / r_dn;
         build();
 
-        // DC blocks hold their mean charge, as after a long balanced stream
+        // DC blocks and snubbers hold their mean charge, as after a long
+        // balanced stream
         for (int row = 0; row < N; row++) x[row] = 0.0;
         for (int side = 0; side < 2; side++)
-            for (int k = 0; k < 3; k++) x[at(side, D + k)] = 0.5 * vdrv;
+            for (int k = 0; k < 3; k++) begin
+                x[at(side, D + k)]  = 0.5 * vdrv;
+                x[at(side, SN + k)] = 0.5 * vdrv;
+            end
         for (int side = 0; side < SIDES; side++) begin
             last_bit[side]   = side >= 3;
             from_level[side] = side >= 3;

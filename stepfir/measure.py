@@ -15,15 +15,18 @@ class MeasureError(RuntimeError):
 # ----------------------------------------------------------------------
 # Records written by ngspice's wrdata
 # ----------------------------------------------------------------------
-def read_wrdata(path, names):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+def read_wrdata(path, names, scale="time", least=2):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale.
+
+    The scale column (time, or frequency for an AC analysis) is kept
+    under its own name and must rise."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such record")
     lines = path.read_text().split("\n")
     header = lines[0].split() if lines else []
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no wrdata header starting with 'time'")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: no wrdata header starting with '{scale}'")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
@@ -35,13 +38,13 @@ def read_wrdata(path, names):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise MeasureError(f"{path}:{number}: unreadable number in '{line.strip()}'") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two samples")
+    if len(rows) < least:
+        raise MeasureError(f"{path}: fewer than {least} samples")
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     columns = {}
-    for name in ["time"] + list(names):
+    for name in [scale] + list(names):
         if name not in header:
             raise MeasureError(f"{path}: no column '{name}' (has {', '.join(header)})")
         columns[name] = data[:, header.index(name)]

@@ -29,7 +29,8 @@ def fits(header, netlist, folder):
     spice.run(folder / "fit.sp", folder, "fit.log")
     spice.compose(spice.ROOT / "benches/model_caps.sp", folder / "caps.sp", header, netlist, BLOCKS)
     text = spice.run(folder / "caps.sp", folder, "caps.log")
-    caps = spice.printed(text, ("cout_high", "cout_low", "c1", "cb", "c2", "isat_up", "isat_dn"))
+    caps = spice.printed(text, ("cout_high", "cout_low", "c1", "cb", "r_snub", "c_snub", "c2",
+                                "isat_up", "isat_dn"))
     record = measure.read_wrdata(folder / "fit.txt", ["v(clk)", "v(op)", "v(on)", "v(opc)", "v(onc)",
                                                      "v(vdd_drv)", "v(vss)", "v(vdd)", "v(xdrv.p3)", "v(xdrv.n3)"])
     values = model_fit.fit(record, caps, TDIN, FCLK)

@@ -22,12 +22,13 @@ FIXED = {
     "r_coil":   7.85,
     "c_pad_l":  200e-15,
     "c_pad_rf": 300e-15,
+    "c_pad_sn": 200e-15,
     "r_bleed":  10e3,
     "r_load":   100.0,
 }
 
 # every key that the model reads from a fit file, in its order
-KEYS = ("vdrv", "r_up", "r_dn", "i_up", "i_dn", "c_out", "c1", "cb", "c2",
+KEYS = ("vdrv", "r_up", "r_dn", "i_up", "i_dn", "c_out", "c1", "cb", "r_snub", "c_snub", "c2",
         "t_up_p", "t_dn_p", "t_up_n", "t_dn_n", "ramp_up", "ramp_dn") + tuple(FIXED)
 
 
@@ -288,7 +289,8 @@ def fit(record, caps, tdin, fclk, loaded=True):
     edges = clock_edges(record)
     values = {"vdrv": vdrv, "r_up": 1 / g_up, "r_dn": 1 / g_dn, "c_out": c_out,
               "i_up": caps["isat_up"], "i_dn": caps["isat_dn"],
-              "c1": caps["c1"], "cb": caps["cb"], "c2": caps["c2"]}
+              "c1": caps["c1"], "cb": caps["cb"], "r_snub": caps["r_snub"], "c_snub": caps["c_snub"],
+              "c2": caps["c2"]}
     ramps = {"up": [], "dn": []}
     for side in "pn":
         state = switch_state(record, side, vdrv, g_up, g_dn, c_out)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stepfir import LOAD_OHM, measure, stimuli
+from stepfir import LOAD_OHM, dsm as modulator, measure, stimuli
 from stepfir.measure import MeasureError
 
 PATHS = (0, 1, 2)
@@ -59,6 +59,10 @@ GROUPS = {"rf": ["v(rf_p)", "v(rf_n)"],
           "coil": [f"v(l_{side}{path})" for path in PATHS for side in "pn"],
           "drv": [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]}
 NODES = [name for members in GROUPS.values() for name in members]
+# retimed outputs and final-stage gates, for the per-edge timing
+GATES = [f"v(xdut.q{side}{path})" for path in PATHS for side in "pn"]
+GATES += [f"v(xdut.xdrv{path}.{side}3)" for path in PATHS for side in "pn"]
+COILS = [f"i(vcoil_{side}{path})" for path in PATHS for side in "pn"]
 
 
 def ripple(record, inside):
@@ -104,10 +108,7 @@ def load_dbm(record, frequency, start, stop):
 # prbs: bit errors at the three retimed taps, edge skew, coil current
 # ----------------------------------------------------------------------
 def prbs():
-    names = SUPPLY + ["v(xdut.clk_retime)"] + NODES
-    names += [f"v(xdut.q{side}{path})" for path in PATHS for side in "pn"]
-    names += [f"i(vcoil_{side}{path})" for path in PATHS for side in "pn"]
-    names += [f"v(xdut.xdrv{path}.{side}3)" for path in PATHS for side in "pn"]
+    names = SUPPLY + ["v(xdut.clk_retime)"] + NODES + GATES + COILS
     record = measure.read_wrdata(folder() / "prbs.txt", names)
     time = record["time"]
     edges, period, frequency = clock(record)
@@ -161,10 +162,9 @@ def prbs():
     gate_worst, _, _ = measure.worst_rise_fall_skew(gates, edges, period)
     print(f"skew_rf_gate_ps = {gate_worst * 1e12:.4g}")
 
-    peak = max(np.abs(record[f"i(vcoil_{side}{path})"]).max() for path in PATHS for side in "pn")
-    emit("coil_peak_ma", peak * 1e3)
-
     inside = time >= start
+    edge_spread(record, start, period)
+    coil_peak(record, inside)
     supply_ripple(record, inside)
     node_extremes(record, inside)
 
@@ -239,7 +239,7 @@ def skew():
 # dsm: tone power of the whole chain on a delta-sigma stream
 # ----------------------------------------------------------------------
 def dsm():
-    names = SUPPLY + ["v(xdut.clk_retime)"] + NODES
+    names = SUPPLY + ["v(xdut.clk_retime)"] + NODES + GATES + COILS
     record = measure.read_wrdata(folder() / "dsm.txt", names)
     time = record["time"]
     _, period, frequency = clock(record)
@@ -251,8 +251,126 @@ def dsm():
     print(f"carrier_dbm = {load_dbm(record, frequency / 4, start, stop):.6g}")
 
     inside = time >= start
+    edge_spread(record, start, period)
+    coil_peak(record, inside)
     supply_ripple(record, inside)
     node_extremes(record, inside)
+
+
+# ----------------------------------------------------------------------
+# Per-edge timing of the pre-drivers
+# ----------------------------------------------------------------------
+
+
+def edge_spread(record, start, period):
+    """Spread (rms) of the delay from each retimed output edge to its
+    final-stage gate edge, over every edge of each type of each path.
+
+    The retimed pair qp, qn and the final-stage gates n3, p3 are taken
+    differentially, so each edge of q meets the gate edge of the same
+    direction that follows it within one clock period.
+    """
+    time = record["time"]
+    worst = 0.0
+    for path in PATHS:
+        q = record[f"v(xdut.qp{path})"] - record[f"v(xdut.qn{path})"]
+        gate = record[f"v(xdut.xdrv{path}.n3)"] - record[f"v(xdut.xdrv{path}.p3)"]
+        q_edges = measure.crossings(time, q)
+        gate_edges = measure.crossings(time, gate)
+        for kind, q_times, gate_times in zip(("rise", "fall"), q_edges, gate_edges):
+            q_times = q_times[q_times > start]
+            after = np.searchsorted(gate_times, q_times)
+            keep = after < len(gate_times)
+            delay = gate_times[after[keep]] - q_times[keep]
+            delay = delay[delay < period]
+            if len(delay) < 8:
+                raise MeasureError(f"path {path}: only {len(delay)} {kind} edges to time")
+            spread = float(np.std(delay)) * 1e12
+            print(f"edge_delay_{kind}_path{path}_ps = {np.mean(delay) * 1e12:.5g}")
+            print(f"edge_spread_{kind}_path{path}_ps = {spread:.4g}")
+            worst = max(worst, spread)
+    emit("edge_spread_ps", worst)
+
+
+def coil_peak(record, inside):
+    peak = max(float(np.abs(record[name][inside]).max()) for name in COILS)
+    emit("coil_peak_ma", peak * 1e3)
+
+
+# ----------------------------------------------------------------------
+# sndr_long: in-band SNDR of the transistors on one circular period
+# ----------------------------------------------------------------------
+def inband_of(time, value, start, period, count):
+    """In-band SNDR of a record over `count` clock periods from `start`."""
+    per = 64
+    grid = start + (np.arange(count * per) + 0.5) * period / per
+    spectrum = np.fft.rfft(np.interp(grid, time, value)) / (count * per)
+    half_band = int(2.5e6 * count * period)
+    return measure.inband_sndr(spectrum, modulator.tone_bin(count), count // 4, half_band), spectrum
+
+
+def sndr_long():
+    names = SUPPLY + ["v(xdut.clk_retime)", "v(rf_p)", "v(rf_n)"] + GATES + COILS
+    record = measure.read_wrdata(folder() / "sndr_long.txt", names)
+    time = record["time"]
+    _, period, frequency = clock(record)
+    count = stimuli.LONG_COUNT
+    output = record["v(rf_p)"] - record["v(rf_n)"]
+    # the record runs 8 periods past the window; a second window 8
+    # periods earlier must read the same if the record is circular
+    stop = time[-1] - 8 * period
+    start = stop - count * period
+    sndr, spectrum = inband_of(time, output, start, period, count)
+    earlier, _ = inband_of(time, output, start - 8 * period, period, count)
+    tone = abs(spectrum[modulator.tone_bin(count)]) * 2
+    emit("sndr_db", sndr)
+    print(f"sndr_earlier_db = {earlier:.6g}")
+    emit("tone_dbm", measure.power_dbm(tone, LOAD_OHM))
+
+    ideal = np.fft.fft(modulator.fir_sequence(stimuli.long_period()))
+    half_band = int(2.5e6 * count * period)
+    print(f"ideal_fir_sndr_db = {measure.inband_sndr(ideal, modulator.tone_bin(count), count // 4, half_band):.6g}")
+
+    inside = time >= start
+    edge_spread(record, start, period)
+    coil_peak(record, inside)
+    supply_ripple(record, inside)
+
+
+# ----------------------------------------------------------------------
+# combiner_ac: coil current per volt of drive, in band and out of it
+# ----------------------------------------------------------------------
+OUT_OF_BAND = 250e6
+
+
+def combiner_ac():
+    ron = measure.read_wrdata(folder() / "combiner_ac_ron.txt", ["vm(o_p)", "vm(o_n)"],
+                              scale="frequency", least=1)
+    print(f"ron_up_ohm = {float(ron['vm(o_p)'][0]):.4g}")
+    print(f"ron_dn_ohm = {float(ron['vm(o_n)'][0]):.4g}")
+    worst = 0.0
+    for path in PATHS:
+        carriers, peaks = [], []
+        for state in (1, 0):
+            tag = f"s{state}_p{path}"
+            coils = [f"vm(vcoil_{side}{path}#branch)" for side in "pn"]
+            sweep = measure.read_wrdata(folder() / f"combiner_ac_sweep_{tag}.txt", coils, scale="frequency")
+            carrier = measure.read_wrdata(folder() / f"combiner_ac_carrier_{tag}.txt", coils,
+                                          scale="frequency", least=1)
+            below = sweep["frequency"] < OUT_OF_BAND
+            if below.sum() < 100:
+                raise MeasureError("too few points of the sweep below 250 MHz")
+            for coil in coils:
+                index = int(np.argmax(sweep[coil][below]))
+                carriers.append(float(carrier[coil][0]))
+                peaks.append((float(sweep[coil][below][index]), float(sweep["frequency"][below][index])))
+                worst = max(worst, peaks[-1][0] / carriers[-1])
+        peak, where = max(peaks)
+        print(f"coil_path{path}_carrier_ma_per_v = {min(carriers) * 1e3:.4g}")
+        print(f"coil_path{path}_peak_ma_per_v = {peak * 1e3:.4g}")
+        print(f"coil_path{path}_peak_mhz = {where / 1e6:.4g}")
+    # largest coil current below 250 MHz over the carrier's, per volt of drive
+    emit("coil_ratio", worst)
 
 
 # ----------------------------------------------------------------------
@@ -287,7 +405,8 @@ def block_main(bench, record, names, figures, argv):
     return 0
 
 
-BENCHES = {"prbs": prbs, "fs4": fs4, "notch": notch, "skew": skew, "dsm": dsm, "idle": idle}
+BENCHES = {"prbs": prbs, "fs4": fs4, "notch": notch, "skew": skew, "dsm": dsm,
+           "sndr_long": sndr_long, "combiner_ac": combiner_ac, "idle": idle}
 
 
 def main(argv):

@@ -13,6 +13,11 @@ PREAMBLE = 24
 DSM_LEAD = 32
 DSM_COUNT = 512
 DSM_SETTLE = 4096
+# long transistor record: one 2048-sample period of the stream, with its
+# last 256 samples ahead of it so that the chain starts the period in the
+# state that the period itself leaves (a circular record)
+LONG_COUNT = 2048
+LONG_LEAD = 256
 RETIME_LEAD = 8
 DRIVER_START = 83
 DRIVER_LEAD = 6
@@ -27,6 +32,15 @@ def prbs_bits():
 
 def dsm_bits():
     return dsm.stream(DSM_COUNT, settle=DSM_SETTLE, lead=DSM_LEAD)
+
+
+def long_period():
+    return dsm.stream(LONG_COUNT, settle=DSM_SETTLE)
+
+
+def long_bits():
+    period = long_period()
+    return np.concatenate([period[-LONG_LEAD:], period])
 
 
 def retime_bits():
@@ -53,6 +67,7 @@ STREAMS = {
     "notch_fs4": (lambda: patterns.fs4(120), "vdin_fs4", "din_src din_mid", "vdd*pick_fs4"),
     "notch_7fs24": (lambda: patterns.pattern_7fs24(120), "vdin_7fs24", "din_mid 0", "vdd*pick_7fs24"),
     "dsm": (dsm_bits, "vdin", "din_src 0", "vdd"),
+    "dsm_long": (long_bits, "vdin", "din_src 0", "vdd"),
 }
 
 

@@ -13,7 +13,7 @@ PERIOD = 1 / FCLK
 TDIN = 100e-12 + PERIOD / 2
 CLOCK_AT = 40e-12
 VDRV = 1.8
-CAPS = {"cout_high": 0.0, "cout_low": 0.0, "c1": 4e-12, "cb": 30e-12, "c2": 15.6e-12,
+CAPS = {"cout_high": 0.0, "cout_low": 0.0, "c1": 4e-12, "cb": 30e-12, "r_snub": 55.0, "c_snub": 120e-12, "c2": 15.6e-12,
         "isat_up": 0.25, "isat_dn": 0.3}
 
 

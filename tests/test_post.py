@@ -55,7 +55,7 @@ def write_record(path, columns):
         np.savetxt(handle, data, fmt="%.9e")
 
 
-def prbs_record(folder, flip=None, rise_late=(0.0, 0.0, 0.0), latency=1):
+def prbs_record(folder, flip=None, rise_late=(0.0, 0.0, 0.0), latency=1, gate_jitter=0.0):
     sent = stimuli.prbs_bits()
     count = len(sent) + 6
     time = np.arange(0, count * PERIOD, STEP)
@@ -76,7 +76,17 @@ def prbs_record(folder, flip=None, rise_late=(0.0, 0.0, 0.0), latency=1):
         d = bit_wave(time, clock, bits, 400e-12, VDD, 0.0, rise_late[path])
         columns[f"v(xdut.d_p{path})"] = d
         columns[f"v(xdut.d_n{path})"] = VDD - d
-        gate = bit_wave(time, clock, bits, 350e-12, VDD, 0.0)
+        if gate_jitter:
+            # each gate edge late by its own seeded draw
+            rng = np.random.default_rng(7 + path)
+            edges, levels = [], []
+            for index in range(1, len(bits)):
+                if bits[index] != bits[index - 1]:
+                    edges.append(clock[index] + 350e-12 + gate_jitter * rng.standard_normal())
+                    levels.append(VDD if bits[index] else 0.0)
+            gate = ramp(time, edges, levels, VDD if bits[0] else 0.0)
+        else:
+            gate = bit_wave(time, clock, bits, 350e-12, VDD, 0.0)
         columns[f"v(xdut.xdrv{path}.n3)"] = gate
         columns[f"v(xdut.xdrv{path}.p3)"] = VDD - gate
         for side in "pn":
@@ -192,3 +202,63 @@ def test_unknown_bench_fails(run):
     _, bench = run
     status, _ = bench("nothing")
     assert status == 2
+
+
+# ----------------------------------------------------------------------
+# Per-edge spread, in-band SNDR and the combiner's AC figures
+# ----------------------------------------------------------------------
+def test_prbs_edge_spread_of_steady_edges(run):
+    folder, bench = run
+    prbs_record(folder)
+    status, found = bench("prbs")
+    assert status == 0
+    assert found["edge_spread_ps"] == pytest.approx(0, abs=0.05)
+    assert found["edge_delay_rise_path1_ps"] == pytest.approx(250, abs=0.5)
+
+
+def test_prbs_edge_spread_of_jittered_gates(run):
+    folder, bench = run
+    prbs_record(folder, gate_jitter=2e-12)
+    status, found = bench("prbs")
+    assert status == 0
+    # the largest of six sample deviations of about 32 draws each
+    assert 1.4 < found["edge_spread_ps"] < 3.0
+    assert found["edge_delay_fall_path2_ps"] == pytest.approx(250, abs=1.5)
+
+
+def test_inband_sndr_of_two_tones():
+    count = 2048
+    time = np.arange(0, count * PERIOD + 1e-12, 20e-12)
+    tone = 300e6 * (1 + 4 / 512)
+    # a second tone two bins from the carrier, 40 dB down, inside the band
+    spur = 1.2e9 / count * (count // 4 - 2)
+    value = np.cos(2 * math.pi * tone * time) + 0.01 * np.cos(2 * math.pi * spur * time + 0.4)
+    sndr, spectrum = post.inband_of(time, value, 0.0, PERIOD, count)
+    assert sndr == pytest.approx(40.0, abs=0.05)
+    assert abs(spectrum[count // 4 + count // 512]) * 2 == pytest.approx(1.0, abs=0.01)
+
+
+def write_ac(path, scale, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join([scale] + names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_combiner_ac_ratio(run):
+    folder, bench = run
+    write_ac(folder / "combiner_ac_ron.txt", "frequency", ["vm(o_p)", "vm(o_n)"], [(1e4, 2.0, 1.8)])
+    frequencies = np.geomspace(1e6, 600e6, 300)
+    for state in (1, 0):
+        for path in post.PATHS:
+            coils = [f"vm(vcoil_{side}{path}#branch)" for side in "pn"]
+            # a resonance of 30 mA/V at 116 MHz, 10 mA/V at the carrier
+            shape = 0.010 + 0.020 * np.exp(-((frequencies - 116e6) / 10e6) ** 2)
+            write_ac(folder / f"combiner_ac_sweep_s{state}_p{path}.txt", "frequency", coils,
+                     [(f, v, v) for f, v in zip(frequencies, shape)])
+            write_ac(folder / f"combiner_ac_carrier_s{state}_p{path}.txt", "frequency", coils,
+                     [(300e6, 0.010, 0.010)])
+    status, found = bench("combiner_ac")
+    assert status == 0
+    assert found["coil_ratio"] == pytest.approx(3.0, abs=0.02)
+    assert found["coil_path1_peak_mhz"] == pytest.approx(116, abs=2)

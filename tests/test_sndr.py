@@ -46,3 +46,11 @@ def test_equal_edge_delay_is_harmless(bits):
 def test_tone_outside_band_fails():
     with pytest.raises(MeasureError, match="outside the band"):
         measure.inband_sndr(np.ones(11), 0, 5, 3)
+
+
+def test_long_record_is_circular():
+    from stepfir import stimuli
+    period, bits = stimuli.long_period(), stimuli.long_bits()
+    assert len(period) == stimuli.LONG_COUNT and len(bits) == stimuli.LONG_LEAD + stimuli.LONG_COUNT
+    assert (bits[:stimuli.LONG_LEAD] == period[-stimuli.LONG_LEAD:]).all()
+    assert (bits[stimuli.LONG_LEAD:] == period).all()

@@ -353,6 +353,16 @@ the run that made them. The recorded runs of the design review are
 `make idle`, `make skew200`, `make line` and `make crossed`. Their last
 outputs are kept in `doc/records/`.
 
+`make sndr_long` runs the whole chain on transistors, with the drawn
+blocks extracted, on one circular 2048-sample period of the delta-sigma
+stream (its last 256 samples ahead of it) at ss_hot and tt, one core each,
+and prints the in-band SNDR within 2.5 MHz of the carrier, the same with
+the window 8 samples earlier, the ideal three-tap FIR's figure on the same
+stream, the per-edge spread and the peak coil current. It takes about an
+hour and 2 to 2.5 CPU-hours, stays outside `make check`, and adds each run
+to `doc/records/sndr_long.txt` under `SNDR_LABEL`, with its CPU time and
+any failure.
+
 ## 9. Run time
 
 `make check` runs pytest and the three configurations side by side. The
