@@ -58,8 +58,10 @@ plots: $(LAYOUTS) $(MERGED) stimuli
 	done
 	$(SIM) prbs --corner tt --out build/plots/prbs
 	$(SIM) fs4 --corner tt --out build/plots/fs4
+	$(SIM) combiner_ac --corner tt,ss_hot,ss_cold,ff_cold --out build/plots/combiner_ac
 	$(PYTHON) scripts/plots.py --prbs build/plots/prbs/spec/prbs/tt/prbs.txt \
-	  --fs4 build/plots/fs4/spec/fs4/tt/fs4.txt --run "make plots, tt, extracted"
+	  --fs4 build/plots/fs4/spec/fs4/tt/fs4.txt --combiner build/plots/combiner_ac/spec/combiner_ac \
+	  --run "make plots, tt, extracted"
 
 # the chain simulates the driver with its parallel fingers merged
 $(MERGED): build/layout/driver.gds scripts/merge_fingers.py cells/driver.spice

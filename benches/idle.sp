@@ -7,9 +7,9 @@ idle: driver supply current with the clock stopped, every sign set
 .include $ROOT/benches/harness.spice
 .param tstopclk = {30*tb}
 vdin din_src 0 {vdd}
-* 300 ns after the clock stops: the load discharges the DC blocks and
+* 150 ns after the clock stops: the load discharges the DC blocks and
 * their snubbers apart with a time constant of about 22 ns
-.param tstop = {tstopclk + 300n}
+.param tstop = {tstopclk + 150n}
 
 .tran 10p {tstop} 0 20p
 

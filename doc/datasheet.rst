@@ -47,13 +47,16 @@ a pin, and its coil runs from there to ``rf_p`` or ``rf_n``.
 
 - One-bit input at 1.2 GS/s and a carrier at fs/4 = 300 MHz.
 - Three-tap FIR with taps 8 samples apart and one sign per tap.
-- 15.08 dBm or more at 300 MHz into 100 ohm differential over the four
+- 14.59 dBm or more at 300 MHz into 100 ohm differential over the four
   corners, extracted, against a limit of 10 dBm (section 4).
-- Rise-to-fall skew of 4.55 ps or less per path, extracted (section 4).
-- 118.2 mW from all supplies at typical with the fs/4 pattern, and a drain
-  efficiency of 53.5 %, extracted (section 4).
-- In-band SNDR of 57.9 dB or more within 2.5 MHz of the carrier, from the
-  real-number model fitted to the extracted blocks (section 11).
+- Rise-to-fall skew of 3.27 ps or less per path, extracted (section 4).
+- 116.4 mW from all supplies at typical with the fs/4 pattern, and a drain
+  efficiency of 45.9 %, extracted (section 4).
+- In-band SNDR within 2.5 MHz of the carrier of 64.2 dB or more from the
+  real-number model fitted to the extracted blocks, and 56.2 dB at ss_hot
+  and 59.3 dB at tt on transistors over a 2048-sample record (section 11).
+- Combiner sections damped out of band by a snubber across each DC block,
+  with no DC path (section 6).
 - Self-biased clock receiver for a 0 dBm sine from 50 ohm, with its own
   supply pads.
 - Drawn differential retime flop (32.0 x 14.0 um) and driver
@@ -221,6 +224,39 @@ moves them has not been simulated.
 ``vdd_clk`` was fed from the same board supply as ``vdd`` in every run, and
 a difference between the two is not covered.
 
+The die carries the decoupling below (``cells/decoupling.spice``). Each
+edge of a path takes about 5.4 pC from ``vdd`` into a final-stage gate, and
+the 350 to 480 ps from a retimed output to its final-stage gate moves by
+about 0.5 ps a millivolt of ``vdd``, so ``vdd`` carries a bank of gate oxide
+with no series resistor, which holds each edge's delay within the
+``edge_spread`` rows (section 4). With the snubbers and the 400 pF bank
+alone, the long delta-sigma record read 5.74 ps rms of spread and
+47.56 dB of in-band SNDR on transistors at ss_hot, and with the bank
+below 1.26 ps and 56.23 dB (``make sndr_long``, run S, section 11).
+
+.. list-table:: On-chip decoupling.
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Supply
+     - Decoupling
+     - Area of gate oxide
+   * - ``vdd``
+     - 20 pF MIM; 400 pF of gate oxide behind 1 ohm; 4 nF of gate oxide
+       with no resistor and 1 nF of MIM over it
+     - 0.53 mm2
+   * - ``vdd_drv``
+     - 100 pF MIM; 1 nF of gate oxide behind 0.5 ohm
+     - 0.12 mm2
+   * - ``vdd_clk``
+     - 20 pF MIM; 100 pF of gate oxide behind 4 ohm
+     - 0.012 mm2
+
+The undamped bank and the two ``vdd`` bond wires resonate near 100 MHz with
+a Q of about 3, which the ``prbs``, ``dsm`` and ``rx_start`` runs include.
+The gate areas are the devices' own (10 x 4 um each), without the spacing
+of a drawn bank, and none of the banks is drawn.
+
 3.2 Clock and data inputs
 -------------------------
 
@@ -275,7 +311,7 @@ loads, and every supply and ground runs through the package.
      - Command
      - Netlists
    * - A
-     - ``make check`` on a clean clone of commit 6fad362 (2026-12-21,
+     - ``make check`` on a clean clone of commit dc90006 (2026-12-21,
        ``.ci/run``), ``signoff run`` of ``signoff/stepfir.toml``, verdict
        SIGNOFF OPEN
      - extracted
@@ -295,8 +331,12 @@ loads, and every supply and ground runs through the package.
      - ``make crossed``, 2026-12-20, recorded, first drawn driver
      - extracted
    * - F
-     - ``make idle`` on the working tree of 052d4d6, 2026-12-21, ff_cold,
+     - ``make idle`` on the working tree of dc90006, 2026-12-21, ff_cold,
        recorded
+     - extracted
+   * - S
+     - ``make sndr_long``, 2026-12-21, ss_hot and tt, recorded, on
+       3020b5f, on the snubbers alone, and on the circuit of dc90006
      - extracted
    * - G
      - ``make line``, 2026-12-20, tt and ff_cold, recorded
@@ -325,57 +365,61 @@ Figure                                     Limit          Min    Typ         Max
 =========================================  =============  =====  ==========  =====  =======  ===  =========
 **Rows of the specification**
 prbs_errors, PRBS7 at 1.2 GHz (bits)       at most 0      0      0           0      met      A    extracted
-pout_fs4, 1100 pattern (dBm)               at least 10    15.08  16.35       17.26  met      A    extracted
-notch_7fs24 (dB)                           at least 25    74.0   80.6        83.3   met      A    extracted
-skew_rise_fall, chain (ps)                 at most 25     1.56   3.14        4.70   met      A    extracted
-skew_rise_fall, driver alone (ps)          at most 25     6.82   6.82        14.34  met      B    flat
-skew_paths, worst of 20 samples (ps)       at most 20            5.59               met      A    extracted
-supply_power, fs/4 (mW)                    at most 160           118.2              met      A    extracted
-main_tt, main_corners (dBm)                at least 0.9   5.81   7.12        8.08   met      A    extracted
-rx_stability, phase margin (deg)           at least 60    90.2   94.3        96.4   met      A    schematic
-rx_startup (ns)                            at most 100    0.04   0.04        0.40   met      A    schematic
+pout_fs4, 1100 pattern (dBm)               at least 10    14.59  15.59       16.22  met      A    extracted
+notch_7fs24 (dB)                           at least 25    57.5   59.4        63.3   met      A    extracted
+skew_rise_fall, chain (ps)                 at most 25     0.86   2.25        3.27   met      A    extracted
+skew_rise_fall, driver alone (ps)          at most 25     6.91   6.91        13.43  met      B    flat
+skew_paths, worst of 20 samples (ps)       at most 20            4.64               met      A    extracted
+supply_power, fs/4 (mW)                    at most 160           116.4              met      A    extracted
+main_tt, main_corners (dBm)                at least 0.9   5.41   6.44        7.09   met      A    extracted
+rx_stability, phase margin (deg)           at least 60    90.2   94.35       96.4   met      A    schematic
+rx_startup (ns)                            at most 100    0.02   0.40        0.40   met      A    schematic
 prbs_1g6, stretch (bits)                   at most 0             0                  met      A    extracted
-drain_efficiency, stretch (%)              at least 40           53.5               met      A    extracted
+drain_efficiency, stretch (%)              at least 40           45.9               met      A    extracted
 sndr and model_agreement                   section 11                               met      A    model
 logic and flow rows                        section 8                                met      A    RTL, flow
 **Rows of the project**
-retime_margin, 1.6 GHz (bits)              at most 0      0      0           71     unmet    A    extracted
+retime_margin, 1.6 GHz (bits)              at most 0      0      0           68     unmet    A    extracted
 retime_errors, flop alone (bits)           at most 0      0      0           0      met      C    extracted
 retime_hold, flop alone (V)                at least 1.45  0.056  1.80        1.98   unmet    C    extracted
 clock_idle (mV)                            at most 100    4.9    5.6         7.1    met      A    schematic
 rx_gain, receiver loop gain (dB)           at least 10    17.6   19.1        20.8   met      A    schematic
-drv_stress_prbs (V)                        at most 1.98   1.86   2.02        2.14   unmet    A    extracted
-drv_forward_prbs (V)                       at most 0.3    0.14   0.20        0.35   unmet    A    extracted
-drv_stress_fs4 (V)                         at most 1.98   1.65   1.82        2.00   unmet    A    extracted
-drv_forward_fs4 (V)                        at most 0.3    0.02   0.02        0.03   met      A    extracted
-drv_stress_dsm (V)                         at most 1.98   1.92   2.08        2.19   unmet    A    extracted
-drv_forward_dsm (V)                        at most 0.3    0.20   0.28        0.48   unmet    A    extracted
-rf_swing_low, fs/4 (V)                     at least -2    -1.62  -1.45       -1.29  met      A    extracted
-rf_swing_high, fs/4 (V)                    at most 2      1.34   1.52        1.69   met      A    extracted
-coil_swing_low, fs/4 (V)                   at least -2    -1.48  -1.31       -1.14  met      A    extracted
-coil_swing_high, fs/4 (V)                  at most 2      1.13   1.31        1.49   met      A    extracted
-coil_swing_prbs_low (V)                    at least -3.5  -3.21  -2.90       -2.60  met      A    extracted
-coil_swing_prbs_high (V)                   at most 3.5    2.62   2.88        3.21   met      A    extracted
+drv_stress_prbs (V)                        at most 1.98   1.74   1.91        2.07   unmet    A    extracted
+drv_forward_prbs (V)                       at most 0.3    0.08   0.11        0.19   met      A    extracted
+drv_stress_fs4 (V)                         at most 1.98   1.64   1.82        2.01   unmet    A    extracted
+drv_forward_fs4 (V)                        at most 0.3    0.01   0.03        0.03   met      A    extracted
+drv_stress_dsm (V)                         at most 1.98   1.74   1.92        2.07   unmet    A    extracted
+drv_forward_dsm (V)                        at most 0.3    0.09   0.11        0.19   met      A    extracted
+rf_swing_low, fs/4 (V)                     at least -2    -1.50  -1.41       -1.26  met      A    extracted
+rf_swing_high, fs/4 (V)                    at most 2      1.31   1.44        1.55   met      A    extracted
+coil_swing_low, fs/4 (V)                   at least -2    -1.36  -1.26       -1.13  met      A    extracted
+coil_swing_high, fs/4 (V)                  at most 2      1.13   1.27        1.35   met      A    extracted
+coil_swing_prbs_low (V)                    at least -3.5  -2.10  -1.93       -1.72  met      A    extracted
+coil_swing_prbs_high (V)                   at most 3.5    1.72   1.94        2.12   met      A    extracted
+edge_spread_prbs (ps rms)                  at most 2      0.52   0.73        1.53   met      A    extracted
+edge_spread_dsm (ps rms)                   at most 2      0.56   0.88        1.85   met      A    extracted
+combiner_oob, coil current ratio           at most 2.5    2.05   2.05        2.20   met      A    extracted
 **Figures held by no row**
-vdd ripple, PRBS7 (mV pp)                  none           142    216         267             A    extracted
-vdd_drv ripple, PRBS7 (mV pp)              none           154    167         198             A    extracted
-vss bounce, PRBS7 (mV pp)                  none           97     111         188             A    extracted
-vdd_drv ripple, fs/4 (mV pp)               none           81     105         125             A    extracted
-vdd_drv ripple, notch bench (mV pp)        none           81     105         125             A    extracted
-vdd_drv ripple, delta-sigma (mV pp)        none           162    187         209             A    extracted
-vdd_drv ripple, 1100, 20 samples (mV pp)   none                  106 to 110                  A    extracted
-vdd_drv power, fs/4 (mW)                   none           61.2   80.6        97.9            A    extracted
-vdd and vdd_clk power, fs/4 (mW)           none           27.7   37.6        46.6            A    extracted
-rise-to-fall skew, final-stage gates (ps)  none           0.6    1.5         5.0             A    extracted
-peak coil current, PRBS7 (mA)              none           48.3   50.5        54.7            A    extracted
-driver outputs, lowest, PRBS7 (V)          none           -0.26  -0.14       -0.14           A    extracted
-driver outputs, highest, PRBS7 (V)         none           1.86   2.02        2.15            A    extracted
-coil terminals, lowest, delta-sigma (V)    none           -4.12  -3.88       -3.72           A    extracted
-coil terminals, highest, delta-sigma (V)   none           3.70   3.89        4.15            A    extracted
+vdd ripple, PRBS7 (mV pp)                  none           10     13          18              A    extracted
+vdd_drv ripple, PRBS7 (mV pp)              none           122    150         180             A    extracted
+vss bounce, PRBS7 (mV pp)                  none           70     80          157             A    extracted
+vdd_drv ripple, fs/4 (mV pp)               none           93     120         142             A    extracted
+vdd_drv ripple, notch bench (mV pp)        none           93     120         142             A    extracted
+vdd_drv ripple, delta-sigma (mV pp)        none           122    152         181             A    extracted
+vdd_drv ripple, 1100, 20 samples (mV pp)   none                  123 to 127                  A    extracted
+vdd_drv power, fs/4 (mW)                   none           62.1   78.9        92.4            A    extracted
+vdd and vdd_clk power, fs/4 (mW)           none           27.5   37.5        46.6            A    extracted
+rise-to-fall skew, final-stage gates (ps)  none           0.43   0.47        2.29            A    extracted
+peak coil current, PRBS7 (mA)              none           25.9   28.3        31.3            A    extracted
+peak coil current, delta-sigma (mA)        none           30.7   33.2        36.6            A    extracted
+driver outputs, lowest, PRBS7 (V)          none           -0.11  -0.07       -0.07           A    extracted
+driver outputs, highest, PRBS7 (V)         none           1.73   1.91        2.09            A    extracted
+coil terminals, lowest, delta-sigma (V)    none           -2.32  -2.22       -2.00           A    extracted
+coil terminals, highest, delta-sigma (V)   none           2.01   2.22        2.35            A    extracted
 clock insertion delay to D0 (ps)           none           198    253         331             A    schematic
 duty of clk (%)                            none           46.1   47.0        47.7            A    schematic
 clk at rest, clock stopped (V)             none           0.23   0.23        0.30            A    schematic
-vss_clk against vss (mV pp)                none           200    362         637             A    schematic
+vss_clk against vss (mV pp)                none           200    363         638             A    schematic
 vdd_clk ripple (mV pp)                     none           31     34          39              A    schematic
 =========================================  =============  =====  ==========  =====  =======  ===  =========
 
@@ -395,12 +439,19 @@ the ``vdd`` source in the testbench. ``rx_startup`` is the time from the
 supply reaching 90 % to the next valid clock edge at the retime flops,
 because the receiver starts while the supply ramps.
 
-Run A caught every planted fault of ``signoff/stepfir.toml``. The receiver
-built from standard-Vt devices brought ``rx_gain`` down to -5.02 dB at
-ss_cold, the driver's final NMOS at half width (with the model refitted to
-it) brought ``sndr`` down to 47.96 dB at ss_hot, and the SPI bit order
-reversed gave 36 failures on the logic bench. Run B caught its one planted
-fault, an open finger in the drawn driver, by LVS.
+Run A caught two of the three planted faults of ``signoff/stepfir.toml``.
+The receiver built from standard-Vt devices brought ``rx_gain`` down to
+-5.02 dB at ss_cold, and the SPI bit order reversed gave 36 failures on
+the logic bench. The driver's final NMOS at half width, with the model
+refitted to it, read 67.8, 62.9, 63.1 and 70.8 dB of model SNDR at tt,
+ss_hot, ss_cold and ff_cold, against 71.6, 68.0, 64.2 and 74.3 dB without
+it: with the sections damped the slip no longer crosses the 55 dB of
+``sndr``, and it is an open item (section 10). Run B caught its one
+planted fault, an open finger in the drawn driver, by LVS.
+
+``notch_7fs24`` reads 57.5 to 63.3 dB, against 74.0 to 83.3 dB before the
+snubbers and the ``vdd`` bank; the share of each in that change has not
+been measured.
 
 4.2 Unmet rows
 --------------
@@ -430,9 +481,15 @@ sign-off run.
        ff 125 C, 40 ns after the clock stopped, ``vdd_drv`` drew -49 to
        319 uA and ``vdd`` 2.05 to 2.06 mA over the eight sign sets.
    * - F
-     - At ff_cold, 40 ns after the clock stopped with ``din`` static,
-       ``vdd_drv`` drew -64 to 10 uA over the eight sign sets and ``vdd``
-       0.97 mA, mostly the receiver's self-biased stage.
+     - At ff_cold, 150 ns after the clock stopped with ``din`` static,
+       ``vdd_drv`` drew 1.6 to 15.2 uA over the eight sign sets (15.2 and
+       14.7 uA with every tap alike, 1.6 to 1.8 uA otherwise), the bleeds
+       still discharging the DC blocks and snubbers, and ``vdd`` 0.97 mA,
+       mostly the receiver's self-biased stage. The snubbers add no DC
+       path; before them, on 052d4d6, the figures 40 ns after the stop were
+       -64 to 10 uA and 0.97 mA. Between 40 and 150 ns the load discharges
+       the blocks and snubbers of the two sides against each other, with a
+       time constant of about 22 ns.
    * - G
      - The line clock reached D16 first (0.5 ps) and D0 last (4.4 ps at tt,
        4.7 ps at ff_cold). Clock-to-q of the three taps was 116.6 ps at tt
@@ -497,10 +554,31 @@ tt and 5.73 to 5.78 pF at ss.
 
 Every section needs one off-core coil. Each testbench models it as an
 ideal 62.4 nH in series with 7.85 ohm, which is a Q of 15 at 300 MHz. The
-coil's 117.6 ohm of reactance at 300 MHz makes up the 17.7 ohm of the
-on-chip 30 pF DC block and leaves the section's 100 ohm. A coil of lower Q,
-another inductance or a self-resonance near the band has not been
-simulated. The requirements are below.
+coil's 117.6 ohm of reactance at 300 MHz makes up the 17.6 ohm of the
+on-chip DC block and its snubber and leaves the section's 100 ohm. A coil
+of lower Q, another inductance or a self-resonance near the band has not
+been simulated. The requirements are below.
+
+The DC block and the coil resonate in series. With a plain 30 pF block
+the resonance sat at 116 MHz, where a path that moves alone drove 6.4 to
+6.6 times the carrier's coil current per volt of drive round the other
+sections through the shared summing node, and PRBS7 and the delta-sigma
+stream are strong there. Each block is therefore 25.9 pF with a snubber of
+55 ohm (poly) and 120 pF (MIM) across it, which is 17.6 ohm at 300 MHz as
+the plain block was. The ``combiner_ac`` bench drives one path at a time
+through each driver's on-resistance (read from the drawn driver at the
+corner) and drawn output capacitance, and the row ``combiner_oob`` holds
+the largest coil current per volt below 250 MHz to 2.5 times its value at
+300 MHz (section 4). The snubber's capacitor keeps DC out of its resistor,
+so the combiner adds no DC path: with the clock stopped and static data
+the drivers draw only the settling of the blocks (section 4.3, run F). Its
+cost is the carrier power lost in the resistor: ``pout_fs4`` reads 15.59,
+14.64, 14.59 and 16.22 dBm at tt, ss_hot, ss_cold and ff_cold (run A)
+against 16.35, 15.08, 15.12 and 17.26 dBm before the snubbers (the
+``make check`` on 6fad362), 0.44 to 1.04 dB less, and the drain efficiency
+45.9 % against 53.5 % at tt. C1 was not retuned: block and snubber keep
+the plain block's reactance at 300 MHz, and the model's fit reads the
+block and snubber at each corner (section 11).
 
 .. list-table:: Coil requirements.
    :header-rows: 1
@@ -516,9 +594,13 @@ simulated. The requirements are below.
      - at most 7.85 ohm (Q of 15)
      -
    * - peak current, PRBS7, four corners
-     - 48.3 to 54.7 mA
+     - 25.9 to 31.3 mA
      - A
-   * - peak current, PRBS7, supplies crossed, first drawn driver
+   * - peak current, delta-sigma stream, four corners
+     - 30.7 to 36.6 mA
+     - A
+   * - peak current, PRBS7, supplies crossed, first drawn driver, before
+       the snubbers
      - 40.3 to 56.1 mA
      - E
 
@@ -559,40 +641,40 @@ The extremes measured in run A are below.
      - Row limit
    * - ``rf_p``, ``rf_n``
      - fs/4
-     - -1.61 V
-     - 1.69 V
+     - -1.50 V
+     - 1.55 V
      - -2 to 2 V
    * - ``l_p0`` to ``l_n2``
      - fs/4
-     - -1.48 V
-     - 1.49 V
+     - -1.36 V
+     - 1.35 V
      - -2 to 2 V
    * - ``l_p0`` to ``l_n2``
      - PRBS7
-     - -3.21 V
-     - 3.22 V
+     - -2.10 V
+     - 2.12 V
      - -3.5 to 3.5 V
    * - ``l_p0`` to ``l_n2``
      - PRBS7 with a 1.6 GHz clock
-     - -3.75 V
-     - 3.59 V
+     - -2.15 V
+     - 2.21 V
      - none
    * - ``l_p0`` to ``l_n2``
      - delta-sigma
-     - -4.12 V
-     - 4.15 V
+     - -2.32 V
+     - 2.35 V
      - none
 
 The rows hold the pins to 2 V on the tone and to 3.5 V on PRBS7. The
-delta-sigma stream, whose long runs charge the DC blocks, takes the coil
-pins to -4.12 and +4.15 V at ff_cold, 0.35 V inside the clamp rule, and no
-row holds it. The DC blocks also carry an offset of up to VDD/2 for about
-1 us after power-up or after a change of the mean data level (section 9).
-On the tone, 1.69 V with 0.99 V of offset on top stays inside 4.5 V. No
-run has combined the start-up offset with PRBS7 or the delta-sigma stream.
-With the first drawn driver, the crossed-supply runs (run E) reached -3.98
-and +3.83 V at the coil pins on PRBS7 at 1.6 GHz, and they were not rerun
-on the doubled driver.
+delta-sigma stream takes the coil pins to -2.32 and +2.35 V at ff_cold
+(-4.12 and +4.15 V before the snubbers damped the sections), and no row
+holds it. The DC blocks and their snubbers also carry an offset of up to
+VDD/2 for about 4.4 us after power-up or after a change of the mean data
+level (section 9). With 0.99 V of offset on top, the delta-sigma stream's
+2.35 V stays inside 4.5 V. No run has combined the start-up offset with
+PRBS7 or the delta-sigma stream. With the first drawn driver and no
+snubbers, the crossed-supply runs (run E) reached -3.98 and +3.83 V at the
+coil pins on PRBS7 at 1.6 GHz, and they were not rerun since.
 
 7. Tap signs
 ============
@@ -749,9 +831,9 @@ cross-couplers fight (section 3.3).
 
 At power-up the DC blocks are uncharged, so the coil pins and summing nodes
 start with an offset of up to VDD/2. The 10 kohm bleeds discharge the
-90 pF of DC blocks on each side in about 1 us (10 kohm times 90 pF), and the
-same offset follows any change of the mean data level. This time is
-estimated from those values. The chain benches start with the DC blocks at
+438 pF of DC blocks and snubbers on each side in about 4.4 us (10 kohm
+times 438 pF; 0.9 us before the snubbers), and the same offset follows any
+change of the mean data level. This time is estimated from those values. The chain benches start with the DC blocks at
 their mean charge and the retime flops at complementary outputs, and do not
 simulate it.
 
@@ -774,29 +856,27 @@ run A or C.
      - Reason
      - Best figure
    * - ``stepfir:spec:drv_stress_prbs``
-     - The final stage's gate edge kicks its drain through the gate-drain
-       capacitance while the coil current still flows. Three recorded
-       attempts failed, and a stacked or thick-oxide output stage is
-       needed.
-     - 2.14 V at ff_cold and 2.02 V at tt
-   * - ``stepfir:spec:drv_forward_prbs``
-     - Same cause as the PRBS7 drain-source row.
-     - 0.35 V at ss_cold
+     - At ff_cold only. The node rises above the 1.98 V rail while the coil
+       current returns into ``vdd_drv`` through the on pull-up: on the
+       delta-sigma stream the worst node read 2.065 V with the die's
+       ``vdd_drv`` at 1.999 V, that is 19 mV of ringing on the rail and
+       66 mV across the pull-up and its metal. The snubbers took it from
+       2.14 V; 2 nF more on ``vdd_drv`` cut that rail's ripple tenfold and
+       left 2.06 V. A stage that holds more than 1.98 V (stacked or
+       thick-oxide) is needed.
+     - 2.07 V at ff_cold; 1.91 V at tt
    * - ``stepfir:spec:drv_stress_fs4``
-     - The 1.98 V rail with its ripple, and the same kick.
-     - 2.00 V at ff_cold
+     - Same cause, at ff_cold only.
+     - 2.01 V at ff_cold
    * - ``stepfir:spec:drv_stress_dsm``
-     - Same cause as the PRBS7 drain-source row.
-     - 2.19 V at ff_cold, 2.08 V at tt and 2.06 V at ss_cold
-   * - ``stepfir:spec:drv_forward_dsm``
-     - Same cause as the PRBS7 drain-source row.
-     - 0.48 V at ss_cold and 0.31 V at ss_hot
+     - Same cause, at ff_cold only.
+     - 2.07 V at ff_cold; 1.92 V at tt
    * - ``stepfir:spec:retime_margin``
      - The drawn retime flop's slow path through ``d_b``, ``dp`` and ``x``
        carries too much wire for 1.6 GHz at ss_cold. Five floorplans
        brought the flop alone to 64 errors, and about 20 % less wire on
        those nets is still needed.
-     - 71 errors at ss_cold, 0 elsewhere
+     - 68 errors at ss_cold, 0 elsewhere
    * - ``retime_ff:spec:retime_hold``
      - With the clock stopped low, ``z`` floats in both halves of the flop
        and leaks high within 5 us at 125 C. Keepers drawn three ways each
@@ -812,9 +892,17 @@ run A or C.
        faulty driver most of the planted faults' time. The attempts are
        in the README (section 9) and the failure log; the cuts left would
        lose coverage.
-     - 2244 s of ``.ci/run`` and 189 CPU-minutes (run A), 2023 s and
-       181 (commit d090c94), 1535 s and 137 (commit 65f3cb4), against
-       2963 s and 266 CPU-minutes for commit 5c3eba7 on the same machine
+     - 2244 s of ``.ci/run`` and 189 CPU-minutes (commit 6fad362), 2023 s
+       and 181 (commit d090c94), 1535 s and 137 (commit 65f3cb4), against
+       2963 s and 266 CPU-minutes for commit 5c3eba7 on the same machine;
+       2412 s and 174 CPU-minutes for run A, with other runs sharing the
+       machine
+   * - ``stepfir:faults:driver_nmos_half``
+     - The planted fault of a final NMOS at half width is no longer caught:
+       the model refitted to it reads 62.9 dB or more, above the 55 dB of
+       ``sndr``, and the differential crossings pair each pull-down edge
+       with a pull-up edge, so no row moves past its limit.
+     - 62.9 dB at ss_hot with the fault
    * - ``shared_runs``
      - signoff runs every bench's own simulations and lets no bench read
        another's results, so the ``fs4`` deck's pattern runs again in
@@ -831,8 +919,8 @@ side's switch edge at its own fitted time. A switch is a pull-up and a
 pull-down, each ``i_sat tanh(g v / i_sat)``, blended along a linear ramp.
 The combiner is solved as its state equations over each sample period in
 32 trapezoidal steps, with the driver nodes (C1 and the driver's drain),
-the DC blocks and coil pads, the coil currents, the summing nodes, the
-bleeds and the load. A switch's mean over a step is integrated exactly, so
+the DC blocks and coil pads, the snubbers across the DC blocks (a node
+each), the coil currents, the summing nodes, the bleeds and the load. A switch's mean over a step is integrated exactly, so
 an edge keeps its real time. A step in which a switch moves is taken in
 four parts, because the driver node's time constant (5 to 10 ps) is
 shorter than the step.
@@ -853,16 +941,16 @@ The model's figures from run A are below.
 ====================================  ===========  =====  ======  =======  =======
 Figure                                Limit        tt     ss_hot  ss_cold  ff_cold
 ====================================  ===========  =====  ======  =======  =======
-sndr (dB)                             at least 55  61.7   57.9    58.4     68.5
-model_agreement (dB)                  at most 1    0.088  0.100   0.096    0.077
-fs/4 output, model (dBm)                           16.26  14.98   15.02    17.18
-fs/4 output, transistors (dBm)                     16.35  15.08   15.12    17.26
-rise-to-fall skew, PRBS7, model (ps)               2.72   3.40    2.54     0.81
+sndr (dB)                             at least 55  71.6   68.0    64.2     74.3
+model_agreement (dB)                  at most 1    0.088  0.104   0.089    0.085
+fs/4 output, model (dBm)                           15.50  14.54   14.50    16.13
+fs/4 output, transistors (dBm)                     15.59  14.64   14.59    16.22
+rise-to-fall skew, PRBS7, model (ps)               1.00   1.86    1.74     1.00
 ====================================  ===========  =====  ======  =======  =======
 
 Both rows are met at every corner. The model's PRBS7 skew is within
-1.7 ps of the transistors' (section 4), and below it at every corner. The
-fitted parameters are below. Switch times count from the capturing clock
+1.6 ps of the transistors' (section 4), below it at every corner but
+ff_cold (1.00 against 0.86 ps). The fitted parameters are below. Switch times count from the capturing clock
 edge and are those of the positive side, and the negative side's are
 within 1.1 ps of them.
 
@@ -871,16 +959,42 @@ Parameter                          tt     ss_hot  ss_cold  ff_cold
 =================================  =====  ======  =======  =======
 pull-up resistance (ohm)           2.49   3.05    3.08     2.10
 pull-down resistance (ohm)         2.13   3.08    2.13     1.37
-pull-up saturation current (mA)    223    161     176      301
-pull-down saturation current (mA)  214    131     142      392
+pull-up saturation current (mA)    224    165     176      305
+pull-down saturation current (mA)  238    141     150      439
 driver output capacitance (pF)     2.23   2.34    2.28     2.10
-switch time, rising (ps)           501    695     707      364
-switch time, falling (ps)          540    737     767      394
-ramp, rising (ps)                  49.2   69.6    65.3     33.8
-ramp, falling (ps)                 43.3   58.1    57.5     33.0
+switch time, rising (ps)           499    691     708      361
+switch time, falling (ps)          525    720     750      380
+ramp, rising (ps)                  46.2   65.3    60.9     31.9
+ramp, falling (ps)                 39.1   52.6    51.4     30.2
+DC block (pF)                      25.9   29.1    29.1     22.9
+snubber resistor (ohm)             55.1   69.6    60.0     45.4
+snubber capacitor (pF)             120    135     135      106
 =================================  =====  ======  =======  =======
 
-``make spectrum`` on the working tree of 052d4d6 (2026-12-21) repeats the
+The transistors themselves were run on one circular 2048-sample period
+of the same modulator's tone by ``make sndr_long`` (run S, the whole chain
+with the drawn blocks extracted). Their in-band SNDR is below, with the
+ideal three-tap FIR on the same stream.
+
+==================================================  ======  =====
+In-band SNDR within 2.5 MHz (dB), run S             ss_hot  tt
+==================================================  ======  =====
+transistors, 3020b5f, before the snubbers and bank  46.96   49.53
+transistors, the snubbers alone                     47.56   49.15
+transistors, the snubbers and the ``vdd`` bank      56.23   59.33
+ideal three-tap FIR, the same 2048 samples          80.20   80.20
+==================================================  ======  =====
+
+The last row of transistors is the present circuit, 1.23 dB above 55 dB at
+ss_hot on this record, whose nine in-band bins resolve about 80 dB. The
+model reads 11.8 dB more than the transistors at ss_hot and 12.3 dB more
+at tt, on 65536 samples: it gives each side one switch time and an ideal
+supply, and the per-edge spread of the transistors' pre-drivers (0.9 to
+1.3 ps rms on this record at tt and ss_hot) is not in it. The model has
+not been run on the same 2048-sample stream.
+
+``make spectrum`` on the working tree of 052d4d6 (2026-12-21), before the
+snubbers and not rerun since, repeats the
 same fits and runs the model on 262144 samples at each corner with every
 tap positive and for every sign set at typical, and on a tone pattern at
 every zero of every sign set. Its in-band SNDR is below, from
@@ -930,6 +1044,14 @@ on the fs/4 pattern with every tap positive at typical, drawn by
 
 ``prbs_tt.png``, the PRBS7 eye at the differential driver outputs of the
 three paths at typical, from the same run and script (extracted).
+
+.. image:: plots/combiner_ac.png
+   :alt: coil current per volt of drive against frequency, one path driven
+
+``combiner_ac.png``, the coil current of path 0 per volt of its own drive,
+over its value at 300 MHz, from 1 to 600 MHz at the four corners, with the
+``combiner_oob`` limit of 2.5 below 250 MHz; from the ``combiner_ac``
+records of run A and the same script.
 
 .. image:: plots/layout_driver.png
    :alt: layout of the drawn driver

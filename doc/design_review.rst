@@ -223,11 +223,8 @@ design.
 
 The built IP, with every row of the specification met, was reviewed again
 by a second reader with the project, the requirements, the plan and the
-earlier findings, and by short runs. Findings B1 to B7 of that review
-(the combiner's out-of-band impedance, the SNDR of every sign set, the
-pre-driver supply, the notch under mismatch, the coil pins' clamp rule,
-the clock grounds on one substrate, and the retime flop's hold and
-margin) have no covering test or run yet. B8 is below.
+earlier findings, and by short runs. B1 and B3 are mended and covered
+below; B2 and B4 to B7 have no covering test or run yet, and say so.
 
 .. list-table:: Findings on the built IP and their coverage.
    :header-rows: 1
@@ -238,6 +235,75 @@ margin) have no covering test or run yet. B8 is below.
      - Severity
      - Fix
      - Test or run
+   * - B1
+     - The DC block and coil of each section resonate in series at
+       116 MHz, where a path that moves alone drove 6.4 to 6.6 times the
+       carrier's coil current per volt round the other sections; PRBS7
+       and the delta-sigma stream are strong there, and each edge met that
+       current.
+     - serious
+     - A snubber of 55 ohm and 120 pF across each DC block, the block
+       reduced to 25.9 pF so that the pair is the 17.6 ohm that the coil
+       tunes out at 300 MHz. Its capacitor keeps DC out of the resistor,
+       so static data draws nothing. A resistor across the block and one
+       from the coil pin to ``vss`` were tried first (failure log).
+     - The ``combiner_ac`` bench and the project row ``combiner_oob``
+       (largest coil current per volt below 250 MHz at most 2.5 times the
+       carrier's, one path driven, every corner); ``prbs`` and ``dsm``
+       print the peak coil current; the terminal rows; ``pout_fs4`` and
+       ``drain_efficiency`` give the snubber's cost; ``make idle`` gives
+       the stopped-clock current of each sign set.
+   * - B2
+     - The SNDR row is judged on all taps positive only; on the model at
+       ss_hot four of the eight sign sets read below 55 dB.
+     - serious
+     - Not yet mended.
+     - Not yet run: the ``model`` bench prints no sign set but +++.
+   * - B3
+     - The pre-drivers' delay followed the die's ``vdd``, whose ripple
+       followed the data: 5.3 to 8.4 ps rms of per-edge spread at ss_hot,
+       and 46.96 dB of in-band SNDR on transistors at ss_hot against
+       59.08 dB for the model on the same stream.
+     - serious
+     - 4 nF of gate oxide on ``vdd`` with no series resistor, and 1 nF of
+       MIM over it (0.48 mm2). Replica paths for constant switching
+       activity, more ``vdd`` pads and a damped bank were tried and not
+       kept (failure log).
+     - ``prbs`` and ``dsm`` print the per-edge spread of the delay from
+       each retimed output to its final-stage gate, held by the project
+       rows ``edge_spread_prbs`` and ``edge_spread_dsm`` (at most 2 ps
+       rms, every corner); ``make sndr_long`` records the transistors'
+       in-band SNDR at ss_hot and tt before and after each change
+       (``doc/records/sndr_long.txt``). The model's per-edge times against
+       the transistors' are not yet run.
+   * - B4
+     - The notch figures come from three identical paths; over 8
+       mismatch samples at tt ``notch`` read 57.4 to 72.3 dB.
+     - moderate
+     - Not yet mended.
+     - Not yet run.
+   * - B5
+     - The clamp rule of the coil pins rests on the harness's initial
+       charge of the DC blocks. The snubbers add their 120 pF to each
+       block at low frequency, so the bleeds now take about 4.4 us
+       (10 kohm times 438 pF a side, estimated) instead of about 1 us to
+       remove an offset after power-up or a change of mean level.
+     - moderate
+     - Not yet mended.
+     - Not yet run from uncharged DC blocks.
+   * - B6
+     - ``vss`` and ``vss_clk`` share one p-substrate, which the benches do
+       not model.
+     - moderate
+     - Not yet mended.
+     - Not yet run.
+   * - B7
+     - The retime flop: hold with the clock stopped at 125 C, 1.6 GHz at
+       ss_cold, and the harness's initial conditions on its outputs.
+     - serious
+     - Not yet mended; ``retime_hold`` and ``retime_margin`` are pending.
+     - ``hold`` and ``prbs`` at 1.6 GHz at every corner (pending rows);
+       power-up without initial conditions not yet run.
    * - B8
      - ``make check`` took 46 minutes and about 227 CPU-minutes on the CI
        machine, so a two-core machine would take about two hours, CI's
@@ -254,4 +320,6 @@ margin) have no covering test or run yet. B8 is below.
        49.4 minutes and 266 CPU-minutes for 5c3eba7 on the same machine
        (README, section 9). Only the third run reaches 30 minutes and a
        CPU ratio of 1.5, and the machine's speed spread by a factor of
-       1.4 over the three; ``runtime`` stays pending.
+       1.4 over the three; ``runtime`` stays pending. With the snubbers and
+       the ``vdd`` bank (dc90006): 40.2 minutes and 174 CPU-minutes, with
+       other runs sharing the machine.

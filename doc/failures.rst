@@ -486,3 +486,17 @@ ngspice deck on the same models and is not kept.
      - 4 nF of gate oxide on ``vdd`` with no series resistor and 1 nF of
        MIM over it (0.48 mm2) read 0.98 ps at ss_hot and 1.51 ps at
        ss_cold there, and 1.53 ps at ss_cold with the snubbers.
+   * - With the snubbers and the ``vdd`` bank, the final-stage terminal
+       rows still missed at ff_cold only: 2.07 V on PRBS7 and on the
+       delta-sigma stream and 2.01 V on the fs/4 pattern, against 1.98 V
+       (2.14, 2.19 and 2.00 V before).
+     - On the delta-sigma stream the worst node read 2.065 V while the
+       die's ``vdd_drv`` read 1.999 V and ``vss`` -0.003 V: the 1.98 V
+       rail, 19 mV of ringing on it, and 66 mV across the on pull-up and
+       its metal while the coil current returns into ``vdd_drv``.
+     - 2 nF more gate oxide on ``vdd_drv``, with no series resistor, cut
+       its ripple on the fs/4 pattern from 142 to 14 mV and read 2.004 V
+       there and 2.063 V on PRBS7 at ff_cold, so the rail's ripple is not
+       the cause and the bank was not kept. The rows stay pending: with
+       the rail at 1.98 V any current returning through the pull-up puts
+       the node above it.

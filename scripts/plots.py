@@ -60,10 +60,32 @@ def prbs_plot(record_path, out, run):
     figure.savefig(out, dpi=80)
 
 
+def combiner_plot(folder, out, run):
+    """Coil current per volt of one path's drive, over its carrier value, at each corner."""
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        names = ["vm(vcoil_p0#branch)", "vm(vcoil_n0#branch)"]
+        sweep = measure.read_wrdata(Path(folder) / corner / "combiner_ac_sweep_s1_p0.txt", names,
+                                    scale="frequency")
+        carrier = measure.read_wrdata(Path(folder) / corner / "combiner_ac_carrier_s1_p0.txt", names,
+                                      scale="frequency", least=1)
+        ratio = sweep["vm(vcoil_p0#branch)"] / carrier["vm(vcoil_p0#branch)"][0]
+        axis.semilogx(sweep["frequency"] / 1e6, ratio, label=corner)
+    axis.axhline(2.5, color="black", linestyle="--", linewidth=0.8, label="combiner_oob limit")
+    axis.axvline(250, color="grey", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("coil current / its value at 300 MHz")
+    axis.legend(loc="upper left", fontsize=8)
+    figure.suptitle(f"path 0 driven alone, coil l_p0 ({run}, scripts/plots.py)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser(description="plot the chain runs at typical")
     parser.add_argument("--fs4", default="build/signoff/stepfir.sim.fs4/spec/fs4/tt/fs4.txt")
     parser.add_argument("--prbs", default="build/signoff/stepfir.sim.prbs/spec/prbs/tt/prbs.txt")
+    parser.add_argument("--combiner", default="build/signoff/stepfir.sim.combiner_ac/spec/combiner_ac")
     parser.add_argument("--run", default="signoff sim, tt, schematic")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args()
@@ -71,6 +93,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     fs4_plot(args.fs4, out / "fs4_tt.png", args.run)
     prbs_plot(args.prbs, out / "prbs_tt.png", args.run)
+    combiner_plot(args.combiner, out / "combiner_ac.png", args.run.replace("tt, ", ""))
     return 0
 
 

@@ -49,7 +49,7 @@ The full characteristics, with minimum, typical and maximum over the
 corners, the sign sets, the register map and the open items, are in the
 datasheet, `doc/datasheet.rst`. The table below holds every row of the
 specification with its figure at each corner, from the `signoff run` of
-`make check` on a clean clone of commit 6fad362 (2026-12-21, `.ci/run`,
+`make check` on a clean clone of commit dc90006 (2026-12-21, `.ci/run`,
 verdict SIGNOFF OPEN). The retime flops and drivers are their extracted
 layouts (the driver with its fingers merged), the other blocks are
 schematics with estimated wire loads, and every supply and ground runs
@@ -63,71 +63,79 @@ with the combiner's own section parts and output metal on the driver.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |-----|-------|----|--------|---------|---------|-------|
 | prbs_errors (bits), extracted | at most 0 | 0 | 0 | 0 | 0 | `prbs` |
-| pout_fs4 (dBm), extracted | at least 10 | 16.35 | 15.08 | 15.12 | 17.26 | `fs4` |
-| notch_7fs24 (dB) | at least 25 | 80.6 | 83.3 | 74.0 | 81.4 | `notch` |
-| skew_rise_fall (ps), extracted | at most 25 | 3.1 | 4.7 | 4.2 | 1.6 | `prbs` |
-| skew_rise_fall (ps), driver alone into one section | at most 25 | 6.8 | 10.7 | 14.3 | 13.7 | `driver` |
-| skew_paths (ps), worst of 20 samples | at most 20 | 5.59 | | | | `skew` |
-| supply_power (mW) | at most 160 | 118.2 | | | | `fs4` |
-| sndr (dB), model | at least 55 | 61.7 | 57.9 | 58.4 | 68.5 | `model` |
-| model_agreement (dB) | at most 1 | 0.09 | 0.10 | 0.10 | 0.08 | `model` |
-| main_tt, main_corners (dBm) | at least 0.9 | 7.12 | 5.81 | 5.86 | 8.08 | `dsm` |
+| pout_fs4 (dBm), extracted | at least 10 | 15.59 | 14.64 | 14.59 | 16.22 | `fs4` |
+| notch_7fs24 (dB) | at least 25 | 59.4 | 63.3 | 60.6 | 57.5 | `notch` |
+| skew_rise_fall (ps), extracted | at most 25 | 2.2 | 2.8 | 3.3 | 0.9 | `prbs` |
+| skew_rise_fall (ps), driver alone into one section | at most 25 | 6.9 | 10.0 | 13.1 | 13.4 | `driver` |
+| skew_paths (ps), worst of 20 samples | at most 20 | 4.64 | | | | `skew` |
+| supply_power (mW) | at most 160 | 116.4 | | | | `fs4` |
+| sndr (dB), model | at least 55 | 71.6 | 68.0 | 64.2 | 74.3 | `model` |
+| model_agreement (dB) | at most 1 | 0.09 | 0.10 | 0.09 | 0.09 | `model` |
+| main_tt, main_corners (dBm) | at least 0.9 | 6.44 | 5.45 | 5.41 | 7.09 | `dsm` |
 | rx_stability (deg) | at least 60 | 94.4 | 93.2 | 90.2 | 96.4 | `rx_loop` |
-| rx_startup (ns) | at most 100 | 0.04 | 0.05 | 0.05 | 0.40 | `rx_start` |
+| rx_startup (ns) | at most 100 | 0.40 | 0.04 | 0.05 | 0.02 | `rx_start` |
 | prbs_1g6 (bits), stretch | at most 0 | 0 | | | | `prbs` at 1.6 GHz |
-| drain_efficiency (%), stretch | at least 40 | 53.5 | | | | `fs4` |
+| drain_efficiency (%), stretch | at least 40 | 45.9 | | | | `fs4` |
 | logic_bench (failures) | at most 0 | 0 | | | | `logic` |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | | `logic_reset` |
 | flow_setup, flow_hold (ns), slow and fast corners, 5 % derate | at least 0 | 3.049, 0.158 | | | | `flow` |
 | flow_routed (violations) | at most 0 | 0 | | | | `flow` |
 
-The model's own rise-to-fall skew on PRBS7 read 2.7, 3.4, 2.5 and 0.8 ps
-against the transistors' 3.1, 4.7, 4.2 and 1.6 ps. Every planted fault was
-caught: the receiver built from standard-threshold devices (`rx_gain`,
--5.0 dB of loop gain at ss_cold),
-the driver's final NMOS at half width (`sndr`, through the model refitted
-to the faulty driver), the SPI bit order reversed (`logic_bench`), and an
-open final-stage finger in the driver's drawing (`lvs` of `driver.toml`).
+The model's own rise-to-fall skew on PRBS7 read 1.0, 1.9, 1.7 and 1.0 ps
+against the transistors' 2.2, 2.8, 3.3 and 0.9 ps. Three of the
+four planted faults were caught: the receiver built from
+standard-threshold devices (`rx_gain`, -5.0 dB of loop gain at ss_cold),
+the SPI bit order reversed (`logic_bench`, 36 failures), and an open
+final-stage finger in the driver's drawing (`lvs` of `driver.toml`). The
+driver's final NMOS at half width, with the model refitted to it, read
+62.9 to 70.8 dB of model SNDR, above the 55 dB of `sndr`: with the
+sections damped the slip no longer crosses a limit, and it is listed in
+`signoff/pending`.
 
 The rows of the project's own are below, from the same run. The
-final-stage terminal rows, the 1.6 GHz row and the stopped-clock hold
-row are not met and are listed in `signoff/pending` with their cause and
-attempts. The kit states its 1.8 V models valid up to 1.95 V across drain
+final-stage drain-source rows at ff_cold, the 1.6 GHz row and the
+stopped-clock hold row are not met and are listed in `signoff/pending`
+with their cause and attempts; the drain junction rows are now met at
+every corner. The kit states its 1.8 V models valid up to 1.95 V across drain
 and source and for 0.3 V of junction forward bias. The specification runs
 them at up to 1.98 V, so the rows hold the final stage to 1.98 V.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |-----|-------|----|--------|---------|---------|-------|
-| retime_margin (bits), 1.6 GHz | at most 0 | 0 | 0 | 71 | 0 | `prbs` |
+| retime_margin (bits), 1.6 GHz | at most 0 | 0 | 0 | 68 | 0 | `prbs` |
 | retime_errors (bits), flop alone | at most 0 | 0 | 0 | 0 | 0 | `retime` |
 | retime_hold (V), flop alone, clock stopped 5 us | at least 1.45 | 1.80 | 0.06 | 1.62 | 1.98 | `hold` |
 | clock_idle (mV), clock stopped | at most 100 | 5.6 | 4.9 | 5.0 | 7.1 | `clock` |
 | rx_gain (dB), receiver loop gain at its bias point | at least 10 | 19.1 | 19.7 | 20.8 | 17.6 | `rx_loop` |
-| drv_stress_prbs (V) | at most 1.98 | 2.02 | 1.86 | 1.97 | 2.14 | `prbs` |
-| drv_forward_prbs (V) | at most 0.3 | 0.20 | 0.22 | 0.35 | 0.14 | `prbs` |
-| drv_stress_fs4 (V) | at most 1.98 | 1.82 | 1.65 | 1.65 | 2.00 | `fs4` |
-| drv_forward_fs4 (V) | at most 0.3 | 0.02 | 0.02 | 0.02 | 0.03 | `fs4` |
-| drv_stress_dsm (V) | at most 1.98 | 2.08 | 1.92 | 2.06 | 2.19 | `dsm` |
-| drv_forward_dsm (V) | at most 0.3 | 0.28 | 0.31 | 0.48 | 0.20 | `dsm` |
-| rf_swing_low, rf_swing_high (V), fs/4 | -2 to 2 | -1.45, 1.52 | -1.29, 1.34 | -1.30, 1.35 | -1.62, 1.69 | `fs4` |
-| coil_swing_low, coil_swing_high (V), fs/4 | -2 to 2 | -1.31, 1.31 | -1.14, 1.13 | -1.14, 1.14 | -1.48, 1.49 | `fs4` |
-| coil_swing_prbs_low, _high (V) | -3.5 to 3.5 | -2.90, 2.88 | -2.60, 2.62 | -2.63, 2.67 | -3.21, 3.21 | `prbs` |
+| drv_stress_prbs (V) | at most 1.98 | 1.91 | 1.74 | 1.79 | 2.07 | `prbs` |
+| drv_forward_prbs (V) | at most 0.3 | 0.11 | 0.11 | 0.19 | 0.08 | `prbs` |
+| drv_stress_fs4 (V) | at most 1.98 | 1.82 | 1.64 | 1.64 | 2.01 | `fs4` |
+| drv_forward_fs4 (V) | at most 0.3 | 0.03 | 0.02 | 0.01 | 0.03 | `fs4` |
+| drv_stress_dsm (V) | at most 1.98 | 1.92 | 1.74 | 1.80 | 2.07 | `dsm` |
+| drv_forward_dsm (V) | at most 0.3 | 0.11 | 0.12 | 0.19 | 0.09 | `dsm` |
+| rf_swing_low, rf_swing_high (V), fs/4 | -2 to 2 | -1.41, 1.44 | -1.26, 1.31 | -1.28, 1.31 | -1.50, 1.55 | `fs4` |
+| coil_swing_low, coil_swing_high (V), fs/4 | -2 to 2 | -1.26, 1.27 | -1.13, 1.13 | -1.14, 1.14 | -1.36, 1.35 | `fs4` |
+| coil_swing_prbs_low, _high (V) | -3.5 to 3.5 | -1.93, 1.94 | -1.84, 1.83 | -1.72, 1.72 | -2.10, 2.12 | `prbs` |
+| edge_spread_prbs (ps rms) | at most 2 | 0.73 | 0.99 | 1.53 | 0.52 | `prbs` |
+| edge_spread_dsm (ps rms) | at most 2 | 0.88 | 1.33 | 1.85 | 0.56 | `dsm` |
+| combiner_oob (coil current ratio) | at most 2.5 | 2.05 | 2.09 | 2.05 | 2.20 | `combiner_ac` |
 
 The same run printed the figures below, which no row holds.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Bench |
 |--------|----|--------|---------|---------|-------|
-| `vdd` ripple, PRBS7 (mV peak to peak) | 216 | 176 | 142 | 267 | `prbs` |
-| `vdd_drv` ripple, PRBS7 (mV peak to peak) | 167 | 172 | 154 | 198 | `prbs` |
-| `vss` bounce, PRBS7 (mV peak to peak) | 111 | 97 | 102 | 188 | `prbs` |
-| `vdd_drv` ripple, fs/4 (mV peak to peak) | 105 | 95 | 81 | 125 | `fs4` |
-| `vdd_drv` ripple, delta-sigma (mV peak to peak) | 187 | 177 | 162 | 209 | `dsm` |
-| `vdd_drv` power, fs/4 (mW) | 80.6 | 63.0 | 61.2 | 97.9 | `fs4` |
-| `vdd` power, fs/4 (mW) | 37.6 | 30.3 | 27.7 | 46.6 | `fs4` |
-| rise-to-fall skew at the final-stage gates (ps) | 1.5 | 2.8 | 5.0 | 0.6 | `prbs` |
-| peak coil current, PRBS7 (mA) | 50.5 | 48.3 | 49.6 | 54.7 | `prbs` |
-| driver outputs lowest and highest, PRBS7 (V) | -0.14, 2.02 | -0.17, 1.86 | -0.26, 1.97 | -0.14, 2.15 | `prbs` |
-| coil terminals lowest and highest, delta-sigma (V) | -3.88, 3.89 | -3.72, 3.70 | -3.80, 3.79 | -4.12, 4.15 | `dsm` |
+| `vdd` ripple, PRBS7 (mV peak to peak) | 13 | 11 | 10 | 18 | `prbs` |
+| `vdd_drv` ripple, PRBS7 (mV peak to peak) | 150 | 137 | 122 | 180 | `prbs` |
+| `vss` bounce, PRBS7 (mV peak to peak) | 80 | 70 | 79 | 157 | `prbs` |
+| `vdd_drv` ripple, fs/4 (mV peak to peak) | 120 | 108 | 93 | 142 | `fs4` |
+| `vdd_drv` ripple, delta-sigma (mV peak to peak) | 152 | 135 | 122 | 181 | `dsm` |
+| `vdd_drv` power, fs/4 (mW) | 78.9 | 64.0 | 62.1 | 92.4 | `fs4` |
+| `vdd` power, fs/4 (mW) | 37.5 | 30.4 | 27.5 | 46.6 | `fs4` |
+| rise-to-fall skew at the final-stage gates (ps) | 0.5 | 0.6 | 2.3 | 0.4 | `prbs` |
+| peak coil current, PRBS7 (mA) | 28.3 | 26.2 | 25.9 | 31.3 | `prbs` |
+| peak coil current, delta-sigma (mA) | 33.2 | 30.8 | 30.7 | 36.6 | `dsm` |
+| driver outputs lowest and highest, PRBS7 (V) | -0.07, 1.91 | -0.08, 1.73 | -0.11, 1.80 | -0.08, 2.09 | `prbs` |
+| coil terminals lowest and highest, delta-sigma (V) | -2.22, 2.22 | -2.08, 2.07 | -2.00, 2.01 | -2.32, 2.35 | `dsm` |
 | clock insertion delay to D0 (ps) | 253 | 331 | 308 | 198 | `clock` |
 | duty of the receiver output `clk` (%) | 47.0 | 46.1 | 47.7 | 47.1 | `clock` |
 | `clk` at rest with the clock stopped (V) | 0.23 | 0.23 | 0.30 | 0.25 | `clock` |
@@ -143,6 +151,32 @@ C1, sets the model's in-band SNDR, which is why the driver was doubled
 (failure log). The rest is the supplies' ripple moving the pre-drivers,
 seen as the skew at the final-stage gates.
 
+The in-band SNDR on transistors is below, beside the model's. `make
+sndr_long` (`doc/records/sndr_long.txt`) runs the whole chain, with the
+drawn blocks extracted, on one circular 2048-sample period of the
+delta-sigma stream; the model row is the `sndr` row above, on 65536
+samples of the same modulator.
+
+| In-band SNDR within 2.5 MHz (dB) | ss_hot | tt | Run |
+|----------------------------------|--------|----|-----|
+| transistors, 3020b5f (before the snubbers and the `vdd` bank) | 46.96 | 49.53 | `make sndr_long` |
+| transistors, the snubbers alone | 47.56 | 49.15 | `make sndr_long` |
+| transistors, the snubbers and the `vdd` bank (dc90006) | 56.23 | 59.33 | `make sndr_long` |
+| model, dc90006, 65536 samples | 67.98 | 71.58 | `make check` above |
+| ideal three-tap FIR, the 2048-sample stream | 80.20 | 80.20 | `make sndr_long` |
+
+The snubbers cost 0.44 to 1.04 dB of `pout_fs4` over the corners (16.35,
+15.08, 15.12 and 17.26 dBm in the `make check` on 6fad362, before them)
+and 7.6 points of drain efficiency at tt (53.5 to 45.9 %), and leave 4.59
+dB of margin on `pout_fs4` at its lowest.
+
+On the final design the transistors read 56.23 dB at ss_hot, 1.23 dB
+above the 55 dB that the specification asks of the model, and the model
+reads 11.75 dB more than the transistors there. The model has one switch
+time per side and an ideal supply; it has not been run on the same
+2048-sample stream, and its per-edge times have not been compared with the
+transistors'.
+
 The receiver starts while the supply ramps, so the start-up figure is the
 time from the supply reaching 90 % to the next valid clock edge.
 
@@ -150,7 +184,7 @@ The recorded runs of the design review gave the results below.
 
 | Run | Result | Record |
 |-----|--------|--------|
-| `make idle`, ff_cold, working tree of 052d4d6 | `vdd_drv` current from -64 to 10 uA 40 ns after the clock stops, every sign set, the bleed discharging the DC blocks; 0.97 mA from `vdd`, mostly the receiver's self-biased stage | `doc/records/idle.txt` |
+| `make idle`, ff_cold, working tree of dc90006 | `vdd_drv` current from 1.6 to 15.2 uA 150 ns after the clock stops, every sign set, the bleeds still discharging the DC blocks and snubbers (the snubbers add no DC path; -64 to 10 uA 40 ns after the stop before them, on 052d4d6); 0.97 mA from `vdd`, mostly the receiver's self-biased stage, the same as before the 4 nF bank | `doc/records/idle.txt` |
 | `make line`, tt and ff_cold, delay line unchanged since | clock reaches D16 first (0.5 ps) and D0 last (4.4 and 4.7 ps), clock-to-q of the three taps within 0.23 and 0.08 ps | `doc/records/line.txt` |
 | `make skew200`, tt, 200 mismatch samples, first cut | mean delay sigma of 1.41, 1.37 and 1.49 ps for paths 0, 1 and 2 (budget 3.5 ps) | `doc/records/skew200.txt` |
 | `make crossed`, first drawn driver (225/810 um) | every block worked at every crossed corner at 1.2 GHz: no bit errors, rise-to-fall skew at most 9.1 ps, output at least 14.9 dBm, the receiver and tree at rest within 8 mV with the clock stopped; the final-stage terminal rows missed with `vdd_drv` at 1.98 V, the 1.6 GHz row missed at ss -40 C with `vdd` at 1.62 V (67 errors) and its run at ff 125 C with `vdd` at 1.62 V stopped with `Timestep too small` at 98.7 of 98.7 ns, and the retime flops' outputs collapsed with the clock stopped at every 125 C corner | `doc/records/crossed.txt` |
@@ -202,11 +236,11 @@ resistors hold the summing nodes at ground and every section is DC-blocked.
 They carry MIM plates, the poly bleed and pad wiring only. Any pad
 protection on them is outside this IP and must be a bidirectional clamp that
 does not conduct within plus or minus 4.5 V. The summing nodes reach
-plus or minus 1.7 V, and the coil terminals plus or minus 3.2 V on PRBS7
-and 4.15 V on the delta-sigma stream at ff_cold, whose long runs charge the DC blocks.
-The DC blocks also carry
-an offset of up to VDD/2 for about 1 us after power-up or a change of the
-mean data level.
+plus or minus 1.55 V, and the coil terminals plus or minus 2.1 V on PRBS7
+and 2.35 V on the delta-sigma stream at ff_cold (3.2 and 4.15 V before the
+snubbers). The DC blocks and their snubbers also carry an offset of up to
+VDD/2 for about 4.4 us after power-up or a change of the mean data level
+(10 kohm bleeds on 438 pF a side, estimated).
 
 ## 4. Blocks
 
@@ -220,12 +254,15 @@ The blocks are listed below with the choices that set their figures.
 | `delay_line` | D0 to D16 and a dummy D17, every output carrying a 10 fF tap wire and either a retime flop input or its replica with the drawn flop's input wiring, clock spine of 17 RC segments fed at the D17 end |
 | `retime_ff` | sign and data inverters, four transmission gates, two mirrored TSPC halves on one clock, so `qp` = `d` XOR `sign` and `qn` is its complement. Drawn, 32.0 x 14.0 um. |
 | `driver` | two four-stage tapered chains (3/6, 27/54, 156/390, 450/1620 um N/P), cross-coupled at stages 2 and 3 by a quarter of each stage, final stage on `vdd_drv`, interdigitated final stages in guard rings. The final stage is wide enough that the current charging C1 at an edge stays well above the coil current of the moment, which sets the in-band SNDR. Drawn, 330 x 61 um. |
-| `combiner` | per side three sections of C1 (3.07 pF of MIM with the driver's 2.24 pF), a 30 pF DC block and an off-core coil, the three C2 (5.3 pF each) at the summing node, a 10 kohm `res_high_po` bleed to `vss`; 0.4 ohm of drawn output metal between each driver and its section |
-| `decoupling` | 20 pF of MIM on each of `vdd` and `vdd_clk`, 100 pF on `vdd_drv`, and damped banks of gate-oxide capacitance, 400 pF behind 1 ohm on `vdd`, 1 nF behind 0.5 ohm on `vdd_drv` and 100 pF behind 4 ohm on `vdd_clk` |
+| `combiner` | per side three sections of C1 (3.07 pF of MIM with the driver's 2.24 pF), a 25.9 pF DC block with a snubber of 55 ohm (poly) and 120 pF (MIM) across it and an off-core coil, the three C2 (5.3 pF each) at the summing node, a 10 kohm `res_high_po` bleed to `vss`; 0.4 ohm of drawn output metal between each driver and its section. The snubber damps the series resonance of block and coil (116 MHz without it), where a path moving alone drove 6.5 times the carrier's coil current round the other sections, to 2.05 to 2.20 times; its capacitor keeps DC out of it, and block and snubber are the plain 30 pF block's 17.6 ohm at 300 MHz. |
+| `decoupling` | 20 pF of MIM on each of `vdd` and `vdd_clk`, 100 pF on `vdd_drv`, damped banks of gate-oxide capacitance, 400 pF behind 1 ohm on `vdd`, 1 nF behind 0.5 ohm on `vdd_drv` and 100 pF behind 4 ohm on `vdd_clk`, and on `vdd` 4 nF of gate oxide with no resistor and 1 nF of MIM over it (0.48 mm2 of gate), which hold the pre-drivers' per-edge delay spread to 1.85 ps rms or less (5.3 to 10.6 ps without) |
 | `stepfir` | the chain above with its decoupling |
 
 The damping resistors are close to sqrt(L/C) of their bank and bond
-wires, so the package resonance has a Q near 1. Without them the drivers'
+wires, so the package resonance has a Q near 1. The undamped `vdd` bank
+takes the pre-drivers' edge charge, about 5.4 pC an edge, which a damping
+resistor would stand in the way of (failure log); with the `vdd` bond
+wires it resonates near 100 MHz with a Q of about 3. Without them the drivers'
 edges (up to three C1 charged at once) rang the supplies by 0.5 to 0.66 V
 and the data history moved the edges.
 
@@ -258,7 +295,7 @@ path bits with their signs, schedules each side's switch edge at its own
 fitted time, and solves the combiner over the sample period in 32
 trapezoidal steps. The combiner is written as its state equations, with
 the driver nodes (C1 and the driver's drain), the DC blocks and coil pads,
-the coil currents, the summing nodes, the bleeds and the load. A switch is
+the snubbers, the coil currents, the summing nodes, the bleeds and the load. A switch is
 a pull-up and a pull-down, each `i_sat tanh(g v / i_sat)`, blended along a
 linear ramp, and its mean over a step is integrated exactly, so an edge
 keeps its real time. Steps in which a switch moves are taken in four parts,
@@ -278,8 +315,9 @@ PRBS7 (`skew_rf_ps`) and on 65536 samples of the fourth-order bandpass
 modulator's -6 dBFS tone (`sndr_db`, within 2.5 MHz of the carrier). Every
 figure is simulated in the run that prints it. Its figures are in the
 table of section 2, and the fitted parameters of each corner are printed
-by the bench (`fit_*`) and kept in `tests/cases/model_fit_*.txt`, which
-the model's tests read.
+by the bench (`fit_*`). `tests/cases/model_fit_*.txt`, which the model's
+tests read, are the fits of the working tree of 052d4d6, before the
+snubbers, with the snubber given in them as open (1e12 ohm, 1e-18 F).
 
 `tests/test_model.py` holds the model's known answers: a clean stream reads
 at least 75 dB, rising edges 15 ps late and 15 ps early read the numpy SNDR
@@ -293,7 +331,8 @@ message naming it.
 262144 samples at each corner and for every sign set at typical, and on
 tone patterns at every zero of every sign set. Its record is
 `doc/records/spectrum.txt` and it writes `doc/plots/spectrum_fs4.png` and
-`doc/plots/notches.png`. On the working tree of 052d4d6 it read 62.1,
+`doc/plots/notches.png`. On the working tree of 052d4d6, before the
+snubbers and not rerun since, it read 62.1,
 58.1, 58.3 and 68.3 dB in-band SNDR at tt, ss_hot, ss_cold and ff_cold on
 262144 samples, and 57.0 to 63.0 dB over the eight sign sets at typical.
 
@@ -347,7 +386,11 @@ driver's finger-merged netlist. `make plots` writes the pictures of the
 drawn blocks, `doc/plots/layout_retime_ff.png` and
 `doc/plots/layout_driver.png`, with `scripts/layout_png.py`, and runs
 `prbs` and `fs4` at typical for `doc/plots/prbs_tt.png` (the PRBS7 eye at
-the driver outputs) and `doc/plots/fs4_tt.png`, with `scripts/plots.py`.
+the driver outputs) and `doc/plots/fs4_tt.png`, and `combiner_ac` at the
+four corners for `doc/plots/combiner_ac.png` (coil current per volt of one
+path's drive against frequency), with `scripts/plots.py`. The committed
+three were drawn by the same script from the records of the `make check`
+on dc90006.
 `make spectrum` is described in section 5. The plots in `doc/plots/` name
 the run that made them. The recorded runs of the design review are
 `make idle`, `make skew200`, `make line` and `make crossed`. Their last
@@ -358,10 +401,11 @@ blocks extracted, on one circular 2048-sample period of the delta-sigma
 stream (its last 256 samples ahead of it) at ss_hot and tt, one core each,
 and prints the in-band SNDR within 2.5 MHz of the carrier, the same with
 the window 8 samples earlier, the ideal three-tap FIR's figure on the same
-stream, the per-edge spread and the peak coil current. It takes about an
-hour and 2 to 2.5 CPU-hours, stays outside `make check`, and adds each run
-to `doc/records/sndr_long.txt` under `SNDR_LABEL`, with its CPU time and
-any failure.
+stream, the per-edge spread and the peak coil current. Its first run
+took 68 minutes and 101 CPU-minutes for both corners, with other runs
+sharing the machine. It stays outside `make check`, and adds each run to
+`doc/records/sndr_long.txt` under `SNDR_LABEL`, with its CPU time and any
+failure.
 
 ## 9. Run time
 
@@ -458,6 +502,17 @@ and the retime flop's benches changed for another reason: their loads and
 package now come from the shared includes of section 1, where the clock
 benches had loaded each retime flop output with the first driver's stage 1
 (failure log).
+
+The snubbers, the `vdd` bank, the `combiner_ac` bench (an AC deck that
+prints no analysis time; its four corners took about 40 s of wall time
+under `signoff sim` alone) and the per-edge saves of `dsm` came after these
+runs. `make check` on a clean clone of dc90006 (the run of section 2) took
+2412 s of `.ci/run` (40.2 minutes) and 10428 CPU-seconds (174 minutes:
+pytest 219 s, `driver.toml` 525 s, `retime_ff.toml` 492 s, `stepfir.toml`
+9201 s), with six `make sndr_long` runs sharing the machine over its first
+30 minutes. That lies inside the 137 to 189 CPU-minutes of the three runs
+of the design before it, so these runs cannot tell whether the CPU time
+grew by more than a tenth; `runtime` stays pending.
 
 What is left of the time is known. The four `dsm` runs hold the critical
 path: in the locked order of the rows they start after the 37 runs ahead
