@@ -226,7 +226,7 @@ a difference between the two is not covered.
 
 The die carries the decoupling below (``cells/decoupling.spice``). Each
 edge of a path takes about 5.4 pC from ``vdd`` into a final-stage gate, and
-the 350 to 480 ps from a retimed output to its final-stage gate moves by
+the 256 to 478 ps from a retimed output to its final-stage gate moves by
 about 0.5 ps a millivolt of ``vdd``, so ``vdd`` carries a bank of gate oxide
 with no series resistor, which holds each edge's delay within the
 ``edge_spread`` rows (section 4). With the snubbers and the 400 pF bank

@@ -259,12 +259,13 @@ The blocks are listed below with the choices that set their figures.
 | `stepfir` | the chain above with its decoupling |
 
 The damping resistors are close to sqrt(L/C) of their bank and bond
-wires, so the package resonance has a Q near 1. The undamped `vdd` bank
-takes the pre-drivers' edge charge, about 5.4 pC an edge, which a damping
-resistor would stand in the way of (failure log); with the `vdd` bond
-wires it resonates near 100 MHz with a Q of about 3. Without them the drivers'
+wires, so the package resonance has a Q near 1. Without them the drivers'
 edges (up to three C1 charged at once) rang the supplies by 0.5 to 0.66 V
 and the data history moved the edges.
+The undamped `vdd` bank
+takes the pre-drivers' edge charge, about 5.4 pC an edge, which a damping
+resistor would stand in the way of (failure log); with the `vdd` bond
+wires it resonates near 100 MHz with a Q of about 3.
 
 The drawn driver's output path has about 0.36 ohm of metal to the pull-up
 and 0.45 ohm to the pull-down (squares and vias, in a comment at the end of
