@@ -450,8 +450,10 @@ it: with the sections damped the slip no longer crosses the 55 dB of
 planted fault, an open finger in the drawn driver, by LVS.
 
 ``notch_7fs24`` reads 57.5 to 63.3 dB, against 74.0 to 83.3 dB before the
-snubbers and the ``vdd`` bank; the share of each in that change has not
-been measured.
+snubbers and the ``vdd`` bank. The snubbers alone, with the decoupling as
+it was, read 59.39 dB at tt (``signoff sim`` of ``notch`` on a working
+copy), so the fall comes with the snubbers; its mechanism has not been
+traced.
 
 4.2 Unmet rows
 --------------

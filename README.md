@@ -165,6 +165,11 @@ samples of the same modulator.
 | model, dc90006, 65536 samples | 67.98 | 71.58 | `make check` above |
 | ideal three-tap FIR, the 2048-sample stream | 80.20 | 80.20 | `make sndr_long` |
 
+With the snubbers `notch_7fs24` reads 57.5 to 63.3 dB, against 74.0 to
+83.3 dB before them; the snubbers alone, with the decoupling as it was,
+read 59.39 dB at tt (`signoff sim` of `notch` on a working copy), and the
+mechanism has not been traced.
+
 The snubbers cost 0.44 to 1.04 dB of `pout_fs4` over the corners (16.35,
 15.08, 15.12 and 17.26 dBm in the `make check` on 6fad362, before them)
 and 7.6 points of drain efficiency at tt (53.5 to 45.9 %), and leave 4.59
