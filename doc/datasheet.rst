@@ -798,7 +798,7 @@ The sign outputs act on the retime flops' sign select at once, without
 regard to the 1.2 GHz clock. A sign change can therefore disturb the output
 for one or two clock cycles. For a stream whose mean is not half scale, a
 sign change also moves the mean level of its path, and the DC blocks take
-about 1 us to settle (section 9).
+about 4.4 us to settle (section 9).
 
 8.3 Rows
 --------
