@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stepfir import LOAD_OHM, dsm as modulator, measure, stimuli
+from stepfir import LOAD_OHM, dsm as modulator, measure, model_run, stimuli
 from stepfir.measure import MeasureError
 
 PATHS = (0, 1, 2)
@@ -301,12 +301,11 @@ def coil_peak(record, inside):
 # sndr_long: in-band SNDR of the transistors on one circular period
 # ----------------------------------------------------------------------
 def inband_of(time, value, start, period, count):
-    """In-band SNDR of a record over `count` clock periods from `start`."""
+    """In-band SNDR of a record over `count` clock periods from `start`,
+    sampled as the model's output is and judged as the model's."""
     per = 64
     grid = start + (np.arange(count * per) + 0.5) * period / per
-    spectrum = np.fft.rfft(np.interp(grid, time, value)) / (count * per)
-    half_band = int(2.5e6 * count * period)
-    return measure.inband_sndr(spectrum, modulator.tone_bin(count), count // 4, half_band), spectrum
+    return model_run.inband_sndr(np.interp(grid, time, value), count, per, fs=1 / period)
 
 
 def sndr_long():
@@ -320,16 +319,12 @@ def sndr_long():
     # periods earlier must read the same if the record is circular
     stop = time[-1] - 8 * period
     start = stop - count * period
-    sndr, spectrum = inband_of(time, output, start, period, count)
-    earlier, _ = inband_of(time, output, start - 8 * period, period, count)
-    tone = abs(spectrum[modulator.tone_bin(count)]) * 2
-    emit("sndr_db", sndr)
-    print(f"sndr_earlier_db = {earlier:.6g}")
-    emit("tone_dbm", measure.power_dbm(tone, LOAD_OHM))
-
-    ideal = np.fft.fft(modulator.fir_sequence(stimuli.long_period()))
-    half_band = int(2.5e6 * count * period)
-    print(f"ideal_fir_sndr_db = {measure.inband_sndr(ideal, modulator.tone_bin(count), count // 4, half_band):.6g}")
+    emit("sndr_db", inband_of(time, output, start, period, count))
+    print(f"sndr_earlier_db = {inband_of(time, output, start - 8 * period, period, count):.6g}")
+    tone_frequency = frequency * modulator.tone_bin(count) / count
+    emit("tone_dbm", load_dbm(record, tone_frequency, start, stop))
+    ideal = modulator.fir_sequence(stimuli.long_period())
+    print(f"ideal_fir_sndr_db = {model_run.inband_sndr(ideal, count, 1):.6g}")
 
     inside = time >= start
     edge_spread(record, start, period)

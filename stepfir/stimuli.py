@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stepfir import dsm, patterns
+from stepfir import dsm, model_run, patterns
 
 PREAMBLE = 24
 DSM_LEAD = 32
@@ -39,8 +39,7 @@ def long_period():
 
 
 def long_bits():
-    period = long_period()
-    return np.concatenate([period[-LONG_LEAD:], period])
+    return model_run.circular(long_period(), LONG_LEAD)
 
 
 def retime_bits():

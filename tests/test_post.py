@@ -233,9 +233,11 @@ def test_inband_sndr_of_two_tones():
     # a second tone two bins from the carrier, 40 dB down, inside the band
     spur = 1.2e9 / count * (count // 4 - 2)
     value = np.cos(2 * math.pi * tone * time) + 0.01 * np.cos(2 * math.pi * spur * time + 0.4)
-    sndr, spectrum = post.inband_of(time, value, 0.0, PERIOD, count)
-    assert sndr == pytest.approx(40.0, abs=0.05)
-    assert abs(spectrum[count // 4 + count // 512]) * 2 == pytest.approx(1.0, abs=0.01)
+    assert post.inband_of(time, value, 0.0, PERIOD, count) == pytest.approx(40.0, abs=0.05)
+    # the spur moved just outside the band no longer counts
+    outside = 1.2e9 / count * (count // 4 - 5)
+    value = np.cos(2 * math.pi * tone * time) + 0.01 * np.cos(2 * math.pi * outside * time)
+    assert post.inband_of(time, value, 0.0, PERIOD, count) > 70
 
 
 def write_ac(path, scale, names, rows):

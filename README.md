@@ -116,9 +116,9 @@ them at up to 1.98 V, so the rows hold the final stage to 1.98 V.
 | rf_swing_low, rf_swing_high (V), fs/4 | -2 to 2 | -1.41, 1.44 | -1.26, 1.31 | -1.28, 1.31 | -1.50, 1.55 | `fs4` |
 | coil_swing_low, coil_swing_high (V), fs/4 | -2 to 2 | -1.26, 1.27 | -1.13, 1.13 | -1.14, 1.14 | -1.36, 1.35 | `fs4` |
 | coil_swing_prbs_low, _high (V) | -3.5 to 3.5 | -1.93, 1.94 | -1.84, 1.83 | -1.72, 1.72 | -2.10, 2.12 | `prbs` |
-| edge_spread_prbs (ps rms) | at most 2 | 0.73 | 0.99 | 1.53 | 0.52 | `prbs` |
-| edge_spread_dsm (ps rms) | at most 2 | 0.88 | 1.33 | 1.85 | 0.56 | `dsm` |
-| combiner_oob (coil current ratio) | at most 2.5 | 2.05 | 2.09 | 2.05 | 2.20 | `combiner_ac` |
+| edge_spread_prbs (ps rms), extracted | at most 2 | 0.73 | 0.99 | 1.53 | 0.52 | `prbs` |
+| edge_spread_dsm (ps rms), extracted | at most 2 | 0.88 | 1.33 | 1.85 | 0.56 | `dsm` |
+| combiner_oob (coil current ratio), the drawn driver's on-resistance into the schematic combiner | at most 2.5 | 2.05 | 2.09 | 2.05 | 2.20 | `combiner_ac` |
 
 The same run printed the figures below, which no row holds.
 
