@@ -48,13 +48,7 @@ xrt2     tap16    vss      clk_retime qp2    qn2      vdd      vss      retime_f
 * ----------------------------------------------------------------------
 * Driver input loads
 * ----------------------------------------------------------------------
-.include $ROOT/benches/driver_input.spice
-xlp0     qp0      vdd      vss      driver_input
-xln0     qn0      vdd      vss      driver_input
-xlp1     qp1      vdd      vss      driver_input
-xln1     qn1      vdd      vss      driver_input
-xlp2     qp2      vdd      vss      driver_input
-xln2     qn2      vdd      vss      driver_input
+.include $ROOT/benches/driver_inputs.spice
 
 .option klu
 .tran 1p 50n 0 5p
