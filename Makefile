@@ -152,4 +152,4 @@ sndr_long: stimuli layout
 	  echo "exit status $$?"; echo ) | tee -a $(RECORDS)/sndr_long.txt
 
 clean:
-	rm -rf build/signoff build/stim build/layout build/extracted build/merged build/spectrum build/plots
+	rm -rf build/signoff build/stim build/layout build/extracted build/merged build/spectrum build/plots build/model

@@ -2,7 +2,10 @@
 # model_run.py   build and run the real-number model
 # ----------------------------------------------------------------------
 
+import fcntl
+import hashlib
 import math
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -14,25 +17,53 @@ from stepfir.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model/stepfir_model.sv", ROOT / "model/stepfir_model_tb.sv"]
+# binaries shared by the corners, the planted faults and the tests
+CACHE = ROOT / "build/model"
 STEPS = 32
 HALF_BAND = 2.5e6
 
 
 def build(folder, sources=SOURCES, top="stepfir_model_tb"):
-    """Verilator binary of the model and a bench around it, in `folder`."""
+    """Verilator binary of the model and a bench around it.
+
+    One build serves every run of the same sources: the binary is kept in
+    build/model under a digest of the command and of each source's name
+    and text, so a changed source (a planted fault, an edit) gets a build
+    of its own. Runs that start together wait on a lock for the first to
+    finish. `folder` gets a note of the binary used.
+    """
     if shutil.which("verilator") is None:
         raise MeasureError("verilator is not on the path")
+    options = ["--binary", "--timing", "-j", "1", "--build-jobs", "1", "-O2", "-Wno-fatal",
+               "--unroll-count", "1", "--top-module", top]
+    digest = hashlib.sha256("\0".join(options).encode())
+    for source in sources:
+        source = Path(source)
+        if not source.is_file():
+            raise MeasureError(f"{source}: no such file")
+        digest.update(b"\0" + source.name.encode() + b"\0" + source.read_bytes())
+    key = digest.hexdigest()[:16]
+    home = CACHE / key
+    binary = home / "obj" / "model"
+    CACHE.mkdir(parents=True, exist_ok=True)
+    with open(CACHE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not binary.is_file():
+            work = CACHE / f"{key}.{os.getpid()}"
+            shutil.rmtree(work, ignore_errors=True)
+            work.mkdir()
+            command = ["verilator"] + options + ["-Mdir", str(work / "obj"), "-o", "model"]
+            command += [str(source) for source in sources]
+            with open(work / "verilator.log", "w") as log:
+                code = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
+            if code != 0 or not (work / "obj" / "model").is_file():
+                tail = "\n".join((work / "verilator.log").read_text().splitlines()[-10:])
+                raise MeasureError(f"verilator failed (exit {code}):\n{tail}")
+            shutil.rmtree(home, ignore_errors=True)
+            os.replace(work, home)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    command = ["verilator", "--binary", "--timing", "-j", "1", "--build-jobs", "1", "-O2",
-               "-Wno-fatal", "--unroll-count", "1", "--top-module", top, "-Mdir", str(folder / "obj"),
-               "-o", "model"] + [str(source) for source in sources]
-    with open(folder / "verilator.log", "w") as log:
-        code = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
-    binary = folder / "obj" / "model"
-    if code != 0 or not binary.is_file():
-        tail = "\n".join((folder / "verilator.log").read_text().splitlines()[-10:])
-        raise MeasureError(f"verilator failed (exit {code}):\n{tail}")
+    (folder / "verilator.log").write_text(f"model binary {binary}, built by verilator for {key}\n")
     return binary
 
 
