@@ -315,6 +315,14 @@ loads, and every supply and ground runs through the package.
        ``.ci/run``), ``signoff run`` of ``signoff/stepfir.toml``, verdict
        SIGNOFF OPEN
      - extracted
+   * - R
+     - ``.ci/run`` on a clean clone of commit 3e5d97f (2026-12-21), on four
+       of eight cores beside a run of commit 5c3eba7 (README, section 9),
+       ``signoff run`` of ``signoff/stepfir.toml`` with every deck at a
+       relative tolerance of 2e-3, verdict SIGNOFF OPEN; its rows lie
+       within the tolerances of README section 9 of run A's, and the
+       figures of this datasheet are run A's
+     - extracted
    * - B
      - the same ``make check``, ``signoff run`` of ``signoff/driver.toml``,
        verdict SIGNOFF PASS
@@ -886,19 +894,19 @@ run A or C.
        floorplan with a shorter ``dp`` and ``x`` path.
      - 0.056 V at ss_hot
    * - ``runtime``
-     - ``make check`` took longer than the 30 minutes aimed at in two of
-       three runs of the same design, and its CPU time fell by ratios of
-       1.41, 1.47 and 1.94 against the 1.5 aimed at; the machine's speed
-       spread by a factor of 1.4 over those runs. The four
-       ``dsm`` runs hold the critical path and the model refitted to the
-       faulty driver most of the planted faults' time. The attempts are
-       in the README (section 9) and the failure log; the cuts left would
-       lose coverage.
-     - 2244 s of ``.ci/run`` and 189 CPU-minutes (commit 6fad362), 2023 s
-       and 181 (commit d090c94), 1535 s and 137 (commit 65f3cb4), against
-       2963 s and 266 CPU-minutes for commit 5c3eba7 on the same machine;
-       2412 s and 174 CPU-minutes for run A, with other runs sharing the
-       machine
+     - ``make check``'s CPU time fell by a ratio of 1.36 against the 1.5
+       aimed at, measured with the run before the cuts (commit 5c3eba7)
+       and the run after them started together, each on four of the
+       machine's eight cores; the earlier ratios of 1.41 to 1.94 set
+       runs made hours apart against each other while the machine's
+       speed moved by a factor of 1.6. The time left is in the simulated
+       time that the rows need and in the fs/4 pattern run again by
+       ``notch`` and the model bench. The attempts are in the README
+       (section 9) and the failure log.
+     - 9529 against 7002 CPU-seconds (pair 2, commit 3e5d97f), 10071
+       against 8537 (pair 1, run A's design); 2254 s of ``.ci/run`` on
+       four cores for pair 2's run after, 2078 s on eight for run A's
+       design alone
    * - ``stepfir:faults:driver_nmos_half``
      - The planted fault of a final NMOS at half width is no longer caught:
        the model refitted to it reads 62.9 dB or more, above the 55 dB of
@@ -909,7 +917,8 @@ run A or C.
      - signoff runs every bench's own simulations and lets no bench read
        another's results, so the ``fs4`` deck's pattern runs again in
        ``notch`` and in the model bench (a ``tool:`` item).
-     - about 1400 s of the 10155 s of ngspice analysis time of run A
+     - about 1400 s of the 10155 s of ngspice analysis time of run A;
+       824 s of the 6186 s of run R
 
 11. Model
 =========

@@ -500,3 +500,61 @@ ngspice deck on the same models and is not kept.
        the cause and the bank was not kept. The rows stay pending: with
        the rail at 1.98 V any current returning through the pull-up puts
        the node above it.
+   * - The CPU ratio of ``make check`` read 1.41, 1.47 and 1.94 against
+       the 1.5 aimed at, each after-run set against one before-run made
+       hours earlier. Run side by side, before (5c3eba7) on four cores
+       and after (3d43598, same design as run A) on the other four, it
+       read 1.18: 10071 against 8537 CPU-seconds.
+     - The machine's speed moves between runs (the before-run of commit
+       5c3eba7 read 15951 CPU-seconds in the first comparison and 10071
+       side by side), so ratios of runs made at different times carry
+       that spread. The cuts of the first comparison were each held to
+       their deck side by side, but the sum was not.
+     - Every ratio since is taken from two ``.ci/run`` started together,
+       pinned to halves of the machine (``taskset``; ``nproc`` then gives
+       each four cores).
+   * - Solver settings that cut the chain's time were tried on the first
+       80 periods of ``dsm`` at tt (76 s of analysis, 4687 time points,
+       about four Newton iterations a time point, three quarters of the time
+       in the devices' evaluation; the delay line holds 438 of the
+       chain's 640 transistors). Each run was set against one at a
+       relative tolerance of 1e-4 (222 s).
+     - At ngspice's defaults the gate and flop-output crossings lie 1.3
+       to 2.1 ps late against the tight run, and scatter by 0.39 ps rms
+       about that offset. ``reltol=2e-3`` took 18 and 23 % less time in
+       two side-by-side pairs and scattered by 0.49 ps; ``trtol=14``
+       took nearly the same steps, 17 % less and 0.49 ps; device
+       bypass (``bypass=1``) 16 % less and 0.47 ps, with ``reltol=2e-3``
+       35 % less and 0.48 ps; ``chgtol=1e-13`` 7 % less and 0.41 ps; the
+       Gear method 28 % more time (twice the rejected points) and
+       0.29 ps. On the model
+       bench at tt the SNDR read 71.46 dB at 1e-4, 71.58 dB at the
+       defaults, 71.42 dB at ``reltol=2e-3``, 71.73 dB with bypass
+       beside it, 71.08 dB with ``chgtol`` and 70.41 dB with bypass
+       alone: the fit takes its switch times from the chain's gate
+       crossings, so the model's SNDR carries about 1 dB of the solver's
+       scatter. With bypass the ``fs4`` bench read 33.8 mW of core power
+       against 37.5 mW (37.4 mW at 1e-4): bypass skips the evaluation of
+       the line's small devices and loses their charge.
+     - ``reltol=2e-3`` for the chain's configuration, which read every
+       row at tt within the tolerances of section 9 of the README. Over
+       the four corners the model's SNDR then read 72.47 dB at ff_cold
+       against 74.26 dB at the default and 74.10 dB at 1e-4 (64.15,
+       64.19 and 64.80 dB at ss_cold), so the model bench's own decks
+       keep the default tolerance. Bypass was not kept, since it
+       under-counts supply current and so supply noise. For the drawn
+       driver alone ``reltol=2e-3`` saved 6 % (56 s against 60 s at tt)
+       and was not taken.
+   * - ``skew`` over 32 periods instead of 40 gave no figure: the third
+       path's taps reach the driver 16 periods and the latency after the
+       first path's, so a 16-period window needs 40 periods.
+     - The record must hold the longest tap's delay before its window.
+     - ``skew`` keeps 40 periods.
+   * - The model bench, its planted fault, the logic bench and pytest
+       each built the model with Verilator, eleven builds of about 18
+       CPU-seconds in a ``make check``.
+     - Each run built its own binary in its run folder.
+     - ``model_run.build`` keeps one binary in ``build/model`` under a
+       digest of the command and of the sources' names and texts, behind
+       a lock, so the corners share one build and a changed source (the
+       logic's planted fault) gets its own.

@@ -18,6 +18,11 @@ FS4_LEAD = 96
 PRBS_PERIODS = 3
 SNDR_COUNT = 65536
 SNDR_LEAD = 2048
+# The fit takes its switch times from the chain's gate crossings, whose
+# solver scatter reaches the model's SNDR (1.6 dB at ff_cold between a
+# relative tolerance of 2e-3 and one of 1e-4), so the model's decks keep
+# ngspice's default tolerance where the chain's rows run at 2e-3.
+OPTIONS = ".option reltol=1e-3"
 
 
 # ----------------------------------------------------------------------
@@ -25,9 +30,9 @@ SNDR_LEAD = 2048
 # ----------------------------------------------------------------------
 def fits(header, netlist, folder):
     (folder / "fit.inc").write_text(model_fit.stimulus())
-    spice.compose(spice.ROOT / "benches/model_fit.sp", folder / "fit.sp", header, netlist, BLOCKS)
+    spice.compose(spice.ROOT / "benches/model_fit.sp", folder / "fit.sp", header, netlist, BLOCKS, OPTIONS)
     spice.run(folder / "fit.sp", folder, "fit.log")
-    spice.compose(spice.ROOT / "benches/model_caps.sp", folder / "caps.sp", header, netlist, BLOCKS)
+    spice.compose(spice.ROOT / "benches/model_caps.sp", folder / "caps.sp", header, netlist, BLOCKS, OPTIONS)
     text = spice.run(folder / "caps.sp", folder, "caps.log")
     caps = spice.printed(text, ("cout_high", "cout_low", "c1", "cb", "r_snub", "c_snub", "c2",
                                 "isat_up", "isat_dn"))
@@ -42,7 +47,7 @@ def fits(header, netlist, folder):
 # Transistor reference, the whole chain on the fs/4 pattern
 # ----------------------------------------------------------------------
 def reference(header, netlist, folder):
-    spice.compose(spice.ROOT / "benches/fs4.sp", folder / "chain_fs4.sp", header, netlist, BLOCKS)
+    spice.compose(spice.ROOT / "benches/fs4.sp", folder / "chain_fs4.sp", header, netlist, BLOCKS, OPTIONS)
     spice.run(folder / "chain_fs4.sp", folder, "chain_fs4.log")
     gates = [f"v(xdut.xdrv{path}.{side}3)" for path in post.PATHS for side in "pn"]
     record = measure.read_wrdata(folder / "fs4.txt", post.SUPPLY + ["v(xdut.clk_retime)", "v(rf_p)", "v(rf_n)"] + gates)

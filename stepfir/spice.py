@@ -60,12 +60,16 @@ def _expand(path, dropped, seen):
     return lines
 
 
-def compose(deck, out, header, netlist, dropped):
-    """A run deck: title, signoff's header and netlist, then the deck's body."""
+def compose(deck, out, header, netlist, dropped, options=None):
+    """A run deck: title, signoff's header and netlist, then the deck's body.
+
+    `options`, an .option line, follows the header and so overrides its
+    settings of the same names.
+    """
     lines = _expand(deck, set(dropped), set())
     if not lines or lines[0].lstrip().startswith((".", "*")):
         raise MeasureError(f"{deck}: no title line")
-    body = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
+    body = [lines[0], f".include {header}"] + ([options] if options else []) + [f".include {netlist}"] + lines[1:]
     Path(out).write_text("\n".join(body) + "\n")
 
 

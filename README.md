@@ -59,6 +59,10 @@ whole chain's `fs4` deck rerun inside the `model` bench at each corner.
 The driver-alone row is from the `signoff run` of `signoff/driver.toml` in
 the same `make check` (verdict SIGNOFF PASS), on Magic's flat extraction,
 with the combiner's own section parts and output metal on the driver.
+Run A ran every deck at ngspice's default relative tolerance. The chain's
+rows now run at 2e-3, and their figures lie within the tolerances of
+section 9 of the ones below; the model's rows are the same to the last
+digit.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |-----|-------|----|--------|---------|---------|-------|
@@ -426,12 +430,132 @@ analysis time is elapsed time: a deck that shares its core reads longer
 than its CPU time (16 copies of one deck on the eight cores read 41 s
 each against 23 s of CPU).
 
-The runs below were made on this machine (eight cores) on 2026-12-21, as
-`.ci/run` on a clean clone with `../shared` beside it and an empty HOME.
+### Before and after, side by side
+
+This machine's speed moves from one run to the next: the same before
+commit read 15951 CPU-seconds in a run in the morning of 2026-12-21 and
+10071 and 9529 CPU-seconds in the evening. So the ratio is taken from runs
+made at the same time. Each pair is two `.ci/run`, each on a clean clone
+with `../shared` beside it and an empty HOME, started 75 s apart on this
+machine (eight cores) on 2026-12-21, *before* pinned to cores 0 to 3 and
+*after* to cores 4 to 7 (`taskset`; `nproc` then gives each four cores).
+*Before* is commit 5c3eba7 with only the CPU-time lines of `make check`
+added to its Makefile, so each of its configurations ran signoff's
+default jobs on its four cores. In pair 1 *after* is commit 3d43598, the
+design and solver settings of run A (section 2), and read the same
+figures as run A to the last digit; in pair 2 it is commit 3e5d97f, with
+the chain at a relative tolerance of 2e-3 and one Verilator build of the
+model for all of its runs (below).
+
+| Configuration | Pair 1 before | Pair 1 after | Pair 2 before | Pair 2 after |
+|---------------|---------------|--------------|---------------|--------------|
+| pytest | 134 s (390 s) | 171 s (306 s) | 123 s (340 s) | 160 s (266 s) |
+| `signoff/driver.toml` | 734 s (526 s) | 436 s (691 s) | 748 s (529 s) | 416 s (651 s) |
+| `signoff/retime_ff.toml` | 397 s (312 s) | 382 s (627 s) | 361 s (280 s) | 363 s (529 s) |
+| `signoff/stepfir.toml` | 8806 s (3013 s) | 7548 s (2538 s) | 8298 s (2823 s) | 6063 s (2138 s) |
+| all of `make check`, CPU | 10071 s (168 min) | 8537 s (142 min) | 9529 s (159 min) | 7002 s (117 min) |
+| `.ci/run`, wall | 3120 s | 2655 s | 2945 s | 2254 s |
+
+CPU time, with the configuration's wall time in brackets (the drawn
+blocks' configurations take one core each beside the chain's four jobs,
+so their wall time is longer after than before).
+
+The CPU time fell by a ratio of 1.18 in pair 1 and 1.36 in pair 2,
+against the 1.5 aimed at, so `runtime` stays in `signoff/pending`. The
+earlier comparison, which read 1.41 to 1.94 (below), set after-runs
+against one before-run made while the machine ran about 1.6 times slower.
+The two pairs' before-runs differ by 5 %, the spread left between pairs
+made an hour and a half apart. pytest gained one test after pair 2 (the
+shared model build, about 23 CPU-seconds). On a two-core machine pair 2's
+117 CPU-minutes would take about an hour, inside CI's two hours.
+
+The commit after pair 2 runs the model bench's decks at ngspice's default
+tolerance again (below); in pair 1 those decks took 240 s more analysis
+time than in pair 2, so with them pair 2's ratio would read about 1.31.
+
+Wall time: pair 2's *after* took 2254 s (37.6 minutes) of `.ci/run` on
+its four cores. On all eight cores alone the last `.ci/run` of the design
+of run A (9e78774, the old tolerance) took 2078 s (34.6 minutes) on this
+machine, and the CI service reported 1838 s (30.6 minutes) for its whole
+run of the same commit.
+
+What is left of the time is known. Of the 6186 s of ngspice analysis of
+pair 2's *after*, `dsm` took 1604 s, `prbs` 1003 s at 1.2 GHz and 432 s at
+1.6 GHz, `skew` 740 s (20 samples), `notch` 640 s, `fs4` 440 s, `clock`
+369 s, `rx_start` 346 s, the `model` bench's decks 342 s and the same
+decks in the planted fault 256 s; beside them each model run of 65536
+samples of the delta-sigma stream takes about 32 s, eight of them. In the
+locked order of the rows the four `dsm` runs start after the 37 runs ahead
+of them, and the planted faults then run with a third of the cores each
+(signoff's choice). The fs/4 pattern of `fs4` runs again as the first half
+of `notch` and as the model bench's chain deck at every corner, and in
+the model's fault: signoff runs each bench's own simulations and lets no
+bench read another's (a `tool:` item in `signoff/pending`). The cuts left
+would lose coverage or accuracy (failure log): a 256-sample delta-sigma
+stream hid the final-stage extremes, `fs4` over 60 periods read the coil
+pins before they had settled, `skew` over 32 periods has no window for the
+third path, device bypass under-counts the supply current, and a looser
+tolerance moves the edges further.
+
+### The solver's tolerance
+
+The chain's rows now run at `reltol=2e-3` (ngspice's default is 1e-3),
+and the model bench's decks at the default. On the first 80 periods of
+`dsm` at tt, against a run at 1e-4, the gate and flop-output crossings
+scatter by 0.49 ps rms about their offset (0.39 ps at 1e-3), and the deck
+takes 18 to 23 % less time (failure log, with the other settings tried). Run through every bench at tt on working
+copies (`signoff sim`), and against a run at 1e-4 where one was made:
+
+| Bench | Figure at tt | 1e-3 (run A) | 2e-3 | 1e-4 | Tolerance |
+|-------|--------------|--------------|------|------|-----------|
+| `fs4` | pout_fs4 (dBm), supply_power (mW) | 15.5909, 116.40 | 15.5901, 116.44 | 15.5917, 116.31 | 0.01 dB, 1 % |
+| `fs4` | drv_stress_fs4, coil_swing_high (V) | 1.8179, 1.2729 | 1.8167, 1.2665 | 1.8194, 1.2727 | 15 mV |
+| `prbs` | skew_rise_fall, edge_spread_prbs (ps) | 2.25, 0.73 | 2.37, 0.76 | 2.15, 0.72 | 0.4 ps |
+| `prbs` | bit errors at 1.2 and 1.6 GHz | 0, 0 | 0, 0 | 0, 0 | equal |
+| `dsm` | main_tt (dBm), drv_stress_dsm (V) | 6.4352, 1.9185 | 6.4345, 1.9105 | | 0.01 dB, 15 mV |
+| `dsm` | edge_spread_dsm (ps) | 0.876 | 0.888 | | 0.4 ps |
+| `skew` | path_skew, 20 samples (ps) | 0.66 to 4.64 | 0.68 to 4.76 | | 0.4 ps a sample (largest change 0.23 ps) |
+| `notch` | rejection (dB) | 59.36 | 59.40 | | 6 dB |
+| `model` | sndr (dB), model_agreement (dB) | 71.58, 0.0880 | 71.42, 0.0872 | 71.46, 0.0887 | kept at 1e-3 |
+| `clock` | clock_idle (mV) | 5.7 | 5.4 | | 2 mV |
+| `rx_start` | rx_startup (ns) | 0.40 | 0.03 | | 1 ns |
+
+The model's SNDR carries the solver's scatter, since the fit takes its
+switch times from the chain's gate crossings: at ff_cold it read 72.47 dB
+at 2e-3 against 74.26 dB at the default and 74.10 dB at 1e-4, and at
+ss_cold 64.15, 64.19 and 64.80 dB. So the model bench composes its decks
+with `.option reltol=1e-3` after signoff's header (`stepfir.model_bench`),
+and reads run A's figures to the last digit (71.5809 dB at tt and
+74.258 dB at ff_cold, `signoff sim` on a working copy). Over all four
+corners, pair 2's *after* (run R of the datasheet, whose model decks ran
+at 2e-3) reads every other row within the tolerances above of run A, the
+largest changes being: notch_7fs24 57.54 to 57.24 dB at ff_cold,
+skew_rise_fall 2.79 to 2.97 ps at ss_hot, edge_spread_prbs and
+edge_spread_dsm 0.52 to 0.63 and 0.56 to 0.63 ps at ff_cold,
+drv_stress_dsm 2.068 to 2.081 V at ff_cold (pending there before and
+after), drv_stress_fs4 2.005 to 1.998 V at ff_cold (pending),
+drv_forward_prbs 0.192 to 0.184 V at ss_cold, `retime_margin` 68 to 67
+errors at ss_cold (pending), pout_fs4 0.0014 dB and main_tt 0.0006 dB;
+the receiver's loop rows are the same, and its start-up moved from 0.40
+to 0.03 ns at tt. The README's and the datasheet's
+figures are run A's.
+
+The model bench, its planted fault, the logic bench and pytest each built
+the model with Verilator (about 18 CPU-seconds each, eleven builds in a
+`make check`). `stepfir.model_run.build` now keeps one binary in
+`build/model` under a digest of the command and of the sources' names and
+texts, behind a lock, so the corners share one build and a changed source
+(the logic's planted fault) gets its own.
+
+### Earlier cuts
+
+The first comparison, below, was made on this machine (eight cores) in the
+morning of 2026-12-21, one run at a time, as `.ci/run` on a clean clone
+with `../shared` beside it and an empty HOME.
 *Before* is commit 5c3eba7 with only the CPU-time lines of `make check`
 added to its Makefile, so each of its configurations ran with signoff's
 default of eight jobs. *After* was run three times on the same design:
-on commit 6fad362 (the run of section 2), and on commits d090c94 and
+on commit 6fad362 (then the run of section 2), and on commits d090c94 and
 65f3cb4, which change only documents and comments; the three read the
 same figures to the last digit.
 
@@ -445,17 +569,12 @@ same figures to the last digit.
 | `.ci/run` | 2963 s (49.4 min) | 2244, 2023, 1535 s (37.4, 33.7, 25.6 min) | | |
 
 Against the one run before, the CPU time fell by ratios of 1.41, 1.47
-and 1.94, and the wall time to 37.4, 33.7 and 25.6 minutes. The three
-runs of one design spread by a factor of 1.38 in CPU time and 1.46 in
-wall time: this machine's speed moved that much from one run to the next
-(the model refitted to the faulty driver took 3.5 minutes a corner in the
-first run and 2 in the second), so one run before and one after do not
-settle a ratio of 1.5. Only the third run reaches both what was aimed at,
-a ratio of 1.5 and 30 minutes, and `runtime` stays in `signoff/pending`
-until a repeated comparison does. The side-by-side runs of single decks in
-the failure log, old beside new at the same load, measure the cuts
-without that spread. On a two-core machine the 137 to 189 CPU-minutes
-would take 70 to 95 minutes, inside CI's two hours.
+and 1.94; the three runs of one design spread by a factor of 1.38 in CPU
+time. Run side by side, the design of run A (these cuts, with the
+snubbers, the `vdd` bank and the `combiner_ac` bench added since) read
+1.18 (pair 1 above). The
+side-by-side runs of single decks below, old beside new at the same load,
+measure each cut.
 
 The analysis time of the decks of `signoff/stepfir.toml`, summed over
 their runs, is below (elapsed, so the before column also carries the
@@ -517,24 +636,8 @@ runs. `make check` on a clean clone of dc90006 (the run of section 2) took
 pytest 219 s, `driver.toml` 525 s, `retime_ff.toml` 492 s, `stepfir.toml`
 9201 s), with six `make sndr_long` runs sharing the machine over its first
 30 minutes. That lies inside the 137 to 189 CPU-minutes of the three runs
-of the design before it, so these runs cannot tell whether the CPU time
-grew by more than a tenth; `runtime` stays pending.
-
-What is left of the time is known. The four `dsm` runs hold the critical
-path: in the locked order of the rows they start after the 37 runs ahead
-of them, 9 to 11 minutes into the configuration, and the one at ff_cold
-then runs 15 minutes beside the others. The planted faults then
-take 8 minutes, most of them the model refitted to the faulty driver at
-four corners, two at a time (signoff gives each of the three faults a
-third of the cores). The fs/4 pattern of the `fs4` deck runs again as the
-first half of `notch` and as the model bench's chain deck at every
-corner, and in the model's fault: signoff runs each bench's own
-simulations and lets no bench read another's, so these runs stay (about
-1400 s of the 10155 s of analysis time; a `tool:` item in
-`signoff/pending`). Cuts that lost coverage were tried and not kept
-(failure log): a 256-sample delta-sigma stream hid the final-stage
-extremes, and `fs4` over 60 periods read the coil pins before they had
-settled.
+of the design before it, so these runs could not tell whether the CPU
+time grew by more than a tenth; the pairs above stand in their place.
 
 ## 10. Open items
 
