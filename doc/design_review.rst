@@ -313,13 +313,15 @@ below; B2 and B4 to B7 have no covering test or run yet, and say so.
        the flat driver, one core for each drawn block's configuration, the
        model bench's decks side by side, the receiver fault aimed at the
        small-signal bench, and one include for what the benches share.
-       Cuts that lose coverage were tried and not kept.
+       The chain's rows at a relative tolerance of 2e-3, and one
+       Verilator build of the model for all its runs. Cuts that lose
+       coverage or accuracy were tried and not kept.
      - ``make check`` prints the CPU and wall time of each configuration.
-       On clean clones of 6fad362, d090c94 and 65f3cb4 (one design):
-       37.4, 33.7 and 25.6 minutes, 189, 181 and 137 CPU-minutes, against
-       49.4 minutes and 266 CPU-minutes for 5c3eba7 on the same machine
-       (README, section 9). Only the third run reaches 30 minutes and a
-       CPU ratio of 1.5, and the machine's speed spread by a factor of
-       1.4 over the three; ``runtime`` stays pending. With the snubbers and
-       the ``vdd`` bank (dc90006): 40.2 minutes and 174 CPU-minutes, with
-       other runs sharing the machine.
+       Run side by side with 5c3eba7, each on four of the machine's eight
+       cores (README, section 9): 9529 against 7002 CPU-seconds for
+       3e5d97f, a ratio of 1.36 (1.18 for the design of run A), against
+       the 1.5 aimed at; ``runtime`` stays pending. The earlier ratios of
+       1.41 to 1.94 came from runs made hours apart, while the machine's
+       speed moved by a factor of 1.6. 2254 s of ``.ci/run`` on four cores
+       for 3e5d97f; 2078 s on eight for 9e78774 alone, and 1838 s on the
+       CI service.
