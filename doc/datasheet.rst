@@ -316,12 +316,12 @@ loads, and every supply and ground runs through the package.
        SIGNOFF OPEN
      - extracted
    * - R
-     - ``.ci/run`` on a clean clone of commit 3e5d97f (2026-12-21), on four
-       of eight cores beside a run of commit 5c3eba7 (README, section 9),
-       ``signoff run`` of ``signoff/stepfir.toml`` with every deck at a
-       relative tolerance of 2e-3, verdict SIGNOFF OPEN; its rows lie
-       within the tolerances of README section 9 of run A's, and the
-       figures of this datasheet are run A's
+     - ``.ci/run`` on a clean clone of commit 2135576 (2026-12-21),
+       ``signoff run`` of ``signoff/stepfir.toml`` with the chain's rows
+       at a relative tolerance of 2e-3 and the model's decks at the
+       default, verdict SIGNOFF OPEN; the model's rows are run A's to the
+       last digit, the others lie within the tolerances of README section
+       9 of run A's, and the figures of this datasheet are run A's
      - extracted
    * - B
      - the same ``make check``, ``signoff run`` of ``signoff/driver.toml``,
@@ -905,8 +905,8 @@ run A or C.
        (section 9) and the failure log.
      - 9529 against 7002 CPU-seconds (pair 2, commit 3e5d97f), 10071
        against 8537 (pair 1, run A's design); 2254 s of ``.ci/run`` on
-       four cores for pair 2's run after, 2078 s on eight for run A's
-       design alone
+       four cores for pair 2's run after; on eight cores alone 1270 s and
+       6593 CPU-seconds for run R, 2078 s for run A's design
    * - ``stepfir:faults:driver_nmos_half``
      - The planted fault of a final NMOS at half width is no longer caught:
        the model refitted to it reads 62.9 dB or more, above the 55 dB of
@@ -918,7 +918,7 @@ run A or C.
        another's results, so the ``fs4`` deck's pattern runs again in
        ``notch`` and in the model bench (a ``tool:`` item).
      - about 1400 s of the 10155 s of ngspice analysis time of run A;
-       824 s of the 6186 s of run R
+       824 s of the 6186 s of pair 2's run after (README, section 9)
 
 11. Model
 =========

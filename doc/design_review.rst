@@ -323,5 +323,5 @@ below; B2 and B4 to B7 have no covering test or run yet, and say so.
        the 1.5 aimed at; ``runtime`` stays pending. The earlier ratios of
        1.41 to 1.94 came from runs made hours apart, while the machine's
        speed moved by a factor of 1.6. 2254 s of ``.ci/run`` on four cores
-       for 3e5d97f; 2078 s on eight for 9e78774 alone, and 1838 s on the
-       CI service.
+       for 3e5d97f; on eight cores alone 1270 s for 2135576 and 2078 s for
+       9e78774, and 1838 s on the CI service for 9e78774.

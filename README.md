@@ -474,10 +474,15 @@ tolerance again (below); in pair 1 those decks took 240 s more analysis
 time than in pair 2, so with them pair 2's ratio would read about 1.31.
 
 Wall time: pair 2's *after* took 2254 s (37.6 minutes) of `.ci/run` on
-its four cores. On all eight cores alone the last `.ci/run` of the design
-of run A (9e78774, the old tolerance) took 2078 s (34.6 minutes) on this
-machine, and the CI service reported 1838 s (30.6 minutes) for its whole
-run of the same commit.
+its four cores. On all eight cores alone, `.ci/run` on a clean clone of
+2135576 (the model's decks at the default tolerance again; run R of the
+datasheet) took 1270 s (21.2 minutes) and 6593 CPU-seconds (pytest 164 s,
+`driver.toml` 371 s, `retime_ff.toml` 322 s, `stepfir.toml` 5736 s) on
+this machine at 23:00 on 2026-12-21, with no run of the before commit
+beside it, so it gives no ratio. The last such run of the design of run A
+(9e78774, the old tolerance) took 2078 s (34.6 minutes) here in the
+afternoon, and the CI service reported 1838 s (30.6 minutes) for its
+whole run of that commit.
 
 What is left of the time is known. Of the 6186 s of ngspice analysis of
 pair 2's *after*, `dsm` took 1604 s, `prbs` 1003 s at 1.2 GHz and 432 s at
@@ -526,9 +531,9 @@ at 2e-3 against 74.26 dB at the default and 74.10 dB at 1e-4, and at
 ss_cold 64.15, 64.19 and 64.80 dB. So the model bench composes its decks
 with `.option reltol=1e-3` after signoff's header (`stepfir.model_bench`),
 and reads run A's figures to the last digit (71.5809 dB at tt and
-74.258 dB at ff_cold, `signoff sim` on a working copy). Over all four
-corners, pair 2's *after* (run R of the datasheet, whose model decks ran
-at 2e-3) reads every other row within the tolerances above of run A, the
+74.258 dB at ff_cold, `signoff sim` on a working copy), as the whole of
+run R does at every corner. Over all four corners run R reads every other
+row within the tolerances above of run A (as pair 2's *after* does), the
 largest changes being: notch_7fs24 57.54 to 57.24 dB at ff_cold,
 skew_rise_fall 2.79 to 2.97 ps at ss_hot, edge_spread_prbs and
 edge_spread_dsm 0.52 to 0.63 and 0.56 to 0.63 ps at ff_cold,
