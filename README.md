@@ -433,8 +433,8 @@ each against 23 s of CPU).
 ### Before and after, side by side
 
 This machine's speed moves from one run to the next: the same before
-commit read 15951 CPU-seconds in a run in the morning of 2026-12-21 and
-10071 and 9529 CPU-seconds in the evening. So the ratio is taken from runs
+commit read 15951 CPU-seconds in the first comparison (below) and 10071
+and 9529 CPU-seconds in the two pairs, all on 2026-12-21. So the ratio is taken from runs
 made at the same time. Each pair is two `.ci/run`, each on a clean clone
 with `../shared` beside it and an empty HOME, started 75 s apart on this
 machine (eight cores) on 2026-12-21, *before* pinned to cores 0 to 3 and
@@ -478,11 +478,11 @@ its four cores. On all eight cores alone, `.ci/run` on a clean clone of
 2135576 (the model's decks at the default tolerance again; run R of the
 datasheet) took 1270 s (21.2 minutes) and 6593 CPU-seconds (pytest 164 s,
 `driver.toml` 371 s, `retime_ff.toml` 322 s, `stepfir.toml` 5736 s) on
-this machine at 23:00 on 2026-12-21, with no run of the before commit
-beside it, so it gives no ratio. The last such run of the design of run A
-(9e78774, the old tolerance) took 2078 s (34.6 minutes) here in the
-afternoon, and the CI service reported 1838 s (30.6 minutes) for its
-whole run of that commit.
+this machine, ending at 23:15 UTC on 2026-12-21, with no run of the
+before commit beside it, so it gives no ratio. The last such run of the
+design of run A (9e78774, the old tolerance) took 2078 s (34.6 minutes)
+here, ending at 19:32 UTC the same day, and the CI service reported
+1838 s (30.6 minutes) for its whole run of that commit.
 
 What is left of the time is known. Of the 6186 s of ngspice analysis of
 pair 2's *after*, `dsm` took 1604 s, `prbs` 1003 s at 1.2 GHz and 432 s at
@@ -554,8 +554,8 @@ texts, behind a lock, so the corners share one build and a changed source
 
 ### Earlier cuts
 
-The first comparison, below, was made on this machine (eight cores) in the
-morning of 2026-12-21, one run at a time, as `.ci/run` on a clean clone
+The first comparison, below, was made on this machine (eight cores)
+earlier on 2026-12-21, one run at a time, as `.ci/run` on a clean clone
 with `../shared` beside it and an empty HOME.
 *Before* is commit 5c3eba7 with only the CPU-time lines of `make check`
 added to its Makefile, so each of its configurations ran with signoff's
