@@ -58,6 +58,7 @@ def build(folder, sources=SOURCES, top="stepfir_model_tb"):
                 code = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
             if code != 0 or not (work / "obj" / "model").is_file():
                 tail = "\n".join((work / "verilator.log").read_text().splitlines()[-10:])
+                shutil.rmtree(work, ignore_errors=True)
                 raise MeasureError(f"verilator failed (exit {code}):\n{tail}")
             shutil.rmtree(home, ignore_errors=True)
             os.replace(work, home)

@@ -508,8 +508,10 @@ The chain's rows now run at `reltol=2e-3` (ngspice's default is 1e-3),
 and the model bench's decks at the default. On the first 80 periods of
 `dsm` at tt, against a run at 1e-4, the gate and flop-output crossings
 scatter by 0.49 ps rms about their offset (0.39 ps at 1e-3), and the deck
-takes 18 to 23 % less time (failure log, with the other settings tried). Run through every bench at tt on working
-copies (`signoff sim`), and against a run at 1e-4 where one was made:
+takes 18 to 23 % less time (failure log, with the other settings tried).
+Run through every bench at tt on working copies (`signoff sim`, the retime
+flops and driver extracted as in run A, the model's rows the model fitted
+to them), and against a run at 1e-4 where one was made:
 
 | Bench | Figure at tt | 1e-3 (run A) | 2e-3 | 1e-4 | Tolerance |
 |-------|--------------|--------------|------|------|-----------|
@@ -524,6 +526,11 @@ copies (`signoff sim`), and against a run at 1e-4 where one was made:
 | `model` | sndr (dB), model_agreement (dB) | 71.58, 0.0880 | 71.42, 0.0872 | 71.46, 0.0887 | kept at 1e-3 |
 | `clock` | clock_idle (mV) | 5.7 | 5.4 | | 2 mV |
 | `rx_start` | rx_startup (ns) | 0.40 | 0.03 | | 1 ns |
+
+Overlaid at tt, the load's differential voltage in the last 8 ns of `fs4`
+and the last 40 ns of `dsm` differs by 0.6 and 2.1 mV rms (1.3 and 6.7 mV
+at most) between run A and run R, on swings of 5.4 and 3.5 V peak to peak,
+and the die's `vdd` and the final-stage gates lie on top of each other.
 
 The model's SNDR carries the solver's scatter, since the fit takes its
 switch times from the chain's gate crossings: at ff_cold it read 72.47 dB
