@@ -13,7 +13,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := build/layout/retime_ff.gds build/layout/driver.gds
 MERGED   := build/merged/driver.spice
 
-.PHONY: all stimuli layout plots test check chain idle skew200 line crossed spectrum sndr_long clean
+.PHONY: all stimuli layout plots test check chain idle skew200 line crossed spectrum sndr_long jitter uncharged clean
 
 # benches call python3 from the path, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -131,6 +131,22 @@ line: $(VENV)/bin/python
 
 crossed: stimuli layout
 	bash scripts/crossed.sh build/crossed
+
+# retime clock jitter from .noise at the trip point, and its SNDR cost
+jitter: layout
+	( echo "# make jitter, $$(date -u +%F), schematics with the drawn retime flops extracted"; \
+	  for corner in tt ss_hot; do $(SIM) jitter --corner $$corner --out build/jitter/$$corner; done ) | tee $(RECORDS)/jitter.txt
+
+# the delta-sigma stream and PRBS7 at ff_cold with the DC blocks starting
+# uncharged, for the coil pins' clamp rule and the MIM voltage
+uncharged: stimuli layout
+	@mkdir -p build/uncharged
+	for bench in dsm prbs; do \
+	  ( $(SIM) $$bench --corner ff_cold --at block_start=0 --out build/uncharged/$$bench; \
+	    echo "$$bench exit status $$?" ) > build/uncharged/$$bench.log 2>&1 & \
+	done; wait
+	( echo "# make uncharged, $$(date -u +%F), schematics with the drawn blocks extracted"; \
+	  cat build/uncharged/dsm.log build/uncharged/prbs.log ) | tee $(RECORDS)/uncharged.txt
 
 # Long model records. The model bench fits the drawn blocks at every
 # corner, then scripts/spectrum.py runs the model on those fits.

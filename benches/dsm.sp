@@ -12,8 +12,9 @@ dsm: whole chain on a bandpass delta-sigma stream, tone at the load
 .tran 10p {tstop} 0 20p
 
 .control
-save v(vdd) v(vdd_drv) v(vss) v(xdut.clk_retime) v(rf_p) v(rf_n)
+save v(vdd) v(vdd_drv) v(vss) v(vdd_pcb) v(vdrv_pcb) i(vdd) i(vdrv) v(xdut.clk_retime) v(rf_p) v(rf_n)
 + v(l_p0) v(l_n0) v(l_p1) v(l_n1) v(l_p2) v(l_n2)
++ v(xdut.xcomb.xsn_p0.sn) v(xdut.xcomb.xsn_n0.sn) v(xdut.xcomb.xsn_p1.sn) v(xdut.xcomb.xsn_n1.sn) v(xdut.xcomb.xsn_p2.sn) v(xdut.xcomb.xsn_n2.sn)
 + v(xdut.d_p0) v(xdut.d_n0) v(xdut.d_p1) v(xdut.d_n1) v(xdut.d_p2) v(xdut.d_n2)
 + v(xdut.qp0) v(xdut.qn0) v(xdut.qp1) v(xdut.qn1) v(xdut.qp2) v(xdut.qn2)
 + v(xdut.xdrv0.p3) v(xdut.xdrv0.n3) v(xdut.xdrv1.p3) v(xdut.xdrv1.n3) v(xdut.xdrv2.p3) v(xdut.xdrv2.n3)
@@ -21,8 +22,9 @@ save v(vdd) v(vdd_drv) v(vss) v(xdut.clk_retime) v(rf_p) v(rf_n)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata dsm.txt v(vdd) v(vdd_drv) v(vss) v(xdut.clk_retime) v(rf_p) v(rf_n)
+wrdata dsm.txt v(vdd) v(vdd_drv) v(vss) v(vdd_pcb) v(vdrv_pcb) i(vdd) i(vdrv) v(xdut.clk_retime) v(rf_p) v(rf_n)
 + v(l_p0) v(l_n0) v(l_p1) v(l_n1) v(l_p2) v(l_n2)
++ v(xdut.xcomb.xsn_p0.sn) v(xdut.xcomb.xsn_n0.sn) v(xdut.xcomb.xsn_p1.sn) v(xdut.xcomb.xsn_n1.sn) v(xdut.xcomb.xsn_p2.sn) v(xdut.xcomb.xsn_n2.sn)
 + v(xdut.d_p0) v(xdut.d_n0) v(xdut.d_p1) v(xdut.d_n1) v(xdut.d_p2) v(xdut.d_n2)
 + v(xdut.qp0) v(xdut.qn0) v(xdut.qp1) v(xdut.qn1) v(xdut.qp2) v(xdut.qn2)
 + v(xdut.xdrv0.p3) v(xdut.xdrv0.n3) v(xdut.xdrv1.p3) v(xdut.xdrv1.n3) v(xdut.xdrv2.p3) v(xdut.xdrv2.n3)

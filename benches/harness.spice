@@ -16,6 +16,8 @@
 .param tstopclk = 1
 * driver supply, moved apart from vdd only by the crossed-corner runs
 .param vdrv_level = {vdd}
+* charge of the DC blocks at the start, 0 for the uncharged runs (make uncharged)
+.param block_start = {vdd/2}
 
 * ----------------------------------------------------------------------
 * Supplies, clock and data
@@ -48,8 +50,8 @@ xcoils   lc_p0 lc_p1 lc_p2 lc_n0 lc_n1 lc_n2 rf_p rf_n coils
 rload    rf_p     rf_n     100
 
 * DC blocks start at their mean charge, the bleed would take 1 us
-.ic v(xdut.d_p0)={vdd/2} v(xdut.d_p1)={vdd/2} v(xdut.d_p2)={vdd/2}
-.ic v(xdut.d_n0)={vdd/2} v(xdut.d_n1)={vdd/2} v(xdut.d_n2)={vdd/2}
+.ic v(xdut.d_p0)={block_start} v(xdut.d_p1)={block_start} v(xdut.d_p2)={block_start}
+.ic v(xdut.d_n0)={block_start} v(xdut.d_n1)={block_start} v(xdut.d_n2)={block_start}
 .ic v(l_p0)=0 v(l_p1)=0 v(l_p2)=0 v(l_n0)=0 v(l_n1)=0 v(l_n2)=0 v(rf_p)=0 v(rf_n)=0
 * The retime flops start with complementary outputs, as after any clock
 * edge. The operating point of a stopped TSPC flop has both at one level,

@@ -13,6 +13,7 @@ prbs: PRBS7 through the whole chain, bit errors and edge skew
 .control
 save v(vdd) v(vdd_drv) v(vss) v(xdut.clk_retime) v(rf_p) v(rf_n)
 + v(l_p0) v(l_n0) v(l_p1) v(l_n1) v(l_p2) v(l_n2)
++ v(xdut.xcomb.xsn_p0.sn) v(xdut.xcomb.xsn_n0.sn) v(xdut.xcomb.xsn_p1.sn) v(xdut.xcomb.xsn_n1.sn) v(xdut.xcomb.xsn_p2.sn) v(xdut.xcomb.xsn_n2.sn)
 + v(xdut.d_p0) v(xdut.d_n0) v(xdut.d_p1) v(xdut.d_n1) v(xdut.d_p2) v(xdut.d_n2)
 + v(xdut.qp0) v(xdut.qn0) v(xdut.qp1) v(xdut.qn1) v(xdut.qp2) v(xdut.qn2)
 + i(vcoil_p0) i(vcoil_n0) i(vcoil_p1) i(vcoil_n1) i(vcoil_p2) i(vcoil_n2)
@@ -22,6 +23,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata prbs.txt v(vdd) v(vdd_drv) v(vss) v(xdut.clk_retime) v(rf_p) v(rf_n)
 + v(l_p0) v(l_n0) v(l_p1) v(l_n1) v(l_p2) v(l_n2)
++ v(xdut.xcomb.xsn_p0.sn) v(xdut.xcomb.xsn_n0.sn) v(xdut.xcomb.xsn_p1.sn) v(xdut.xcomb.xsn_n1.sn) v(xdut.xcomb.xsn_p2.sn) v(xdut.xcomb.xsn_n2.sn)
 + v(xdut.d_p0) v(xdut.d_n0) v(xdut.d_p1) v(xdut.d_n1) v(xdut.d_p2) v(xdut.d_n2)
 + v(xdut.qp0) v(xdut.qn0) v(xdut.qp1) v(xdut.qn1) v(xdut.qp2) v(xdut.qn2)
 + i(vcoil_p0) i(vcoil_n0) i(vcoil_p1) i(vcoil_n1) i(vcoil_p2) i(vcoil_n2)

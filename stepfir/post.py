@@ -59,6 +59,8 @@ GROUPS = {"rf": ["v(rf_p)", "v(rf_n)"],
           "coil": [f"v(l_{side}{path})" for path in PATHS for side in "pn"],
           "drv": [f"v(xdut.d_{side}{path})" for path in PATHS for side in "pn"]}
 NODES = [name for members in GROUPS.values() for name in members]
+# inner plate of each snubber's MIM, whose outer plate is the coil pin
+SNUBBERS = [f"v(xdut.xcomb.xsn_{side}{path}.sn)" for path in PATHS for side in "pn"]
 # retimed outputs and final-stage gates, for the per-edge timing
 GATES = [f"v(xdut.q{side}{path})" for path in PATHS for side in "pn"]
 GATES += [f"v(xdut.xdrv{path}.{side}3)" for path in PATHS for side in "pn"]
@@ -98,6 +100,31 @@ def node_extremes(record, inside):
     emit("drv_forward_v", forward)
 
 
+def block_stress(record):
+    """Extremes of the coil pins and summing nodes over the whole record,
+    start included, and the largest voltage across each DC-block MIM
+    (driver node less coil pin) and each snubber MIM."""
+    for group in ("coil", "rf"):
+        members = GROUPS[group]
+        emit(f"{group}_record_min_v", min(float(record[m].min()) for m in members))
+        emit(f"{group}_record_max_v", max(float(record[m].max()) for m in members))
+
+    worst_block, worst_snubber = 0.0, 0.0
+    for path in PATHS:
+        for side in "pn":
+            pin = record[f"v(l_{side}{path})"]
+            block = record[f"v(xdut.d_{side}{path})"] - pin
+            snubber = record[f"v(xdut.xcomb.xsn_{side}{path}.sn)"] - pin
+            block_peak = float(np.abs(block).max())
+            snubber_peak = float(np.abs(snubber).max())
+            print(f"block_{side}{path}_max_v = {block_peak:.4g}")
+            print(f"snubber_{side}{path}_max_v = {snubber_peak:.4g}")
+            worst_block = max(worst_block, block_peak)
+            worst_snubber = max(worst_snubber, snubber_peak)
+    emit("block_max_v", worst_block)
+    emit("snubber_max_v", worst_snubber)
+
+
 def load_dbm(record, frequency, start, stop):
     """Tone power into the differential load."""
     output = record["v(rf_p)"] - record["v(rf_n)"]
@@ -108,7 +135,7 @@ def load_dbm(record, frequency, start, stop):
 # prbs: bit errors at the three retimed taps, edge skew, coil current
 # ----------------------------------------------------------------------
 def prbs():
-    names = SUPPLY + ["v(xdut.clk_retime)"] + NODES + GATES + COILS
+    names = SUPPLY + ["v(xdut.clk_retime)"] + NODES + SNUBBERS + GATES + COILS
     record = measure.read_wrdata(folder() / "prbs.txt", names)
     time = record["time"]
     edges, period, frequency = clock(record)
@@ -167,6 +194,23 @@ def prbs():
     coil_peak(record, inside)
     supply_ripple(record, inside)
     node_extremes(record, inside)
+    block_stress(record)
+
+
+def board_power(record, start, stop):
+    """Mean power of vdd and vdd_drv in mW, drawn at the board, so the bond
+    wires' loss counts."""
+    time = record["time"]
+    core = -measure.mean_power_mw(time, record["v(vdd_pcb)"], record["i(vdd)"], start, stop)
+    drive = -measure.mean_power_mw(time, record["v(vdrv_pcb)"], record["i(vdrv)"], start, stop)
+    return core, drive
+
+
+def drain_efficiency(tone_dbm, drive_mw):
+    """Tone power at the load over the vdd_drv power, in percent."""
+    if not drive_mw > 0:
+        raise MeasureError(f"vdd_drv delivers {drive_mw:.4g} mW")
+    return 100 * 10 ** (tone_dbm / 10) / drive_mw
 
 
 # ----------------------------------------------------------------------
@@ -180,14 +224,12 @@ def fs4():
     stop = time[-1]
     start = stop - 24 * period
     pout = load_dbm(record, frequency / 4, start, stop)
-    # power drawn at the board, so the bond wires' loss counts
-    core = -measure.mean_power_mw(time, record["v(vdd_pcb)"], record["i(vdd)"], start, stop)
-    drive = -measure.mean_power_mw(time, record["v(vdrv_pcb)"], record["i(vdrv)"], start, stop)
+    core, drive = board_power(record, start, stop)
     emit("pout_dbm", pout)
     emit("core_mw", core)
     emit("drv_mw", drive)
     emit("supply_mw", core + drive)
-    emit("drain_eff_pct", 100 * 10 ** (pout / 10) / drive)
+    emit("drain_eff_pct", drain_efficiency(pout, drive))
 
     inside = time >= start
     supply_ripple(record, inside)
@@ -239,7 +281,8 @@ def skew():
 # dsm: tone power of the whole chain on a delta-sigma stream
 # ----------------------------------------------------------------------
 def dsm():
-    names = SUPPLY + ["v(xdut.clk_retime)"] + NODES + GATES + COILS
+    names = SUPPLY + ["v(vdd_pcb)", "v(vdrv_pcb)", "i(vdd)", "i(vdrv)", "v(xdut.clk_retime)"]
+    names += NODES + SNUBBERS + GATES + COILS
     record = measure.read_wrdata(folder() / "dsm.txt", names)
     time = record["time"]
     _, period, frequency = clock(record)
@@ -247,14 +290,23 @@ def dsm():
     stop = time[-1]
     start = stop - count * period
     tone_frequency = frequency * (count // 4 + 1) / count
-    emit("tone_dbm", load_dbm(record, tone_frequency, start, stop))
+    tone = load_dbm(record, tone_frequency, start, stop)
+    emit("tone_dbm", tone)
     print(f"carrier_dbm = {load_dbm(record, frequency / 4, start, stop):.6g}")
+
+    # drawn at the board over the tone's window, as in fs4
+    core, drive = board_power(record, start, stop)
+    emit("core_mw", core)
+    emit("drv_mw", drive)
+    emit("supply_mw", core + drive)
+    emit("drain_eff_pct", drain_efficiency(tone, drive))
 
     inside = time >= start
     edge_spread(record, start, period)
     coil_peak(record, inside)
     supply_ripple(record, inside)
     node_extremes(record, inside)
+    block_stress(record)
 
 
 # ----------------------------------------------------------------------

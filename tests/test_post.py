@@ -44,6 +44,7 @@ def quiet_nodes(time, ripple=0.0, bounce=0.0, high=VDD):
         for side, sign in (("p", 1), ("n", -1)):
             columns[f"v(l_{side}{path})"] = np.zeros_like(time)
             columns[f"v(xdut.d_{side}{path})"] = high / 2 + sign * high / 2 * np.cos(2 * math.pi * 300e6 * time)
+            columns[f"v(xdut.xcomb.xsn_{side}{path}.sn)"] = columns[f"v(xdut.d_{side}{path})"]
     return columns
 
 
@@ -160,6 +161,62 @@ def test_fs4_power(run):
     assert found["drain_eff_pct"] == pytest.approx(100 * 20 / 36, abs=0.01)
     assert found["rf_min_v"] == pytest.approx(-1.0, abs=0.01)
     assert found["coil_max_v"] == pytest.approx(0.5, abs=0.01)
+
+
+def block_record(time, block_p1, snubber_n2):
+    """Coil pins swinging 1 V, one DC block and one snubber MIM with a larger offset."""
+    columns = {"time": time, **quiet_nodes(time)}
+    swing = np.cos(2 * math.pi * 300e6 * time)
+    for path in post.PATHS:
+        for side in "pn":
+            columns[f"v(l_{side}{path})"] = swing
+            columns[f"v(xdut.d_{side}{path})"] = swing + 0.9
+            columns[f"v(xdut.xcomb.xsn_{side}{path}.sn)"] = swing + 0.9
+    columns["v(xdut.d_p1)"] = swing + block_p1
+    columns["v(xdut.xcomb.xsn_n2.sn)"] = swing + snubber_n2
+    columns["v(rf_p)"] = 0.5 * swing
+    columns["v(rf_n)"] = -0.7 * swing
+    return columns
+
+
+@pytest.mark.parametrize("block_p1, snubber_n2", [(-3.2, 2.1), (2.5, -3.4)])
+def test_block_stress(capsys, block_p1, snubber_n2):
+    time = np.arange(0, 10e-9, STEP)
+    post.block_stress(block_record(time, block_p1, snubber_n2))
+    found = figures(capsys.readouterr().out)
+    assert found["block_max_v"] == pytest.approx(abs(block_p1), abs=1e-6)
+    assert found["block_p1_max_v"] == pytest.approx(abs(block_p1), abs=1e-6)
+    assert found["block_n1_max_v"] == pytest.approx(0.9, abs=1e-6)
+    assert found["snubber_max_v"] == pytest.approx(abs(snubber_n2), abs=1e-6)
+    assert found["coil_record_min_v"] == pytest.approx(-1.0, abs=1e-3)
+    assert found["rf_record_max_v"] == pytest.approx(0.7, abs=1e-3)
+    assert found["rf_record_min_v"] == pytest.approx(-0.7, abs=1e-3)
+
+
+def test_block_stress_without_a_snubber_node_fails():
+    time = np.arange(0, 10e-9, STEP)
+    record = block_record(time, 1.0, 1.0)
+    del record["v(xdut.xcomb.xsn_p0.sn)"]
+    with pytest.raises(KeyError):
+        post.block_stress(record)
+
+
+def test_drain_efficiency():
+    # 20 mW into the load from 36 mW of vdd_drv
+    assert post.drain_efficiency(10 * math.log10(20), 36.0) == pytest.approx(100 * 20 / 36, rel=1e-9)
+    with pytest.raises(post.MeasureError):
+        post.drain_efficiency(10.0, 0.0)
+    with pytest.raises(post.MeasureError):
+        post.drain_efficiency(10.0, -5.0)
+
+
+def test_board_power_of_each_supply():
+    time = np.arange(0, 10e-9, STEP)
+    record = {"time": time, "v(vdd_pcb)": np.full_like(time, 1.8), "v(vdrv_pcb)": np.full_like(time, 1.62),
+              "i(vdd)": np.full_like(time, -0.005), "i(vdrv)": np.full_like(time, -0.030)}
+    core, drive = post.board_power(record, 1e-9, 9e-9)
+    assert core == pytest.approx(9.0, rel=1e-9)
+    assert drive == pytest.approx(48.6, rel=1e-9)
 
 
 @pytest.mark.parametrize("ripple, bounce", [(0.2, 0.05), (0.05, 0.2)])
