@@ -65,7 +65,7 @@ xbleed_n  rf_n  vss   vss  sky130_fd_pr__res_high_po  w=1.41  l=42.2  mult=1  $ 
 * The benches that load one driver alone, and the model's fit, take
 * these same parts.
 .subckt combiner_c1 d vss
-xc1       d     vss   sky130_fd_pr__cap_mim_m3_1  w=22.46  l=22.46  mult=3   m=3   $ C1, 5.305 pF less the drawn driver's 2.24 pF
+xc1       d     vss   sky130_fd_pr__cap_mim_m3_1  w=17.62  l=17.62  mult=2   m=2   $ C1, 5.305 pF less the drawn driver's 4.04 pF
 .ends combiner_c1
 
 * The DC block and its coil resonate in series near 116 MHz, where a path

@@ -16,9 +16,11 @@ xdec_vdd   vdd      vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11   $ 20 pF
 * oxide with no series resistor, and 1 nF of MIM over it, hold the per-edge
 * delay spread to about 1 ps at ss_hot and 1.5 ps at ss_cold (against 7 and
 * 9 ps with the banks below alone). The banks below keep their damping.
-xcore_vdd  vss      vdd      vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12000  $ 4 nF of gate oxide, 0.48 mm2
-xmim_vdd   vdd      vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=550  $ 1 nF of MIM over the gate-oxide bank
+xcore_vdd  vss      vdd      vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24000  $ 8 nF of gate oxide, 0.96 mm2
+xmim_vdd   vdd      vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1100  $ 2 nF of MIM over the gate-oxide bank
 xdec_drv   vdd_drv  vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56   $ 100 pF beside the final stages
+xcore_drv  vss      vdd_drv  vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6000  $ 2 nF of gate oxide, 0.24 mm2
+xmim_drv   vdd_drv  vss      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=275  $ 0.5 nF of MIM over it
 xdec_clk   vdd_clk  vss_clk  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11   $ 20 pF, receiver and tree
 
 xbank_vdd  vss      bank_vdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1200  $ 400 pF of gate oxide

@@ -7,23 +7,23 @@
 # ----------------------------------------------------------------------
 # Total width (um) and fingers of each device of the P chain, as in the
 # schematic. The N chain is its mirror image. The final NMOS is drawn as
-# 100 fingers of 4.5 um, because the final stages pair their fingers round
-# each drain and so need an even count (the schematic has 90 of 5 um).
+# 100 fingers of 9 um, because the final stages pair their fingers round
+# each drain and so need an even count (the schematic has 90 of 10 um).
 array set width {
-    1n   3      1p   6
-    2n   27     2p   54
-    3n   156    3p   390
-    4n   450    4p   1620
-    c2n  6.8    c2p  13.6
-    c3n  40     c3p  96
+    1n   6      1p   12
+    2n   45     2p   90
+    3n   240    3p   600
+    4n   900    4p   3240
+    c2n  11.2   c2p  22.4
+    c3n  64     c3p  144
 }
 array set fingers {
-    1n   1      1p   1
-    2n   6      2p   12
-    3n   26     3p   78
+    1n   2      1p   2
+    2n   10     2p   20
+    3n   40     3p   120
     4n   100    4p   324
-    c2n  2      c2p  2
-    c3n  10     c3p  24
+    c2n  4      c2p  4
+    c3n  16     c3p  36
 }
 
 # ----------------------------------------------------------------------
