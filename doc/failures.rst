@@ -558,3 +558,31 @@ ngspice deck on the same models and is not kept.
        digest of the command and of the sources' names and texts, behind
        a lock, so the corners share one build and a changed source (the
        logic's planted fault) gets its own.
+   * - The final stage and stage 3 at twice the width, with stages 1 and
+       2 as before, 8 nF of gate oxide and 2 nF of MIM on ``vdd`` and 2 nF
+       and 0.5 nF undamped on ``vdd_drv``, read 3.54 ps rms of per-edge
+       spread on PRBS7 at ss_cold (extracted), against the 2 ps of
+       ``edge_spread_prbs``, and 2.02 ps with the driver's schematic.
+     - The drawn driver's wiring slowed the pre-drivers from 512 to 601 ps
+       between the retimed output and the final-stage gate. Stage 2, at a
+       fanout of 14, took 297 ps and stage 1 136 ps, and both carried the
+       bit history: their delays correlated 0.7 with the time since the
+       previous edge, 1.5 to 2 ps a bit of run length, beside about
+       -1 ps/mV of ``vdd``. A ``vdd`` bank of 12 and 16 nF read 3.34 and
+       3.11 ps, four ``vdd`` pads 4.18 ps, stage 3's cross-couplers at
+       an eighth of the stage 3.52 ps, and stage 2 at 1.5 times with
+       stage 1 as before 3.58 ps (stage 1 then slower).
+     - Stage 1 at twice the width (6/12 um, the retime flop's fanout 4),
+       stage 2 at 45/90 um and stage 3 at 240/600 um (fanout 5 into the
+       final stage): 460 ps, and 1.75 ps on PRBS7 and 1.52 ps on the
+       delta-sigma stream at ss_cold. With stage 3 at twice the width
+       and a 12 nF bank the figures were 1.54 ps and 61.1 dB of
+       transistor SNDR at ss_cold, against 60.5 dB, for 0.48 mm2 more
+       gate oxide, which was not taken.
+   * - The ``sndr_long`` post of the first long runs on the working copies
+       stopped with no figures (``No module named 'pydsm'``).
+     - ``signoff sim`` was called outside ``make``, so the post's
+       ``python3`` was the machine's and not the project's environment.
+     - The post was run again on the saved records with the project's
+       Python; the long records are made through ``make sndr_long``,
+       which puts the environment first on the path.
