@@ -141,8 +141,8 @@ def main():
         print(f"spectrum: no fit file {', '.join(missing)}", file=sys.stderr)
         return 1
 
-    # long records: every corner with all taps positive, every sign set at tt
-    long_jobs = [(corner, (1, 1, 1)) for corner in CORNERS] + [("tt", signs) for signs in SETS[1:]]
+    # long records: every sign set at every corner
+    long_jobs = [(corner, signs) for corner in CORNERS for signs in SETS]
     long_jobs = [(corner, signs, binary, fits[corner], stream_path, work / corner / label(signs))
                  for corner, signs in long_jobs]
     short_jobs = [(corner, binary, fits[corner], work / corner / "short") for corner in CORNERS]
@@ -151,7 +151,7 @@ def main():
         short = dict(pool.map(short_run, short_jobs))
 
     print(f"# in-band SNDR within 2.5 MHz of 300 MHz, -6 dBFS tone, {args.count} samples,")
-    print("# every corner with all taps positive and every sign set at tt")
+    print("# every sign set at every corner, and the worst set of each corner")
     print("# fs/4 output with the 1100 pattern; notch depth of a tone pattern at each zero of the set,")
     print("# below the all-positive fs/4 output at the same corner. The model's three paths are")
     print("# identical, so a depth past about 150 dB is the arithmetic's floor; the transistors'")
@@ -160,10 +160,11 @@ def main():
     for corner in CORNERS:
         for signs in SETS:
             pout, depths = short[corner][signs]
-            value = sndr.get((corner, signs))
-            text = f"{value:8.2f}" if value is not None else f"{'not run':>8}"
+            text = f"{sndr[(corner, signs)]:8.2f}"
             notches = ", ".join(f"{zero / 1e6:.0f}: {depth:.0f}" for zero, depth in depths) or "no zeros"
             print(f"{corner:<8} {label(signs):<6} {text} {pout:9.2f}  {notches}")
+        worst = min(SETS, key=lambda signs: sndr[(corner, signs)])
+        print(f"{corner:<8} worst  {sndr[(corner, worst)]:8.2f}  set {label(worst)}")
 
     plots = Path(args.plots)
     plots.mkdir(parents=True, exist_ok=True)

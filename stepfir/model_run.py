@@ -68,11 +68,12 @@ def build(folder, sources=SOURCES, top="stepfir_model_tb"):
     return binary
 
 
-def run(binary, fit, bits, folder, name, signs=(1, 1, 1), points=4, lead=0, drivers=False):
+def run(binary, fit, bits, folder, name, signs=(1, 1, 1), points=4, lead=0, drivers=False, crossings=False):
     """Model output over a stream, `points` means a sample after `lead` samples.
 
     Returns the differential output and, with `drivers`, the three
-    differential driver outputs, each one row a point.
+    differential driver outputs, each one row a point. With `crossings`
+    the model also writes its driver-output crossings to NAME.crossings.
     """
     folder = Path(folder)
     bits = np.asarray(bits, dtype=int)
@@ -84,6 +85,8 @@ def run(binary, fit, bits, folder, name, signs=(1, 1, 1), points=4, lead=0, driv
                f"+signs={negative}", f"+points={points}", f"+lead={lead}"]
     if drivers:
         command.append("+drivers")
+    if crossings:
+        command.append(f"+crossings={folder / f'{name}.crossings'}")
     with open(folder / f"{name}.log", "w") as log:
         code = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (folder / f"{name}.log").read_text()

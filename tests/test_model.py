@@ -8,7 +8,7 @@ import shutil
 import numpy as np
 import pytest
 
-from stepfir import dsm, model_fit, model_run, patterns
+from stepfir import dsm, edges, model_fit, model_run, patterns
 from stepfir.measure import MeasureError
 
 from test_sndr import BINS, COUNT, HALF_BAND
@@ -43,10 +43,15 @@ def read_fit(path):
 
 
 def symmetric_fit():
-    """Equal edges, on-resistance and no current limit, so only the shifts under test skew."""
+    """Equal edges, on-resistance and no current limit on stiff supplies,
+    so only the shifts under test skew."""
     values = read_fit(CASES / "model_fit_tt.txt")
     values.update(r_up=4.0, r_dn=4.0, i_up=100.0, i_dn=100.0, ramp_up=50e-12, ramp_dn=50e-12,
                   t_up_p=500e-12, t_dn_p=500e-12, t_up_n=500e-12, t_dn_n=500e-12)
+    values.update(l_vdd=1e-12, l_drv=1e-12, l_vss=1e-12, r_vdd=1e-3, r_drv=1e-3, r_vss=1e-3,
+                  c_vdd=1e-6, c_drv=1e-6, rb_vdd=1e-3, rb_drv=1e-3, cb_vdd=1e-6, cb_drv=1e-6,
+                  q_edge=1e-18, slope_up=0.0, slope_dn=0.0, drive_up=0.0, drive_dn=0.0,
+                  v_pre=values["v_board"], pre_start=0.0, pre_stop=400e-12)
     return values
 
 
@@ -77,6 +82,66 @@ def test_rising_edges_shifted(binary, tmp_path, stream, shift):
     values["t_dn_n"] += shift
     got = model_sndr(binary, tmp_path, values, stream, "shifted")
     assert got == pytest.approx(numpy_sndr(stream, shift), abs=1.0)
+
+
+def crossing_times(binary, folder, values, name):
+    model_fit.write(values, folder / f"{name}.fit")
+    model_run.run(binary, folder / f"{name}.fit", np.tile(patterns.prbs7(127), 2), folder, name, crossings=True)
+    return edges.read_model(folder / f"{name}.crossings")
+
+
+@pytest.mark.parametrize("slope,step", [(-1e-9, 0.015), (1e-9, -0.015)])
+def test_edges_follow_the_supply(binary, tmp_path, slope, step):
+    # every edge moves by slope x (vdd - v_pre): 15 ps late either way
+    values = symmetric_fit()
+    still = crossing_times(binary, tmp_path, values, "still")
+    values.update(slope_up=slope, slope_dn=slope, v_pre=values["v_board"] + step)
+    moved = crossing_times(binary, tmp_path, values, "moved")
+    for key in still:
+        assert np.mean(moved[key] - still[key]) == pytest.approx(15e-12, abs=0.5e-12), key
+
+
+def test_drive_follows_its_rail(binary, tmp_path):
+    # a stronger pull-up, as on a higher vdd_drv, brings the rising p side forward
+    values = symmetric_fit()
+    values.update(i_up=0.05, i_dn=0.05)
+    still = crossing_times(binary, tmp_path, values, "still")
+    values.update(drive_up=2.0, vdrv=values["v_board"] - 0.05)
+    moved = crossing_times(binary, tmp_path, values, "moved")
+    for path in range(3):
+        assert np.mean(moved[(path, "rise")] - still[(path, "rise")]) < -0.5e-12
+        assert np.mean(moved[(path, "fall")] - still[(path, "fall")]) < -0.5e-12
+
+
+# ----------------------------------------------------------------------
+# Driver-output crossings
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("shift", [12e-12, -12e-12])
+def test_crossings_keep_the_edge_shift(binary, tmp_path, shift):
+    values = symmetric_fit()
+    values["t_up_p"] += shift
+    values["t_dn_n"] += shift
+    model_fit.write(values, tmp_path / "shift.fit")
+    bits = np.tile(patterns.prbs7(127), 2)
+    model_run.run(binary, tmp_path / "shift.fit", bits, tmp_path, "shift", crossings=True)
+    found = edges.read_model(tmp_path / "shift.crossings")
+    period = 1 / 1.2e9
+    for path in range(3):
+        rise = (found[(path, "rise")] % period).mean()
+        fall = (found[(path, "fall")] % period).mean()
+        assert (rise - fall) == pytest.approx(shift, abs=1.5e-12)
+
+
+def test_crossings_count_every_edge(binary, tmp_path):
+    model_fit.write(symmetric_fit(), tmp_path / "count.fit")
+    bits = np.tile(patterns.prbs7(127), 2)
+    model_run.run(binary, tmp_path / "count.fit", bits, tmp_path, "count", crossings=True)
+    found = edges.read_model(tmp_path / "count.crossings")
+    for path, tap in enumerate((0, 8, 16)):
+        # each path starts low and sees the stream `tap` samples late
+        levels = np.concatenate([np.zeros(tap + 1, dtype=int), bits])[:len(bits) + 1]
+        changes = np.count_nonzero(np.diff(levels))
+        assert len(found[(path, "rise")]) + len(found[(path, "fall")]) == changes
 
 
 # ----------------------------------------------------------------------
@@ -130,6 +195,14 @@ def test_garbled_fit_file(binary, tmp_path):
     (tmp_path / "garbled.fit").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="unreadable line"):
         model_run.run(binary, tmp_path / "garbled.fit", [0, 1, 1, 0], tmp_path, "garbled")
+
+
+def test_window_past_the_switch_fails(binary, tmp_path):
+    values = symmetric_fit()
+    values["pre_stop"] = 480e-12
+    model_fit.write(values, tmp_path / "late.fit")
+    with pytest.raises(MeasureError, match="pre-driver window"):
+        model_run.run(binary, tmp_path / "late.fit", [0, 1, 1, 0], tmp_path, "late")
 
 
 def test_fit_file_without_a_key(binary, tmp_path):
