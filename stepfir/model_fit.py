@@ -368,9 +368,10 @@ def predriver(record, values, tdin, fclk):
 
     The slope is fitted on the whole die's vdd, which moves the retime
     flop as well as the pre-drivers, so the window opens at the capture
-    edge. It closes at the final-stage gates' crossing, or one model step
-    before the earliest switch ramp if that comes first, so that the model
-    has the supply in hand before it starts the edge.
+    edge. It closes at the final-stage gates' crossing, or a step and a
+    half of the model before the earliest switch ramp if that comes first,
+    so that the model has the supply in hand before it starts the edge
+    with room for the supply's own shift.
     """
     time = record["time"]
     edges = clock_edges(record)
@@ -393,7 +394,7 @@ def predriver(record, values, tdin, fclk):
     if not 0 < float(np.mean(q_delays)) < float(np.mean(gate_delays)):
         raise MeasureError("the retimed outputs do not lead the final-stage gates")
     begin = 0.0
-    end = min(float(np.mean(gate_delays)), first - period / STEPS)
+    end = min(float(np.mean(gate_delays)), first - 1.5 * period / STEPS)
     if not begin < end:
         raise MeasureError(f"pre-driver window {begin * 1e12:.1f} to {end * 1e12:.1f} ps is empty")
     means = []
