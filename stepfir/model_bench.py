@@ -112,7 +112,7 @@ def reference(header, netlist, folder):
 
 def compare(binary, fit, record, period, folder):
     """Model against transistors crossing by crossing on the chain's stream."""
-    began = time.process_time(), time.time()
+    began = time.time()
     bits = chain_bits()
     model_run.run(binary, fit, bits, folder, "model_chain", crossings=True)
     model = edges.read_model(folder / "model_chain.crossings")
@@ -125,7 +125,7 @@ def compare(binary, fit, record, period, folder):
     window = (CHAIN_FS4 + CHAIN_SKIP) * period, len(bits) * period
     differences = edges.match(model, chain, shift, period, *window)
     offsets, rms = edges.agreement(differences)
-    return offsets, rms, time.time() - began[1]
+    return offsets, rms, time.time() - began
 
 
 # ----------------------------------------------------------------------
