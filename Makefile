@@ -139,17 +139,36 @@ spectrum: stimuli layout
 	( echo "# make spectrum, $$(date -u +%F), model fitted to the extracted retime flop and driver"; \
 	  $(PYTHON) scripts/spectrum.py build/spectrum/sim/spec/model --run "make spectrum" ) | tee $(RECORDS)/spectrum.txt
 
-# Long transistor record of the in-band SNDR, outside make check: the
-# whole chain on one circular 2048-sample period of the delta-sigma stream
-# at ss_hot and tt, each corner on one core. Every run is added to the
-# record under SNDR_LABEL, with its CPU time, failures too.
+# Long transistor records of the in-band SNDR, outside make check: the
+# whole chain on one circular 2048-sample period of the delta-sigma
+# stream, then the model fitted at the same corner on the same stream.
+# Every pair of corner and sign set runs on its own core, side by side,
+# into its own folder, and adds its block to the record under SNDR_LABEL
+# with its CPU time, failures too.
+#
+# CORNERS takes commas. SIGNS takes sets of three digits, tap 0 first
+# (SIGNS="000 011"). Digit k set drives pin sign<k> high, the harness's
+# s<k> = 1, which makes tap k negative: the model's signs[k] = -1, and
+# the model's own +signs string, tap 2 first, reads it reversed.
+# SNDR_TRIAL, for trials of the plumbing only, shortens the period to
+# that many samples (a multiple of 512), and its blocks go to a record
+# under SNDR_OUT rather than the committed one.
+CORNERS    ?= tt,ss_hot,ss_cold,ff_cold
+SIGNS      ?= 000
 SNDR_LABEL ?= $(shell git rev-parse --short HEAD)
 SNDR_OUT   ?= build/sndr_long
+SNDR_TRIAL ?=
+SNDR_RECORD = $(if $(SNDR_TRIAL),$(SNDR_OUT)/trial.txt,$(RECORDS)/sndr_long.txt)
+
 sndr_long: stimuli layout
-	@( echo "# make sndr_long, $$(date -u +%F), $(SNDR_LABEL)"; \
-	  { /usr/bin/time -f "CPU time of both corners: %U s user, %S s system, wall %e s" \
-	    $(SIM) sndr_long --corner ss_hot,tt --out $(SNDR_OUT); } 2>&1; \
-	  echo "exit status $$?"; echo ) | tee -a $(RECORDS)/sndr_long.txt
+	@mkdir -p $(SNDR_OUT); status=0; pids=""; \
+	for corner in $$(echo "$(CORNERS)" | tr ',' ' '); do \
+	  for signs in $(SIGNS); do \
+	    bash scripts/sndr_long.sh $$corner $$signs "$(SNDR_LABEL)" $(SNDR_OUT) $(SNDR_RECORD) $(SNDR_TRIAL) & \
+	    pids="$$pids $$!"; \
+	  done; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 clean:
 	rm -rf build/signoff build/stim build/layout build/extracted build/merged build/spectrum build/plots build/model

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stepfir import LOAD_OHM, dsm as modulator, measure, model_run, stimuli
+from stepfir import LOAD_OHM, measure, stimuli
 from stepfir.measure import MeasureError
 
 PATHS = (0, 1, 2)
@@ -298,41 +298,6 @@ def coil_peak(record, inside):
 
 
 # ----------------------------------------------------------------------
-# sndr_long: in-band SNDR of the transistors on one circular period
-# ----------------------------------------------------------------------
-def inband_of(time, value, start, period, count):
-    """In-band SNDR of a record over `count` clock periods from `start`,
-    sampled as the model's output is and judged as the model's."""
-    per = 64
-    grid = start + (np.arange(count * per) + 0.5) * period / per
-    return model_run.inband_sndr(np.interp(grid, time, value), count, per, fs=1 / period)
-
-
-def sndr_long():
-    names = SUPPLY + ["v(xdut.clk_retime)", "v(rf_p)", "v(rf_n)"] + GATES + COILS
-    record = measure.read_wrdata(folder() / "sndr_long.txt", names)
-    time = record["time"]
-    _, period, frequency = clock(record)
-    count = stimuli.LONG_COUNT
-    output = record["v(rf_p)"] - record["v(rf_n)"]
-    # the record runs 8 periods past the window; a second window 8
-    # periods earlier must read the same if the record is circular
-    stop = time[-1] - 8 * period
-    start = stop - count * period
-    emit("sndr_db", inband_of(time, output, start, period, count))
-    print(f"sndr_earlier_db = {inband_of(time, output, start - 8 * period, period, count):.6g}")
-    tone_frequency = frequency * modulator.tone_bin(count) / count
-    emit("tone_dbm", load_dbm(record, tone_frequency, start, stop))
-    ideal = modulator.fir_sequence(stimuli.long_period())
-    print(f"ideal_fir_sndr_db = {model_run.inband_sndr(ideal, count, 1):.6g}")
-
-    inside = time >= start
-    edge_spread(record, start, period)
-    coil_peak(record, inside)
-    supply_ripple(record, inside)
-
-
-# ----------------------------------------------------------------------
 # combiner_ac: coil current per volt of drive, in band and out of it
 # ----------------------------------------------------------------------
 OUT_OF_BAND = 250e6
@@ -401,7 +366,7 @@ def block_main(bench, record, names, figures, argv):
 
 
 BENCHES = {"prbs": prbs, "fs4": fs4, "notch": notch, "skew": skew, "dsm": dsm,
-           "sndr_long": sndr_long, "combiner_ac": combiner_ac, "idle": idle}
+           "combiner_ac": combiner_ac, "idle": idle}
 
 
 def main(argv):

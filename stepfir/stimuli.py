@@ -34,12 +34,12 @@ def dsm_bits():
     return dsm.stream(DSM_COUNT, settle=DSM_SETTLE, lead=DSM_LEAD)
 
 
-def long_period():
-    return dsm.stream(LONG_COUNT, settle=DSM_SETTLE)
+def long_period(count=LONG_COUNT):
+    return dsm.stream(count, settle=DSM_SETTLE)
 
 
-def long_bits():
-    return model_run.circular(long_period(), LONG_LEAD)
+def long_bits(count=LONG_COUNT):
+    return model_run.circular(long_period(count), LONG_LEAD)
 
 
 def retime_bits():
@@ -66,7 +66,6 @@ STREAMS = {
     "notch_fs4": (lambda: patterns.fs4(120), "vdin_fs4", "din_src din_mid", "vdd*pick_fs4"),
     "notch_7fs24": (lambda: patterns.pattern_7fs24(120), "vdin_7fs24", "din_mid 0", "vdd*pick_7fs24"),
     "dsm": (dsm_bits, "vdin", "din_src 0", "vdd"),
-    "dsm_long": (long_bits, "vdin", "din_src 0", "vdd"),
 }
 
 

@@ -226,20 +226,6 @@ def test_prbs_edge_spread_of_jittered_gates(run):
     assert found["edge_delay_fall_path2_ps"] == pytest.approx(250, abs=1.5)
 
 
-def test_inband_sndr_of_two_tones():
-    count = 2048
-    time = np.arange(0, count * PERIOD + 1e-12, 20e-12)
-    tone = 300e6 * (1 + 4 / 512)
-    # a second tone two bins from the carrier, 40 dB down, inside the band
-    spur = 1.2e9 / count * (count // 4 - 2)
-    value = np.cos(2 * math.pi * tone * time) + 0.01 * np.cos(2 * math.pi * spur * time + 0.4)
-    assert post.inband_of(time, value, 0.0, PERIOD, count) == pytest.approx(40.0, abs=0.05)
-    # the spur moved just outside the band no longer counts
-    outside = 1.2e9 / count * (count // 4 - 5)
-    value = np.cos(2 * math.pi * tone * time) + 0.01 * np.cos(2 * math.pi * outside * time)
-    assert post.inband_of(time, value, 0.0, PERIOD, count) > 70
-
-
 def write_ac(path, scale, names, rows):
     with open(path, "w") as handle:
         handle.write(" ".join([scale] + names) + "\n")
