@@ -73,7 +73,7 @@ def chain(header, netlist, folder, period_bits, pins):
 
 
 def transistor_figures(record, period_bits, signs):
-    """Figures of the chain's record; returns the window's start and the clock period."""
+    """Print the figures of the chain's record; returns its spectral figures and the clock period."""
     time = record["time"]
     _, period, frequency = post.clock(record)
     count = len(period_bits)
