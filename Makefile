@@ -141,7 +141,8 @@ spectrum: stimuli layout
 
 # Long transistor records of the in-band SNDR, outside make check: the
 # whole chain on one circular 2048-sample period of the delta-sigma
-# stream, then the model fitted at the same corner on the same stream.
+# stream, and the model on the same stream, fitted at the same corner in
+# the same run (the fit decks and the chain's fs/4 run of the model bench).
 # Every pair of corner and sign set runs on its own core, side by side,
 # into its own folder, and adds its block to the record under SNDR_LABEL
 # with its CPU time, failures too.

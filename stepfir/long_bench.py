@@ -73,7 +73,7 @@ def chain(header, netlist, folder, period_bits, pins):
 
 
 def transistor_figures(record, period_bits, signs):
-    """Print the figures of the chain's record; returns its spectral figures and the clock period."""
+    """Print the figures of the chain's record; returns its spectral figures."""
     time = record["time"]
     _, period, frequency = post.clock(record)
     count = len(period_bits)
@@ -118,19 +118,23 @@ def transistor_figures(record, period_bits, signs):
     post.edge_spread(record, start, period)
     post.coil_peak(record, inside)
     post.supply_ripple(record, inside)
-    return found, period
+    return found
 
 
 # ----------------------------------------------------------------------
 # Model at this corner
 # ----------------------------------------------------------------------
-def model_fit_file(header, netlist, folder, record, period):
-    """Fit values of the model from this corner's blocks, switch times from the chain's gates.
+def model_fit_file(header, netlist, folder):
+    """Fit values of the model at this corner, completed as the model bench completes them.
 
-    The long record's own final-stage gate crossings set the switch
-    times, as the model bench takes them from its fs/4 chain run.
+    The switch times follow the whole chain's final-stage gates on the
+    fs/4 pattern. The long record's own gates are no substitute: the
+    chain's gate delays are read over its last 24 periods, where the
+    stream's edges give a rise-to-fall skew of 0.53 ps at typical against
+    0.02 ps on the fs/4 pattern, and the model 1.2 dB less.
     """
     values, offsets, fit_gates = model_bench.fits(header, netlist, folder)
+    _, record, period = model_bench.reference(header, netlist, folder)
     for name, gate in model_fit.chain_gate_delays(record, post.PATHS, period, fit_gates).items():
         values[f"t_{name}"] = gate + offsets[name]
     path = folder / "model_fit.txt"
@@ -158,10 +162,8 @@ def main(argv):
     period_bits = stimuli.long_period(record_count(os.environ))
     print(f"# sign pins {''.join(map(str, pins))} (tap 0 first), {len(period_bits)} samples")
 
-    record = chain(header, netlist, folder, period_bits, pins)
-    found, period = transistor_figures(record, period_bits, signs)
-
-    fit = model_fit_file(header, netlist, folder, record, period)
+    # the model first, whose decks are short, so a failed fit ends the run early
+    fit = model_fit_file(header, netlist, folder)
     binary = model_run.build(folder / "model")
     model, tone = model_figures(binary, fit, folder, period_bits, signs)
     print("# model fitted to this corner's extracted blocks, on the same stream")
@@ -170,6 +172,10 @@ def main(argv):
     post.emit("model_density_low_dbc_hz", model["density_low_dbc_hz"])
     post.emit("model_density_high_dbc_hz", model["density_high_dbc_hz"])
     post.emit("model_tone_dbm", tone)
+
+    print("# whole chain, extracted blocks")
+    record = chain(header, netlist, folder, period_bits, pins)
+    found = transistor_figures(record, period_bits, signs)
     post.emit("sndr_minus_model_db", found["sndr_db"] - model["sndr_db"])
     return 0
 
