@@ -586,3 +586,53 @@ ngspice deck on the same models and is not kept.
      - The post was run again on the saved records with the project's
        Python; the long records are made through ``make sndr_long``,
        which puts the environment first on the path.
+   * - The model's fit deck showed 10.4 ps of gate skew at ss_cold where
+       the chain showed 2.02 ps, so the model's switch times were taken
+       from the chain's fs/4 run instead of the blocks.
+     - One data tap of the fit deck loaded three retime flops, which
+       delayed the data into each flop's evaluation: its falling ``qn``
+       edge moved with the next bit, from 227 to 315 ps, and the gate
+       skew of that deck read 63 ps. The old deck's two-inverter clock
+       buffer on ``vdd`` was not rerun to show whether it shared the
+       cause.
+     - The fit deck now runs the chain's own receiver, tree and delay line
+       with one retime flop and driver for each tap: -0.57 ps at ss_cold
+       against the chain's 2.02 ps, and the switch times come from the
+       blocks.
+   * - The model's crossings differed from the transistors' by 1.38 ps rms
+       at ss_cold, and the residue followed ``vdd_drv`` (correlation
+       -0.85).
+     - The model's ``vdd_drv`` rippled by 22 mV rms at the crossings
+       against 15 mV on the chain, because each final device's drive was
+       taken as fixed while the rail under it moved.
+     - Each final device's drive follows its own rail by a slope fitted
+       from a second fit run with both board supplies 30 mV lower:
+       0.78 ps at ss_cold.
+   * - The model stopped at tt with its supply window closing after the
+       switch ramp had begun.
+     - The fit closed the pre-driver window exactly one step before the
+       ramp, and rounding moved it past.
+     - The window closes a step and a half before the earliest ramp.
+   * - Two forms of Verilator code misbehaved in the model: an initialised
+       variable inside an ``always`` block kept its first value, and a
+       struct field written inside an array of queues landed in another
+       queue.
+     - Verilator evaluates such an initialiser once, and the
+       array-of-queues write is mistranslated.
+     - The model assigns those variables in the block's body and writes
+       whole queue entries.
+   * - The first ``.noise`` runs of the receiver and tree gave no output.
+     - ngspice's noise analysis needs ``ac 1`` on its input source, writes
+       nothing under a save list that lacks its own vectors, and control
+       vectors made after the transient were not visible to the DC sweeps.
+     - The jitter deck gives its source ``ac 1``, adds ``save all`` ahead
+       of ``.noise`` and runs the sweeps under ``setplot const``.
+   * - ``dsm`` at ff_cold from uncharged DC blocks
+       (``--at block_start=0``) ran for 50 CPU-minutes on one copy and
+       42 on another, against about 10 from the usual start, and was
+       stopped both times with no figures.
+     - Not found. The uncharged start leaves the coil pins and summing
+       nodes to take up the blocks' offset through the bleeds, which may
+       hold the time step short for the whole record; this was not
+       checked.
+     - Not mended; the uncharged runs stay on the pending list.

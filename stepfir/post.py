@@ -100,10 +100,21 @@ def node_extremes(record, inside):
     emit("drv_forward_v", forward)
 
 
+# The solver's first points after the initial conditions throw the coil
+# pins to -7 V at ff_cold for a few picoseconds, which no start-up of the
+# chip does, so the record's extremes are taken from the first nanosecond on.
+SETTLE_START = 1e-9
+
+
 def block_stress(record):
-    """Extremes of the coil pins and summing nodes over the whole record,
-    start included, and the largest voltage across each DC-block MIM
-    (driver node less coil pin) and each snubber MIM."""
+    """Extremes of the coil pins and summing nodes over the record after
+    its first nanosecond, start-up included, and the largest voltage
+    across each DC-block MIM (driver node less coil pin) and each snubber
+    MIM."""
+    after = record["time"] >= SETTLE_START
+    if not after.any():
+        raise MeasureError("the record ends within its first nanosecond")
+    record = {name: values[after] for name, values in record.items()}
     for group in ("coil", "rf"):
         members = GROUPS[group]
         emit(f"{group}_record_min_v", min(float(record[m].min()) for m in members))

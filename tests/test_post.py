@@ -193,6 +193,27 @@ def test_block_stress(capsys, block_p1, snubber_n2):
     assert found["rf_record_min_v"] == pytest.approx(-0.7, abs=1e-3)
 
 
+def test_block_stress_skips_the_first_nanosecond(capsys):
+    time = np.arange(0, 10e-9, STEP)
+    record = block_record(time, 0.9, 0.9)
+    start = time < 0.02e-9
+    record["v(l_p0)"] = np.where(start, -7.0, record["v(l_p0)"])
+    record["v(xdut.d_p0)"] = np.where(start, -7.0 + 0.9, record["v(xdut.d_p0)"])
+    late = (time > 5e-9) & (time < 5.02e-9)
+    record["v(l_n2)"] = np.where(late, -4.0, record["v(l_n2)"])
+    record["v(xdut.d_n2)"] = np.where(late, -4.0 + 0.9, record["v(xdut.d_n2)"])
+    post.block_stress(record)
+    found = figures(capsys.readouterr().out)
+    assert found["coil_record_min_v"] == pytest.approx(-4.0, abs=1e-6)
+    assert found["block_max_v"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_block_stress_of_a_short_record_fails():
+    time = np.arange(0, 0.9e-9, STEP)
+    with pytest.raises(post.MeasureError):
+        post.block_stress(block_record(time, 1.0, 1.0))
+
+
 def test_block_stress_without_a_snubber_node_fails():
     time = np.arange(0, 10e-9, STEP)
     record = block_record(time, 1.0, 1.0)

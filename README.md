@@ -301,33 +301,55 @@ simulates the flat netlist.
 
 `model/stepfir_model.sv` is a real-number SystemVerilog model of the
 chain. On every clock edge it takes one bit into the line, forms the three
-path bits with their signs, schedules each side's switch edge at its own
-fitted time, and solves the combiner over the sample period in 32
-trapezoidal steps. The combiner is written as its state equations, with
-the driver nodes (C1 and the driver's drain), the DC blocks and coil pads,
-the snubbers, the coil currents, the summing nodes, the bleeds and the load. A switch is
-a pull-up and a pull-down, each `i_sat tanh(g v / i_sat)`, blended along a
-linear ramp, and its mean over a step is integrated exactly, so an edge
-keeps its real time. Steps in which a switch moves are taken in four parts,
-because the driver node's time constant (5 to 10 ps) is shorter than the
-step. It runs in Verilator; `model/stepfir_model_tb.sv` feeds it a stream
-from a file.
+path bits with their signs, schedules each side's switch edge, and solves
+the combiner and the supplies over the sample period in 32 trapezoidal
+steps. Its 34 states are the combiner's (driver nodes with C1 and the
+driver's drain, DC blocks and coil pads, snubbers, coil currents, summing
+nodes, bleeds and load) and the die's `vdd`, `vdd_drv` and `vss` with their
+bond-wire currents and damped banks. Every combiner capacitor returns to
+the die's `vss`. A switch is a pull-up and a pull-down, each
+`i_sat tanh(g v / i_sat)`, blended along a linear ramp whose mean over a
+step is integrated exactly, so an edge keeps its real time. The pull-up's
+drive follows `vdd_drv` and the pull-down's follows `vdd`, each by its
+fitted slope. An edge waits until its pre-driver window has passed, then
+moves by the fitted delay per volt of the die's mean `vdd` over that
+window, and draws the pre-drivers' edge charge from `vdd`. Steps in which a
+switch moves are taken in parts, because the driver node's time constant
+(5 to 10 ps) is shorter than the step. It runs in Verilator, and
+`model/stepfir_model_tb.sv` feeds it a stream from a file.
 
-The `model` bench fits the model at each corner from three simulations
-through signoff's configured netlists: the drawn retime flop and driver
-into resistors (on-resistance, ramps, the final stage's delay from gate to
-switch), a second such path loaded with C1 (the saturation currents, scaled
-so that the model's edge into C1 crosses mid-rail when the transistors'
-does), and the whole chain on the fs/4 pattern (the final-stage gate times
-of the chain itself, and the transistors' fs/4 output). It then runs the
-model on the fs/4 pattern (`agreement_db`, against that chain run), on
-PRBS7 (`skew_rf_ps`) and on 65536 samples of the fourth-order bandpass
-modulator's -6 dBFS tone (`sndr_db`, within 2.5 MHz of the carrier). Every
-figure is simulated in the run that prints it. Its figures are in the
-table of section 2, and the fitted parameters of each corner are printed
-by the bench (`fit_*`). `tests/cases/model_fit_*.txt`, which the model's
-tests read, are the fits of the working tree of 052d4d6, before the
-snubbers, with the snubber given in them as open (1e12 ohm, 1e-18 F).
+The `model` bench fits the model at each corner through signoff's
+configured netlists, from the blocks alone:
+
+- `benches/model_caps.sp`: the driver's output capacitance and saturation
+  currents, and the combiner's capacitors.
+- `benches/model_supply.sp`: a small-signal sweep of the package and
+  decoupling, read from `benches/package.spice` and
+  `cells/decoupling.spice`, to which the bond wires, the direct bank and
+  the damped bank of each rail are fitted.
+- `benches/model_fit.sp`: the chain's own receiver, tree and delay line
+  ahead of one retime flop and driver per tap, one path into resistors
+  (on-resistance, ramps, switch times, the pre-drivers' window and edge
+  charge) and two into C1 with +20 and -20 mA at the output. The
+  saturation currents are set so that the crossing moves between the two
+  load currents as the transistors' does (review C3). The deck runs again
+  with both board supplies 30 mV lower for the supply slopes.
+
+It then runs the whole chain (`benches/model_chain.sp`) on 72 samples of
+the fs/4 pattern and 200 samples of the delta-sigma stream, and the model on
+the same bits. The fs/4 power gives `agreement_db`. Each differential
+driver-output crossing of the last 192 samples is matched with the
+model's, and `edge_rms_ps` is the rms difference once the mean of each
+path and edge kind is removed, because the model's time origin is its own
+clock edge rather than the chain's receiver and tree; the removed offsets
+are printed (`edge_offset_*`). The model also runs on PRBS7
+(`skew_rf_ps`), on 65536 samples of the fourth-order bandpass modulator's
+-6 dBFS tone (`sndr_db`, within 2.5 MHz of the carrier), and on 16384
+samples of the same stream in each of the eight sign sets
+(`sndr_set_*_db`, worst `sndr_sets_worst_db`). The fitted parameters are
+printed (`fit_*`). `tests/cases/model_fit_*.txt`, which the model's tests
+and the logic bench read, are the fits of the model bench at each corner on
+the driver before the final-stage change; each file names its run.
 
 `tests/test_model.py` holds the model's known answers: a clean stream reads
 at least 75 dB, rising edges 15 ps late and 15 ps early read the numpy SNDR
