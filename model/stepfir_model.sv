@@ -30,6 +30,7 @@ module stepfir_model #(
     localparam int RF    = 6;               // summing node
     localparam int I     = 7;               // coil currents
     localparam int SN    = 10;              // snubber nodes, across each DC block
+    localparam real C_DIE = 10e-12;         // die to board, estimated
     localparam int DRV   = 26;              // die's vdd_drv, vss and vdd
     localparam int VSS   = 27;
     localparam int VDD   = 28;
@@ -224,6 +225,14 @@ module stepfir_model #(
         bond(DRV, IDRV, l_drv, r_drv, v_board);
         bond(VDD, IVDD, l_vdd, r_vdd, v_board);
         bond(VSS, IVSS, l_vss, r_vss, 0.0);
+
+        // The die reaches board ground only through its bond wires, so
+        // without a capacitance of its own its potential is an algebraic
+        // state, which the trapezoidal rule leaves ringing from step to
+        // step; at ss_hot that ringing grew until the die sat at 5e10 V.
+        // The die's capacitance to the board, estimated at 10 pF, makes it
+        // a state; it moves no differential figure.
+        e[VSS][VSS] += C_DIE;
         capacitor(DRV, VSS, c_drv);
         conductor(DRV, BDRV, 1.0 / rb_drv);
         capacitor(BDRV, VSS, cb_drv);

@@ -16,9 +16,10 @@ from test_sndr import BINS, COUNT, HALF_BAND
 CASES = model_run.ROOT / "tests/cases"
 LEAD = 2048
 
-# rise-to-fall skew of the prbs bench, extracted, make check on 052d4d6,
-# the run that wrote the fit files in tests/cases
-TRANSISTOR_SKEW_PS = {"tt": 3.00, "ss_hot": 4.55, "ss_cold": 4.15, "ff_cold": 1.56}
+# rise-to-fall skew of the prbs bench, extracted, signoff sim at each
+# corner on the working trees of 046c4dd and d219696, the design whose
+# model bench wrote the fit files in tests/cases
+TRANSISTOR_SKEW_PS = {"tt": 0.92, "ss_hot": 1.45, "ss_cold": 2.40, "ff_cold": 0.75}
 
 pytestmark = pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
 
