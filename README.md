@@ -262,9 +262,9 @@ The blocks are listed below with the choices that set their figures.
 | `tspc_ff` | nine-transistor rising-edge TSPC flop with a static output inverter |
 | `delay_line` | D0 to D16 and a dummy D17, every output carrying a 10 fF tap wire and either a retime flop input or its replica with the drawn flop's input wiring, clock spine of 17 RC segments fed at the D17 end |
 | `retime_ff` | sign and data inverters, four transmission gates, two mirrored TSPC halves on one clock, so `qp` = `d` XOR `sign` and `qn` is its complement. Drawn, 32.0 x 14.0 um. |
-| `driver` | two four-stage tapered chains (3/6, 27/54, 156/390, 450/1620 um N/P), cross-coupled at stages 2 and 3 by a quarter of each stage, final stage on `vdd_drv`, interdigitated final stages in guard rings. The final stage is wide enough that the current charging C1 at an edge stays well above the coil current of the moment, which sets the in-band SNDR. Drawn, 330 x 61 um. |
-| `combiner` | per side three sections of C1 (3.07 pF of MIM with the driver's 2.24 pF), a 25.9 pF DC block with a snubber of 55 ohm (poly) and 120 pF (MIM) across it and an off-core coil, the three C2 (5.3 pF each) at the summing node, a 10 kohm `res_high_po` bleed to `vss`; 0.4 ohm of drawn output metal between each driver and its section. The snubber damps the series resonance of block and coil (116 MHz without it), where a path moving alone drove 6.5 times the carrier's coil current round the other sections, to 2.05 to 2.20 times; its capacitor keeps DC out of it, and block and snubber are the plain 30 pF block's 17.6 ohm at 300 MHz. |
-| `decoupling` | 20 pF of MIM on each of `vdd` and `vdd_clk`, 100 pF on `vdd_drv`, damped banks of gate-oxide capacitance, 400 pF behind 1 ohm on `vdd`, 1 nF behind 0.5 ohm on `vdd_drv` and 100 pF behind 4 ohm on `vdd_clk`, and on `vdd` 4 nF of gate oxide with no resistor and 1 nF of MIM over it (0.48 mm2 of gate), which hold the pre-drivers' per-edge delay spread to 1.85 ps rms or less (5.3 to 10.6 ps without) |
+| `driver` | two four-stage tapered chains (6/12, 45/90, 240/600, 900/3240 um N/P), cross-coupled at stages 2 and 3 by a quarter of each stage, final stage on `vdd_drv`, interdigitated final stages in guard rings. The final stage is wide enough that the current charging C1 at an edge stays well above the coil current of the moment, which sets the in-band SNDR; it has twice the width of the first drawing, about 1 ohm at tt, and the pre-drivers were rescaled so that the retimed output reaches the final-stage gate in 460 ps at ss_cold. Drawn, 330 x 69 um. |
+| `combiner` | per side three sections of C1 (1.26 pF of MIM with the driver's 4.04 pF), a 25.9 pF DC block with a snubber of 55 ohm (poly) and 120 pF (MIM) across it and an off-core coil, the three C2 (5.3 pF each) at the summing node, a 10 kohm `res_high_po` bleed to `vss`; 0.4 ohm of drawn output metal between each driver and its section. The snubber damps the series resonance of block and coil (116 MHz without it), where a path moving alone drove 6.5 times the carrier's coil current round the other sections, to about 2.1 times; its capacitor keeps DC out of it, and block and snubber are the plain 30 pF block's 17.6 ohm at 300 MHz. |
+| `decoupling` | 20 pF of MIM on each of `vdd` and `vdd_clk`, 100 pF on `vdd_drv`, damped banks of gate-oxide capacitance, 400 pF behind 1 ohm on `vdd`, 1 nF behind 0.5 ohm on `vdd_drv` and 100 pF behind 4 ohm on `vdd_clk`; undamped, 8 nF of gate oxide and 2 nF of MIM over it on `vdd` (0.96 mm2 of gate), which hold the pre-drivers' per-edge delay spread within 2 ps rms, and 2 nF of gate oxide and 0.5 nF of MIM on `vdd_drv` (0.24 mm2), which hold its ripple near 40 mV peak to peak |
 | `stepfir` | the chain above with its decoupling |
 
 The damping resistors are close to sqrt(L/C) of their bank and bond
@@ -272,9 +272,12 @@ wires, so the package resonance has a Q near 1. Without them the drivers'
 edges (up to three C1 charged at once) rang the supplies by 0.5 to 0.66 V
 and the data history moved the edges.
 The undamped `vdd` bank
-takes the pre-drivers' edge charge, about 5.4 pC an edge, which a damping
+takes the pre-drivers' edge charge, about 11 pC an edge (the model's fit
+reads 13.3 pC from the driver's `vdd` pin at ss_cold), which a damping
 resistor would stand in the way of (failure log); with the `vdd` bond
-wires it resonates near 100 MHz with a Q of about 3.
+wires it resonates near 70 MHz. The undamped `vdd_drv` bank holds the
+final stages' edge charge, so that the output level, which follows
+`vdd_drv`, does not follow the data.
 
 The drawn driver's output path has about 0.36 ohm of metal to the pull-up
 and 0.45 ohm to the pull-down (squares and vias, in a comment at the end of
@@ -286,13 +289,14 @@ every corner, as does the model's fit.
 
 The driver's output capacitance is absorbed into the first shunt capacitor
 of its section. The `combine` bench on the drawn driver at typical
-(`signoff sim` on the working tree of commit 2becfee) reads 2.49 pF with
-the output high and 1.99 pF low, 2.24 pF on average. The driver therefore
-supplies 42 % of the 5.305 pF of C1, and the MIM capacitor the other
-3.07 pF.
+(`signoff sim` on the working tree of commit 046c4dd) reads 4.56 pF with
+the output high and 3.52 pF low, 4.04 pF on average. The driver therefore
+supplies 76 % of the 5.305 pF of C1, and the MIM capacitor the other
+1.26 pF. The first drawing, at half the final-stage width, supplied 2.24 pF
+(42 %).
 
 The chain simulates the drawn driver with its parallel fingers merged
-(`scripts/merge_fingers.py` on `signoff extract`, 1188 fingers into 26
+(`scripts/merge_fingers.py` on `signoff extract`, 1372 fingers into 26
 devices, all of Magic's capacitance kept), because the flat netlist ran
 40 to 50 times slower than the schematic. The driver's own configuration
 simulates the flat netlist.
@@ -428,16 +432,32 @@ the run that made them. The recorded runs of the design review are
 `make idle`, `make skew200`, `make line` and `make crossed`. Their last
 outputs are kept in `doc/records/`.
 
-`make sndr_long` runs the whole chain on transistors, with the drawn
-blocks extracted, on one circular 2048-sample period of the delta-sigma
-stream (its last 256 samples ahead of it) at ss_hot and tt, one core each,
-and prints the in-band SNDR within 2.5 MHz of the carrier, the same with
-the window 8 samples earlier, the ideal three-tap FIR's figure on the same
-stream, the per-edge spread and the peak coil current. Its first run
-took 68 minutes and 101 CPU-minutes for both corners, with other runs
-sharing the machine. It stays outside `make check`, and adds each run to
+`make sndr_long` is the judge of the in-band SNDR on transistors. It runs
+the whole chain, with the drawn blocks extracted, on one circular
+2048-sample period of the delta-sigma stream (its last 256 samples ahead of
+it) for each corner of `CORNERS` and each sign set of `SIGNS`, each pair on
+one core of its own, for example
+`make sndr_long CORNERS=ss_cold SIGNS="000 011"` (defaults: the four
+corners, all taps positive). A sign set is three digits, tap 0 first, and a
+digit of 1 makes its tap negative (pin `sign<k>` high). Each run prints the
+transistors' in-band SNDR within 2.5 MHz of the carrier (and the same with
+the window 8 samples earlier), the SNDR of the edge-timed square wave
+rebuilt from each path's measured driver-output crossings (the timing error
+alone, `edge_sndr_db`), the in-band error density and the density within
+5 MHz at fs/4 - 50 MHz and fs/4 + 50 MHz (dBc/Hz), the rms spread of each
+driver output's crossings about the clock grid, the supply ripple, the
+ideal three-tap FIR's figure on the same stream, and the model on the same
+stream with fits made at that corner in the same run, with the difference.
+It stays outside `make check`, and adds each run to
 `doc/records/sndr_long.txt` under `SNDR_LABEL`, with its CPU time and any
-failure.
+failure. One run takes about 50 CPU-minutes.
+
+`make jitter` estimates the retime clock's jitter at tt and ss_hot from a
+`.noise` run of the receiver and tree held at their trip point, and its
+cost in in-band SNDR on the delta-sigma stream (`doc/records/jitter.txt`).
+`make uncharged` runs `dsm` and `prbs` at ff_cold with the DC blocks
+starting uncharged (`doc/records/uncharged.txt`); it has not finished yet
+(section 10).
 
 ## 9. Run time
 
@@ -644,7 +664,7 @@ figure was checked against.
 | `skew` | path_skew, worst of 20 samples (ps) | 5.62 | 5.59 | 0.4 ps a sample (largest change 0.36 ps) |
 | `notch` | rejection (dB), fs/4 output (dBm) | 83.2, 16.3465 | 80.6, 16.3464 | 6 dB, 0.01 dB |
 | `model` | sndr (dB), model_agreement (dB) | 61.61, 0.0885 | 61.66, 0.0884 | 0.1 dB, 0.01 dB |
-| `driver` | skew_rise_fall, driver alone (ps) | 6.858 | 6.816 | 0.4 ps |
+| `driver` | two four-stage tapered chains (6/12, 45/90, 240/600, 900/3240 um N/P), cross-coupled at stages 2 and 3 by a quarter of each stage, final stage on `vdd_drv`, interdigitated final stages in guard rings. The final stage is wide enough that the current charging C1 at an edge stays well above the coil current of the moment, which sets the in-band SNDR; it has twice the width of the first drawing, about 1 ohm at tt, and the pre-drivers were rescaled so that the retimed output reaches the final-stage gate in 460 ps at ss_cold. Drawn, 330 x 69 um. |
 | `clock` | clock_idle (mV), D0 delay (ps) | 6.5, 253.1 | 5.6, 253.0 | 2 mV, 1 ps |
 | `rx_loop` | rx_stability (deg) | 94.35 | 94.35 | 0.1 degree |
 | `rx_start` | rx_startup (ns) | 0.03 | 0.04 | 1 ns |
