@@ -52,9 +52,10 @@ a pin, and its coil runs from there to ``rf_p`` or ``rf_n``.
 - Rise-to-fall skew of 3.27 ps or less per path, extracted (section 4).
 - 116.4 mW from all supplies at typical with the fs/4 pattern, and a drain
   efficiency of 45.9 %, extracted (section 4).
-- In-band SNDR within 2.5 MHz of the carrier of 64.2 dB or more from the
-  real-number model fitted to the extracted blocks, and 56.2 dB at ss_hot
-  and 59.3 dB at tt on transistors over a 2048-sample record (section 11).
+- In-band SNDR within 2.5 MHz of the carrier on transistors, over a
+  2048-sample record, of 60.50 dB or more over the four corners with all
+  taps positive and 55.70 dB or more in every sign set at ss_cold, with
+  the real-number model beside it within 2.5 dB (section 11).
 - Combiner sections damped out of band by a snubber across each DC block,
   with no DC path (section 6).
 - Self-biased clock receiver for a 0 dBm sine from 50 ohm, with its own
@@ -297,7 +298,7 @@ keepers (section 10).
 4.1 Characteristics
 -------------------
 
-The figures in this section come from the runs below. A view of
+The table of this section is of run A, before the final stage was widened to twice its width (commit 046c4dd), and has not been remade; the in-band SNDR after the change is in section 11 and README section 2. The figures in this section come from the runs below. A view of
 *extracted* means that the retime flops and drivers are their extracted
 layouts (the driver with its parallel fingers merged and all of Magic's
 capacitance kept), the other blocks are schematics with estimated wire
@@ -686,6 +687,15 @@ PRBS7 or the delta-sigma stream. With the first drawn driver and no
 snubbers, the crossed-supply runs (run E) reached -3.98 and +3.83 V at the
 coil pins on PRBS7 at 1.6 GHz, and they were not rerun since.
 
+With the final stage at twice the width, the delta-sigma stream at ff_cold
+moved the coil pins between -2.32 and 2.34 V and put at most 2.34 V across a
+DC-block MIM once the start from the initial conditions had passed
+(``signoff sim`` of ``dsm`` at ff_cold on the working tree of 046c4dd), and
+the rows ``dc_block_dsm`` and ``dc_block_prbs`` hold that voltage to 5.0 V.
+The runs from uncharged DC blocks have not finished (section 10), so the
+rule above still rests on the estimate of about 1 V of block offset after
+power-up and is not yet backed by a run.
+
 7. Tap signs
 ============
 
@@ -982,27 +992,38 @@ snubber resistor (ohm)             55.1   69.6    60.0     45.4
 snubber capacitor (pF)             120    135     135      106
 =================================  =====  ======  =======  =======
 
-The transistors themselves were run on one circular 2048-sample period
-of the same modulator's tone by ``make sndr_long`` (run S, the whole chain
-with the drawn blocks extracted). Their in-band SNDR is below, with the
-ideal three-tap FIR on the same stream.
+The transistors themselves are run on one circular 2048-sample period of
+the same modulator's tone by ``make sndr_long``, the whole chain with the
+drawn blocks extracted, with the model fitted at the same corner in the
+same run on the same stream. The records on commit d219696, with the final
+stage at twice the width (``doc/records/sndr_long.txt``), are below.
 
-==================================================  ======  =====
-In-band SNDR within 2.5 MHz (dB), run S             ss_hot  tt
-==================================================  ======  =====
-transistors, 3020b5f, before the snubbers and bank  46.96   49.53
-transistors, the snubbers alone                     47.56   49.15
-transistors, the snubbers and the ``vdd`` bank      56.23   59.33
-ideal three-tap FIR, the same 2048 samples          80.20   80.20
-==================================================  ======  =====
+======================================  =====  ======  =======  =======
+In-band SNDR within 2.5 MHz (dB)        tt     ss_hot  ss_cold  ff_cold
+======================================  =====  ======  =======  =======
+transistors, all taps positive          63.49  62.29   60.50    61.75
+edge-timed square wave from crossings   66.09  63.09   60.04    64.49
+model on the same stream                61.23  59.88   60.80    60.85
+transistors before, 0a11231             58.91  56.45   53.53    62.15
+======================================  =====  ======  =======  =======
 
-The last row of transistors is the present circuit, 1.23 dB above 55 dB at
-ss_hot on this record, whose nine in-band bins resolve about 80 dB. The
-model reads 11.8 dB more than the transistors at ss_hot and 12.3 dB more
-at tt, on 65536 samples: it gives each side one switch time and an ideal
-supply, and the per-edge spread of the transistors' pre-drivers (0.9 to
-1.3 ps rms on this record at tt and ss_hot) is not in it. The model has
-not been run on the same 2048-sample stream.
+At ss_cold the eight sign sets read 55.70 (tap 0 negative), 57.48 (tap 1),
+56.17 (taps 1 and 2), 59.06 (tap 2), 56.67 (taps 0 and 2), 57.38 (taps 0
+and 1), 60.50 (none) and 60.64 dB (all) on transistors, and 55.99 to
+61.46 dB on the model. The model's section above describes a model before
+the supply network and per-edge timing were added; the present model and
+its bench are described in section 5 of the README, and its per-edge
+agreement (``model_edges``) reads 0.45 to 0.60 ps rms at tt, ss_cold and
+ff_cold on the working tree of d219696.
+
+The retime clock's jitter, estimated from ``.noise`` at the trip point
+over the edge slope (``make jitter``, ``doc/records/jitter.txt``), is
+29.4 fs rms at tt and 57.4 fs at ss_hot, and costs no measurable in-band
+SNDR on the delta-sigma stream (within 0.02 dB). On the delta-sigma
+stream at ff_cold the chain draws 74.8 mW from ``vdd`` and 88.3 mW from
+``vdd_drv`` for 7.15 dBm of tone, a drain efficiency of 5.9 % against
+the fs/4 pattern's (``signoff sim`` of ``dsm`` at ff_cold on the working
+tree of 046c4dd).
 
 ``make spectrum`` on the working tree of 052d4d6 (2026-12-21), before the
 snubbers and not rerun since, repeats the

@@ -257,25 +257,27 @@ below; B2 and B4 to B7 have no covering test or run yet, and say so.
      - The SNDR row is judged on all taps positive only; on the model at
        ss_hot four of the eight sign sets read below 55 dB.
      - serious
-     - Not yet mended.
-     - Not yet run: the ``model`` bench prints no sign set but +++.
+     - The ``model`` bench runs every sign set at every corner.
+     - The project row ``sndr_sets`` (worst of the eight sets, 16384 samples,
+       at least 55 dB, every corner); on the working tree of d219696 it read
+       57.04 dB at tt, 56.95 dB at ss_cold and 56.67 dB at ff_cold (``signoff
+       sim`` of ``model``). ``make sndr_long`` ran every set at ss_cold on
+       transistors: 55.70 dB (set 100) to 60.64 dB (set 111).
    * - B3
      - The pre-drivers' delay followed the die's ``vdd``, whose ripple
        followed the data: 5.3 to 8.4 ps rms of per-edge spread at ss_hot,
        and 46.96 dB of in-band SNDR on transistors at ss_hot against
        59.08 dB for the model on the same stream.
      - serious
-     - 4 nF of gate oxide on ``vdd`` with no series resistor, and 1 nF of
-       MIM over it (0.48 mm2). Replica paths for constant switching
-       activity, more ``vdd`` pads and a damped bank were tried and not
-       kept (failure log).
-     - ``prbs`` and ``dsm`` print the per-edge spread of the delay from
-       each retimed output to its final-stage gate, held by the project
-       rows ``edge_spread_prbs`` and ``edge_spread_dsm`` (at most 2 ps
-       rms, every corner); ``make sndr_long`` records the transistors'
-       in-band SNDR at ss_hot and tt before and after each change
-       (``doc/records/sndr_long.txt``). The model's per-edge times against
-       the transistors' are not yet run.
+     - 4 nF, then 8 nF, of gate oxide on ``vdd`` with no series resistor and
+       MIM over it; the model's switch times follow the die's ``vdd`` over
+       the pre-drivers' window with slopes fitted from the blocks.
+     - ``edge_spread_prbs`` and ``edge_spread_dsm`` (at most 2 ps rms, every
+       corner); the project row ``model_edges`` holds the model's
+       driver-output crossings within 1 ps rms of the transistors' on 192
+       samples of the delta-sigma stream (0.45 ps at tt, 0.60 ps at
+       ss_cold, 0.53 ps at ff_cold, ``signoff sim`` of ``model`` on the
+       working tree of d219696).
    * - B4
      - The notch figures come from three identical paths; over 8
        mismatch samples at tt ``notch`` read 57.4 to 72.3 dB.
@@ -289,8 +291,12 @@ below; B2 and B4 to B7 have no covering test or run yet, and say so.
        (10 kohm times 438 pF a side, estimated) instead of about 1 us to
        remove an offset after power-up or a change of mean level.
      - moderate
-     - Not yet mended.
-     - Not yet run from uncharged DC blocks.
+     - The DC-block MIM's voltage is held by rows; the runs from uncharged
+       DC blocks have not finished (pending, failure log).
+     - The project rows ``dc_block_dsm`` and ``dc_block_prbs`` hold the
+       largest voltage across a DC-block MIM to 5.0 V (2.34 V on the
+       delta-sigma stream and 2.35 V on PRBS7 at ff_cold); ``make
+       uncharged`` is pending.
    * - B6
      - ``vss`` and ``vss_clk`` share one p-substrate, which the benches do
        not model.
@@ -325,3 +331,40 @@ below; B2 and B4 to B7 have no covering test or run yet, and say so.
        speed moved by a factor of 1.6. 2254 s of ``.ci/run`` on four cores
        for 3e5d97f; on eight cores alone 1270 s for 2135576 and 2078 s for
        9e78774, and 1838 s on the CI service for 9e78774.
+   * - C1
+     - The transistors' in-band SNDR held only at ss_hot and tt with all
+       taps positive: 53.53 dB at ss_cold and 49.51 dB there with the
+       signs (+,-,-).
+     - serious
+     - The final stage at twice the width, the pre-drivers rescaled, an
+       8 nF ``vdd`` bank and a 2 nF undamped ``vdd_drv`` bank.
+     - ``make sndr_long`` on d219696 (``doc/records/sndr_long.txt``):
+       63.49, 62.29, 60.50 and 61.75 dB at tt, ss_hot, ss_cold and
+       ff_cold with all taps positive, 55.70 to 60.64 dB over the eight
+       sign sets at ss_cold; before, on 0a11231, 58.91, 56.45, 53.53 and
+       62.15 dB.
+   * - C2
+     - Edge timing and the ``vdd_drv`` ripple limited the transistors
+       together.
+     - serious
+     - As C1. The ``vdd_drv`` ripple on the long record fell to 36 to
+       45 mV peak to peak.
+     - ``make sndr_long`` prints the edge-timed SNDR beside the output's:
+       60.04 against 60.50 dB at ss_cold with all taps positive after the
+       change.
+   * - C3
+     - The model's final stage was twice as strong as the transistors'
+       and its supply ideal.
+     - serious
+     - The model's saturation currents are fitted from two load currents
+       at the output, its edges follow ``vdd`` and its drive follows its
+       rail, with the package and decoupling fitted from the blocks.
+     - ``model_edges`` (above); the long record runs the model beside the
+       transistors at each corner and sign set: within 2.5 dB everywhere
+       (61.23 against 63.49 dB at tt, 60.80 against 60.50 dB at ss_cold).
+   * - C4
+     - The planted model fault was not caught.
+     - moderate
+     - A new fault: the ``vdd_drv`` bank's multiplier loses a digit
+       (``tests/faults/drv_bank_digit.patch``), aimed at ``sndr_sets``.
+     - The ``[[fault]]`` of ``signoff/stepfir.toml`` in ``make check``.

@@ -179,12 +179,33 @@ The snubbers cost 0.44 to 1.04 dB of `pout_fs4` over the corners (16.35,
 and 7.6 points of drain efficiency at tt (53.5 to 45.9 %), and leave 4.59
 dB of margin on `pout_fs4` at its lowest.
 
-On the final design the transistors read 56.23 dB at ss_hot, 1.23 dB
-above the 55 dB that the specification asks of the model, and the model
-reads 11.75 dB more than the transistors there. The model has one switch
-time per side and an ideal supply; it has not been run on the same
-2048-sample stream, and its per-edge times have not been compared with the
-transistors'.
+With the final stage at twice the width, the pre-drivers rescaled and the
+larger `vdd` and `vdd_drv` banks (commit d219696), `make sndr_long` reads
+the figures below (`doc/records/sndr_long.txt`, transistors extracted,
+one circular 2048-sample period; the model beside each run is fitted at
+that corner in the same run and runs the same stream). The figures before
+the change are the same bench on 0a11231 (the tt row is the first run of
+the bench, on 6f92606).
+
+| In-band SNDR within 2.5 MHz (dB), all taps positive | tt | ss_hot | ss_cold | ff_cold |
+|------------------------------------------------------|----|--------|---------|---------|
+| transistors, before (0a11231) | 58.91 | 56.45 | 53.53 | 62.15 |
+| edge-timed square wave, before | 60.23 | 57.35 | 54.81 | 64.22 |
+| model beside, before | 71.89 | 68.64 | 64.05 | 74.99 |
+| transistors, d219696 | 63.49 | 62.29 | 60.50 | 61.75 |
+| edge-timed square wave, d219696 | 66.09 | 63.09 | 60.04 | 64.49 |
+| model beside, d219696 | 61.23 | 59.88 | 60.80 | 60.85 |
+
+In every sign set at ss_cold (d219696) the transistors read 55.70 dB
+(set 100, tap 0 negative), 57.48 (010), 56.17 (011), 59.06 (001), 56.67
+(101), 57.38 (110), 60.50 (000) and 60.64 dB (111), against 55.99 to
+61.46 dB for the model beside them; the largest difference between the two
+is 2.5 dB (set 110). The `vdd_drv` ripple on these records is 36 to 45 mV
+peak to peak, against 156 mV before. The change costs 0.72 mm2 more gate
+oxide (8 nF on `vdd` and 2 nF on `vdd_drv` undamped, with 2.5 nF of MIM
+over them) and 24 mW more supply at typical with the fs/4 pattern
+(140.7 mW against 116.4 mW, `signoff sim` of `fs4` at tt on 046c4dd), for
+15.67 dBm and 45.7 % drain efficiency.
 
 The receiver starts while the supply ramps, so the start-up figure is the
 time from the supply reaching 90 % to the next valid clock edge.
