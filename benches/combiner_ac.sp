@@ -17,7 +17,9 @@ combiner_ac: coil current per volt of drive, the combiner on its drivers
 .param path   = 0
 .param ron_up = 2
 .param ron_dn = 2
-* the drawn driver's output capacitance, the share that C1 gives up
+* the first drawing's output capacitance, the share that C1 gave up then;
+* the present driver's is 4.04 pF beside 1.26 pF of MIM, so this section's
+* C1 is short (combiner_ac_cout in signoff/pending)
 .param c_out  = 2.24p
 
 * ----------------------------------------------------------------------

@@ -47,11 +47,11 @@ a pin, and its coil runs from there to ``rf_p`` or ``rf_n``.
 
 - One-bit input at 1.2 GS/s and a carrier at fs/4 = 300 MHz.
 - Three-tap FIR with taps 8 samples apart and one sign per tap.
-- 14.59 dBm or more at 300 MHz into 100 ohm differential over the four
+- 14.69 dBm or more at 300 MHz into 100 ohm differential over the four
   corners, extracted, against a limit of 10 dBm (section 4).
-- Rise-to-fall skew of 3.27 ps or less per path, extracted (section 4).
-- 116.4 mW from all supplies at typical with the fs/4 pattern, and a drain
-  efficiency of 45.9 %, extracted (section 4).
+- Rise-to-fall skew of 2.40 ps or less per path, extracted (section 4).
+- 140.7 mW from all supplies at typical with the fs/4 pattern, and a drain
+  efficiency of 45.7 %, extracted (section 4).
 - In-band SNDR within 2.5 MHz of the carrier on transistors, over a
   2048-sample record, of 60.50 dB or more over the four corners with all
   taps positive and 55.70 dB or more in every sign set at ss_cold, with
@@ -61,7 +61,7 @@ a pin, and its coil runs from there to ``rf_p`` or ``rf_n``.
 - Self-biased clock receiver for a 0 dBm sine from 50 ohm, with its own
   supply pads.
 - Drawn differential retime flop (32.0 x 14.0 um) and driver
-  (330 x 61 um), simulated from their extraction.
+  (330 x 69 um), simulated from their extraction.
 - SPI register for the tap signs in ``stepfir_ctrl``, placed and routed on
   the sky130hd standard cells for a 50 MHz ``sclk`` (section 8).
 
@@ -177,7 +177,7 @@ ranges are those of the stepfir specification.
 Parameter                        Min    Typ    Max   Unit
 ===============================  =====  =====  ====  ======
 vdd, vdd_drv, vdd_clk            1.62   1.80   1.98  V
-vdd_drv against vdd              -0.36  0      0.36  V
+vdd_drv against vdd              -0.36  0      0     V
 vdd_clk against vdd              0      0      0     V
 Temperature                      -40    27     125   C
 Clock frequency                         1.2          GHz
@@ -191,14 +191,23 @@ Stopped clock, 27 C and below                  5     us
 3.1 Supplies
 ------------
 
-``vdd`` and ``vdd_drv`` may each sit anywhere in 1.62 to 1.98 V, so they may
-differ by up to 0.36 V either way. This rests on ``make crossed`` (run E),
-which ran the ``fs4`` and ``prbs`` benches of the chain with one supply at
-1.62 V and the other at 1.98 V, both ways, at ff 125 C and at ss -40 C.
-It was run with the first drawn driver (final stage 225/810 um N/P) and
-has not been rerun on the doubled driver. Its results are below. Errors and
+``vdd`` and ``vdd_drv`` may each sit anywhere in 1.62 to 1.98 V, with
+``vdd_drv`` at or below ``vdd``: it may lie up to 0.36 V below ``vdd``, and
+not above it. The final-stage gates swing between ``vss`` and ``vdd``. With
+``vdd_drv`` above ``vdd``, an off final-stage pull-up keeps the difference
+as gate drive and conducts, and the ``vdd_drv`` current then rises steeply
+at fast, hot corners. The project has no run of that current on the present
+driver, so ``vdd_drv`` above ``vdd`` lies outside the operating conditions.
+
+The supplies apart rest on ``make crossed`` (run E), which ran the ``fs4``
+and ``prbs`` benches of the chain with one supply at 1.62 V and the other at
+1.98 V, both ways, at ff 125 C and at ss -40 C. It was run on the first
+drawn driver (final stage 225/810 um N/P, half the present width) and has
+not been rerun on the present driver. Its results are below. Errors and
 skew are on PRBS7 at 1.2 GHz, and the three stress columns are the
-final-stage terminal figures of section 4.
+final-stage terminal figures of section 4. The two rows with ``vdd`` at
+1.62 V and ``vdd_drv`` at 1.98 V are outside the operating conditions
+above; they are kept as the record of that run.
 
 =========  =======  ===========  ======  =========  ==========  ================  ===============  =================  ===============
 Corner     vdd (V)  vdd_drv (V)  Errors  Skew (ps)  Pout (dBm)  Stress PRBS7 (V)  Stress fs/4 (V)  Forward PRBS7 (V)  Errors, 1.6 GHz
@@ -209,31 +218,31 @@ ss, -40 C  1.62     1.98         0       8.3        16.67       2.270           
 ss, -40 C  1.98     1.62         0       9.1        14.92       1.983             1.648            0.332              0
 =========  =======  ===========  ======  =========  ==========  ================  ===============  =================  ===============
 
-With the first drawn driver every combination ran without bit errors at
-1.2 GHz and met the output power, skew, supply power, drain efficiency and
-pin swing rows. The misses were in the final-stage terminal rows, which
-also missed on equal supplies, and in the 1.6 GHz margin. With ``vdd`` at
-1.62 V and ``vdd_drv`` at 1.98 V the PRBS7 drain-source peak reached
-2.27 V. At 1.6 GHz, ss -40 C with ``vdd`` at 1.62 V gave 67 bit errors, and
-the run at ff 125 C with ``vdd`` at 1.62 V stopped at 98.7 ns with
-``Timestep too small`` and gave no figure. The ``notch``, ``dsm``, ``skew``
-and receiver benches were not run with the supplies apart, and no other
-process corner was. On the doubled driver the final-stage terminal rows
-miss on equal supplies too (section 4), and how far a supply difference
-moves them has not been simulated.
+With ``vdd_drv`` 0.36 V below ``vdd`` the first drawn driver ran without bit
+errors at 1.2 GHz and at 1.6 GHz, and its output power and skew met their
+rows. At ss -40 C its final stage read 1.983 V across drain and source and
+0.332 V of junction forward bias on PRBS7, against the 1.98 V and 0.3 V of
+the project's rows (section 4). The ``notch``, ``dsm``, ``skew`` and receiver benches
+were not run with the supplies apart, and no other process corner was.
+How far a supply difference moves the present driver's figures has not
+been simulated.
 
 ``vdd_clk`` was fed from the same board supply as ``vdd`` in every run, and
 a difference between the two is not covered.
 
 The die carries the decoupling below (``cells/decoupling.spice``). Each
-edge of a path takes about 5.4 pC from ``vdd`` into a final-stage gate, and
-the 256 to 478 ps from a retimed output to its final-stage gate moves by
-about 0.5 ps a millivolt of ``vdd``, so ``vdd`` carries a bank of gate oxide
-with no series resistor, which holds each edge's delay within the
-``edge_spread`` rows (section 4). With the snubbers and the 400 pF bank
-alone, the long delta-sigma record read 5.74 ps rms of spread and
-47.56 dB of in-band SNDR on transistors at ss_hot, and with the bank
-below 1.26 ps and 56.23 dB (``make sndr_long``, run S, section 11).
+edge of a path takes about 11 pC from ``vdd`` into a final-stage gate (the
+model's fit reads 13.3 to 19.1 pC over the corners of run A), and the delay
+from a retimed output to its final-stage gate, 243 ps at ff_cold to 460 ps
+at ss_cold (``make sndr_long``, run S), moves by 0.22 to 1.23 ps a millivolt of
+``vdd`` (the model's fit, run A). So ``vdd`` carries 8 nF of gate oxide
+with no series resistor, which takes that charge without moving the
+supply from edge to edge and holds each edge's delay within the
+``edge_spread`` rows (section 4). The undamped ``vdd_drv`` bank holds the
+final stages' edge charge, so that the output level, which follows
+``vdd_drv``, does not follow the data: on the long delta-sigma record
+(run S) ``vdd_drv`` rippled by 36 to 45 mV peak to peak over the corners
+and sign sets.
 
 .. list-table:: On-chip decoupling.
    :header-rows: 1
@@ -243,20 +252,22 @@ below 1.26 ps and 56.23 dB (``make sndr_long``, run S, section 11).
      - Decoupling
      - Area of gate oxide
    * - ``vdd``
-     - 20 pF MIM; 400 pF of gate oxide behind 1 ohm; 4 nF of gate oxide
-       with no resistor and 1 nF of MIM over it
-     - 0.53 mm2
+     - 20 pF MIM; 400 pF of gate oxide behind 1 ohm; 8 nF of gate oxide
+       with no resistor and 2 nF of MIM over it
+     - 1.01 mm2 (0.96 mm2 of it undamped)
    * - ``vdd_drv``
-     - 100 pF MIM; 1 nF of gate oxide behind 0.5 ohm
-     - 0.12 mm2
+     - 100 pF MIM; 1 nF of gate oxide behind 0.5 ohm; 2 nF of gate oxide
+       with no resistor and 0.5 nF of MIM over it
+     - 0.36 mm2 (0.24 mm2 of it undamped)
    * - ``vdd_clk``
      - 20 pF MIM; 100 pF of gate oxide behind 4 ohm
      - 0.012 mm2
 
-The undamped bank and the two ``vdd`` bond wires resonate near 100 MHz with
-a Q of about 3, which the ``prbs``, ``dsm`` and ``rx_start`` runs include.
-The gate areas are the devices' own (10 x 4 um each), without the spacing
-of a drawn bank, and none of the banks is drawn.
+The banks take 1.38 mm2 of gate oxide in all. The undamped ``vdd`` bank and
+the two ``vdd`` bond wires resonate near 70 MHz (from their values), which
+the ``prbs``, ``dsm`` and ``rx_start`` runs include. The gate areas are the
+devices' own (10 x 4 um each), without the spacing of a drawn bank, and
+none of the banks is drawn.
 
 3.2 Clock and data inputs
 -------------------------
@@ -282,9 +293,9 @@ showed the same collapse at every 125 C corner and at none of the -40 C
 corners. Once both outputs of a flop fall, the driver's cross-couplers
 fight. With the first drawn driver the stopped chain drew 37 to 88 mA from
 ``vdd`` (operating point at every corner, on a working copy of the
-``idle`` bench, stepfir design failure log, Failures). The doubled driver's
-cross-couplers are twice as wide, and this current has not been simulated
-on it.
+``idle`` bench, stepfir design failure log, Failures). The present
+driver's cross-couplers are 1.5 to 1.65 times as wide, and this current has
+not been simulated on it.
 
 The clock may therefore stop for up to 5 us at 27 C or below. No hold time
 is shown between 27 C and 125 C, and the hold bench samples only at 5 us,
@@ -298,11 +309,12 @@ keepers (section 10).
 4.1 Characteristics
 -------------------
 
-The table of this section is of run A, before the final stage was widened to twice its width (commit 046c4dd), and has not been remade; the in-band SNDR after the change is in section 11 and README section 2. The figures in this section come from the runs below. A view of
+The figures in this section come from the runs below. A view of
 *extracted* means that the retime flops and drivers are their extracted
 layouts (the driver with its parallel fingers merged and all of Magic's
 capacitance kept), the other blocks are schematics with estimated wire
-loads, and every supply and ground runs through the package.
+loads, and every supply and ground runs through the package. Every run
+below is of the present circuit unless its entry names another.
 
 .. list-table:: Runs behind the figures.
    :header-rows: 1
@@ -312,17 +324,11 @@ loads, and every supply and ground runs through the package.
      - Command
      - Netlists
    * - A
-     - ``make check`` on a clean clone of commit dc90006 (2026-12-21,
-       ``.ci/run``), ``signoff run`` of ``signoff/stepfir.toml``, verdict
-       SIGNOFF OPEN
-     - extracted
-   * - R
-     - ``.ci/run`` on a clean clone of commit 2135576 (2026-12-21),
-       ``signoff run`` of ``signoff/stepfir.toml`` with the chain's rows
-       at a relative tolerance of 2e-3 and the model's decks at the
-       default, verdict SIGNOFF OPEN; the model's rows are run A's to the
-       last digit, the others lie within the tolerances of README section
-       9 of run A's, and the figures of this datasheet are run A's
+     - ``make check`` of ``.ci/run`` on a clean clone of commit c0d954d
+       (2026-12-22, empty HOME, ``../shared`` beside it), ``signoff run``
+       of ``signoff/stepfir.toml``, verdict SIGNOFF OPEN, every failure on the pending list; the chain's
+       rows at a relative tolerance of 2e-3, the model bench's decks at
+       ngspice's default
      - extracted
    * - B
      - the same ``make check``, ``signoff run`` of ``signoff/driver.toml``,
@@ -334,18 +340,20 @@ loads, and every supply and ground runs through the package.
      - drawn retime flop alone, extracted
    * - D
      - ``signoff sim`` of ``combine`` on the working tree of commit
-       2becfee, tt
+       046c4dd, tt
      - drawn driver, extracted
    * - E
-     - ``make crossed``, 2026-12-20, recorded, first drawn driver
+     - ``make crossed``, 2026-12-20, recorded, on the first drawn driver
+       (final stage at half the present width)
      - extracted
    * - F
      - ``make idle`` on the working tree of dc90006, 2026-12-21, ff_cold,
-       recorded
+       recorded, on the first drawn driver
      - extracted
    * - S
-     - ``make sndr_long``, 2026-12-21, ss_hot and tt, recorded, on
-       3020b5f, on the snubbers alone, and on the circuit of dc90006
+     - ``make sndr_long``, recorded: on 3020b5f, on the snubbers alone and
+       on dc90006 (2026-12-21), and on 0a11231 (2026-12-22), all on the
+       first drawn driver; on d219696 (2026-12-22), the present circuit
      - extracted
    * - G
      - ``make line``, 2026-12-20, tt and ff_cold, recorded
@@ -374,95 +382,106 @@ Figure                                     Limit          Min    Typ         Max
 =========================================  =============  =====  ==========  =====  =======  ===  =========
 **Rows of the specification**
 prbs_errors, PRBS7 at 1.2 GHz (bits)       at most 0      0      0           0      met      A    extracted
-pout_fs4, 1100 pattern (dBm)               at least 10    14.59  15.59       16.22  met      A    extracted
-notch_7fs24 (dB)                           at least 25    57.5   59.4        63.3   met      A    extracted
-skew_rise_fall, chain (ps)                 at most 25     0.86   2.25        3.27   met      A    extracted
-skew_rise_fall, driver alone (ps)          at most 25     6.91   6.91        13.43  met      B    flat
-skew_paths, worst of 20 samples (ps)       at most 20            4.64               met      A    extracted
-supply_power, fs/4 (mW)                    at most 160           116.4              met      A    extracted
-main_tt, main_corners (dBm)                at least 0.9   5.41   6.44        7.09   met      A    extracted
-rx_stability, phase margin (deg)           at least 60    90.2   94.35       96.4   met      A    schematic
-rx_startup (ns)                            at most 100    0.02   0.40        0.40   met      A    schematic
+pout_fs4, 1100 pattern (dBm)               at least 10    14.69  15.67       16.27  met      A    extracted
+notch_7fs24 (dB)                           at least 25    57.4   58.5        63.3   met      A    extracted
+skew_rise_fall, chain (ps)                 at most 25     0.75   0.92        2.40   met      A    extracted
+skew_rise_fall, driver alone (ps)          at most 25     5.83   13.76       13.76  met      B    flat
+skew_paths, worst of 20 samples (ps)       at most 20            3.45               met      A    extracted
+supply_power, fs/4 (mW)                    at most 160           140.7              met      A    extracted
+main_tt, main_corners (dBm)                at least 0.9   5.54   6.54        7.15   met      A    extracted
+rx_stability, phase margin (deg)           at least 60    90.2   94.3        96.4   met      A    schematic
+rx_startup (ns)                            at most 100    0.02   0.04        0.36   met      A    schematic
 prbs_1g6, stretch (bits)                   at most 0             0                  met      A    extracted
-drain_efficiency, stretch (%)              at least 40           45.9               met      A    extracted
+drain_efficiency, stretch (%)              at least 40           45.7               met      A    extracted
 sndr and model_agreement                   section 11                               met      A    model
 logic and flow rows                        section 8                                met      A    RTL, flow
 **Rows of the project**
-retime_margin, 1.6 GHz (bits)              at most 0      0      0           68     unmet    A    extracted
+retime_margin, 1.6 GHz (bits)              at most 0      0      0           69     unmet    A    extracted
 retime_errors, flop alone (bits)           at most 0      0      0           0      met      C    extracted
 retime_hold, flop alone (V)                at least 1.45  0.056  1.80        1.98   unmet    C    extracted
-clock_idle (mV)                            at most 100    4.9    5.6         7.1    met      A    schematic
+clock_idle (mV)                            at most 100    4.7    5.5         6.8    met      A    schematic
 rx_gain, receiver loop gain (dB)           at least 10    17.6   19.1        20.8   met      A    schematic
-drv_stress_prbs (V)                        at most 1.98   1.74   1.91        2.07   unmet    A    extracted
-drv_forward_prbs (V)                       at most 0.3    0.08   0.11        0.19   met      A    extracted
-drv_stress_fs4 (V)                         at most 1.98   1.64   1.82        2.01   unmet    A    extracted
-drv_forward_fs4 (V)                        at most 0.3    0.01   0.03        0.03   met      A    extracted
-drv_stress_dsm (V)                         at most 1.98   1.74   1.92        2.07   unmet    A    extracted
-drv_forward_dsm (V)                        at most 0.3    0.09   0.11        0.19   met      A    extracted
-rf_swing_low, fs/4 (V)                     at least -2    -1.50  -1.41       -1.26  met      A    extracted
-rf_swing_high, fs/4 (V)                    at most 2      1.31   1.44        1.55   met      A    extracted
-coil_swing_low, fs/4 (V)                   at least -2    -1.36  -1.26       -1.13  met      A    extracted
-coil_swing_high, fs/4 (V)                  at most 2      1.13   1.27        1.35   met      A    extracted
-coil_swing_prbs_low (V)                    at least -3.5  -2.10  -1.93       -1.72  met      A    extracted
-coil_swing_prbs_high (V)                   at most 3.5    1.72   1.94        2.12   met      A    extracted
-edge_spread_prbs (ps rms)                  at most 2      0.52   0.73        1.53   met      A    extracted
-edge_spread_dsm (ps rms)                   at most 2      0.56   0.88        1.85   met      A    extracted
-combiner_oob, coil current ratio           at most 2.5    2.05   2.05        2.20   met      A    extracted
+drv_stress_prbs (V)                        at most 1.98   1.70   1.88        2.05   unmet    A    extracted
+drv_forward_prbs (V)                       at most 0.3    0.07   0.08        0.17   met      A    extracted
+drv_stress_fs4 (V)                         at most 1.98   1.64   1.83        2.02   unmet    A    extracted
+drv_forward_fs4 (V)                        at most 0.3    0.02   0.03        0.05   met      A    extracted
+drv_stress_dsm (V)                         at most 1.98   1.70   1.88        2.05   unmet    A    extracted
+drv_forward_dsm (V)                        at most 0.3    0.07   0.08        0.18   met      A    extracted
+rf_swing_low, fs/4 (V)                     at least -2    -1.54  -1.42       -1.28  met      A    extracted
+rf_swing_high, fs/4 (V)                    at most 2      1.31   1.43        1.52   met      A    extracted
+coil_swing_low, fs/4 (V)                   at least -2    -1.37  -1.26       -1.14  met      A    extracted
+coil_swing_high, fs/4 (V)                  at most 2      1.12   1.26        1.39   met      A    extracted
+coil_swing_prbs_low (V)                    at least -3.5  -2.12  -1.92       -1.72  met      A    extracted
+coil_swing_prbs_high (V)                   at most 3.5    1.76   1.92        2.17   met      A    extracted
+dc_block_dsm, across a DC block (V)        at most 5      2.02   2.21        2.34   met      A    extracted
+dc_block_prbs, across a DC block (V)       at most 5      1.88   2.18        2.35   met      A    extracted
+edge_spread_prbs (ps rms)                  at most 2      0.75   0.89        1.75   met      A    extracted
+edge_spread_dsm (ps rms)                   at most 2      0.53   0.75        1.52   met      A    extracted
+combiner_oob, coil current ratio           at most 2.5    2.08   2.08        2.22   see 10   A    see below
+model_edges (ps rms)                       at most 1      0.45   0.45        0.60   met      A    model
+sndr_sets, worst sign set (dB)             at least 55    55.18  57.04       57.04  met      A    model
 **Figures held by no row**
-vdd ripple, PRBS7 (mV pp)                  none           10     13          18              A    extracted
-vdd_drv ripple, PRBS7 (mV pp)              none           122    150         180             A    extracted
-vss bounce, PRBS7 (mV pp)                  none           70     80          157             A    extracted
-vdd_drv ripple, fs/4 (mV pp)               none           93     120         142             A    extracted
-vdd_drv ripple, notch bench (mV pp)        none           93     120         142             A    extracted
-vdd_drv ripple, delta-sigma (mV pp)        none           122    152         181             A    extracted
-vdd_drv ripple, 1100, 20 samples (mV pp)   none                  123 to 127                  A    extracted
-vdd_drv power, fs/4 (mW)                   none           62.1   78.9        92.4            A    extracted
-vdd and vdd_clk power, fs/4 (mW)           none           27.5   37.5        46.6            A    extracted
-rise-to-fall skew, final-stage gates (ps)  none           0.43   0.47        2.29            A    extracted
-peak coil current, PRBS7 (mA)              none           25.9   28.3        31.3            A    extracted
-peak coil current, delta-sigma (mA)        none           30.7   33.2        36.6            A    extracted
-driver outputs, lowest, PRBS7 (V)          none           -0.11  -0.07       -0.07           A    extracted
-driver outputs, highest, PRBS7 (V)         none           1.73   1.91        2.09            A    extracted
-coil terminals, lowest, delta-sigma (V)    none           -2.32  -2.22       -2.00           A    extracted
-coil terminals, highest, delta-sigma (V)   none           2.01   2.22        2.35            A    extracted
+vdd ripple, PRBS7 (mV pp)                  none           13     18          26              A    extracted
+vdd_drv ripple, PRBS7 (mV pp)              none           36     45          64              A    extracted
+vss bounce, PRBS7 (mV pp)                  none           44     76          135             A    extracted
+vdd_drv ripple, fs/4 (mV pp)               none           9      12          15              A    extracted
+vdd_drv ripple, delta-sigma (mV pp)        none           31     36          44              A    extracted
+vdd_drv power, fs/4 (mW)                   none           62.0   80.8        97.1            A    extracted
+vdd and vdd_clk power, fs/4 (mW)           none           43.7   59.8        73.8            A    extracted
+all supplies, fs/4 (mW)                    none           105.8  140.7       170.9           A    extracted
+all supplies, delta-sigma (mW)             none           100.3  131.7       163.1           A    extracted
+retimed output to final-stage gate (ps)    none           243    334         460             A    extracted
+rise-to-fall skew, final-stage gates (ps)  none           0.44   0.53        2.46            A    extracted
+peak coil current, PRBS7 (mA)              none           26.5   28.7        31.7            A    extracted
+peak coil current, delta-sigma (mA)        none           31.7   34.2        37.3            A    extracted
+driver outputs, lowest, PRBS7 (V)          none           -0.09  -0.05       -0.05           A    extracted
+driver outputs, highest, PRBS7 (V)         none           1.70   1.87        2.06            A    extracted
+coil terminals, lowest, delta-sigma (V)    none           -2.32  -2.22       -2.01           A    extracted
+coil terminals, highest, delta-sigma (V)   none           2.00   2.21        2.34            A    extracted
 clock insertion delay to D0 (ps)           none           198    253         331             A    schematic
 duty of clk (%)                            none           46.1   47.0        47.7            A    schematic
 clk at rest, clock stopped (V)             none           0.23   0.23        0.30            A    schematic
-vss_clk against vss (mV pp)                none           200    363         638             A    schematic
+vss_clk against vss (mV pp)                none           199    363         638             A    schematic
 vdd_clk ripple (mV pp)                     none           31     34          39              A    schematic
 =========================================  =============  =====  ==========  =====  =======  ===  =========
 
 Rise-to-fall skew is the largest absolute difference, over the three paths,
 between the mean delays of rising and falling differential crossings at the
 driver outputs. It has two parts. One is the skew of the edges at the
-final-stage gates (0.6 to 5.1 ps), which the supplies' ripple moves. The
+final-stage gates (0.44 to 2.46 ps), which the supplies' ripple moves. The
 other is a response of the combiner. PRBS7 obeys s[n] s[n-1] = -s[n+6], so
 with taps 8 samples apart each transition of one path meets another path
 holding a fixed level, and the back voltage through the final stage's
 output resistance moves rising and falling crossings apart. The two parts
-can take either sign, so at ss_cold the skew at the outputs (4.24 ps) is
-below that at the gates. The driver-alone bench of run B loads the
-driver with one section built from the combiner's own parts and output
-metal. ``supply_power`` includes ``vdd_clk``, which shares
-the ``vdd`` source in the testbench. ``rx_startup`` is the time from the
-supply reaching 90 % to the next valid clock edge at the retime flops,
-because the receiver starts while the supply ramps.
+can take either sign. The driver-alone bench of run B loads the driver
+with one section built from the combiner's own parts and output metal;
+with the whole combiner and the other two paths the chain reads less.
+``supply_power`` includes ``vdd_clk``, which shares the ``vdd`` source in
+the testbench; the specification holds it at typical only, and at ff_cold
+the chain draws 170.9 mW. ``rx_startup`` is the time from the supply
+reaching 90 % to the next valid clock edge at the retime flops, because
+the receiver starts while the supply ramps.
 
-Run A caught two of the three planted faults of ``signoff/stepfir.toml``.
-The receiver built from standard-Vt devices brought ``rx_gain`` down to
--5.02 dB at ss_cold, and the SPI bit order reversed gave 36 failures on
-the logic bench. The driver's final NMOS at half width, with the model
-refitted to it, read 67.8, 62.9, 63.1 and 70.8 dB of model SNDR at tt,
-ss_hot, ss_cold and ff_cold, against 71.6, 68.0, 64.2 and 74.3 dB without
-it: with the sections damped the slip no longer crosses the 55 dB of
-``sndr``, and it is an open item (section 10). Run B caught its one
-planted fault, an open finger in the drawn driver, by LVS.
+``combiner_oob`` comes from the ``combiner_ac`` bench, which takes the
+drawn driver's on-resistance at each corner but still puts the first
+drawing's 2.24 pF of driver capacitance beside C1's MIM of 1.26 pF, so
+each section's C1 there is about 3.50 pF against the 5.305 pF of the
+present combiner. Its figures are therefore not of the present combiner,
+and the item is open (section 10).
 
-``notch_7fs24`` reads 57.5 to 63.3 dB, against 74.0 to 83.3 dB before the
-snubbers and the ``vdd`` bank. The snubbers alone, with the decoupling as
-it was, read 59.39 dB at tt (``signoff sim`` of ``notch`` on a working
-copy), so the fall comes with the snubbers; its mechanism has not been
-traced.
+Run A caught all three planted faults of ``signoff/stepfir.toml``. The
+receiver built from standard-Vt devices brought ``rx_gain`` down to
+-5.02 dB at ss_cold; the SPI bit order reversed gave 36 failures on the
+logic bench; and the ``vdd_drv`` bank's multiplier with a digit lost
+(600 devices for 6000) brought ``sndr_sets`` to 49.99 to 51.61 dB over the
+four corners, against 55 dB. Run B caught its one planted fault, an open
+finger in the drawn driver, by LVS.
+
+``notch_7fs24`` reads 57.4 to 63.3 dB. Before the snubbers it read 74.0 to
+83.3 dB on the first drawn driver, and the snubbers alone, with the
+decoupling of that time, read 59.39 dB at tt (``signoff sim`` of ``notch``
+on a working copy), so the fall came with the snubbers; its mechanism has
+not been traced.
 
 4.2 Unmet rows
 --------------
@@ -484,7 +503,7 @@ sign-off run.
    * - Run
      - Result
    * - E
-     - First drawn driver, not rerun on the doubled one. Every block worked
+     - First drawn driver, not rerun on the present one. Every block worked
        at every crossed corner at 1.2 GHz, with no bit errors, rise-to-fall
        skew of at most 9.1 ps, output of at least 14.92 dBm and the retime
        clock at rest within 8 mV with the clock stopped. The supply results
@@ -492,7 +511,8 @@ sign-off run.
        ff 125 C, 40 ns after the clock stopped, ``vdd_drv`` drew -49 to
        319 uA and ``vdd`` 2.05 to 2.06 mA over the eight sign sets.
    * - F
-     - At ff_cold, 150 ns after the clock stopped with ``din`` static,
+     - First drawn driver, not rerun on the present one. At ff_cold, 150 ns
+       after the clock stopped with ``din`` static,
        ``vdd_drv`` drew 1.6 to 15.2 uA over the eight sign sets (15.2 and
        14.7 uA with every tap alike, 1.6 to 1.8 uA otherwise), the bleeds
        still discharging the DC blocks and snubbers, and ``vdd`` 0.97 mA,
@@ -510,33 +530,38 @@ sign-off run.
      - The delay sigma of paths 0, 1 and 2 was 1.41, 1.37 and 1.49 ps,
        against a budget of 3.5 ps, and the path-to-path skew 0.26 to
        6.22 ps over the 200 samples. This run is of the first cut of the
-       design, before the drawn blocks and the doubled driver, and has not
+       design, before the drawn blocks and the present driver, and has not
        been repeated on the present design.
 
 5. Driver output capacitance
 ============================
 
 Each path's driver is two four-stage tapered inverter chains, one for each
-side, of 3/6, 27/54, 156/390 and 450/1620 um (NMOS/PMOS width),
+side, of 6/12, 45/90, 240/600 and 900/3240 um (NMOS/PMOS width),
 cross-coupled at stages 2 and 3 by a quarter of each stage. The final
-stages run from ``vdd_drv``. Drawn, the driver is 330 x 61 um. The chain
-simulates it with its parallel fingers merged (1188 fingers into 26
-devices), and the driver's own configuration simulates the flat
-extraction.
+stages run from ``vdd_drv`` and are about 1 ohm each at tt. Drawn, the
+driver is 330 x 69 um. The chain simulates it with its parallel fingers
+merged (1372 fingers into 26 devices), and the driver's own configuration
+simulates the flat extraction.
 
 The final stage is sized for the in-band SNDR. At each edge the coil
 current of the moment adds to or takes from the current that charges C1,
-so every edge lands according to the data's history. With the first drawn
-driver (final stage 225/810 um) the model read 52.6, 47.8, 48.3 and
-57.6 dB at tt, ss_hot, ss_cold and ff_cold against the 55 dB limit
-(stepfir design failure log, Failures). The doubled driver gives the
-figures of section 11.
+so every edge lands according to the data's history. A final stage wide
+enough that the current charging C1 stays well above the coil current
+makes that history small. The first drawn driver, at half the present
+final-stage width (225/810 um), read 52.6, 47.8, 48.3 and 57.6 dB of model
+SNDR at tt, ss_hot, ss_cold and ff_cold against the 55 dB limit (stepfir
+design failure log, Failures). The pre-drivers were rescaled with the
+final stage, so that a retimed output reaches the final-stage gate in
+243 ps at ff_cold to 460 ps at ss_cold (run S). The present driver's SNDR
+is in section 11.
 
 The drawn output metal is estimated at 0.36 ohm to the pull-up and
 0.45 ohm to the pull-down. The estimate was worked out on the first drawing
-and scaled by strap count and trunk length, not re-measured. The extraction
-holds capacitance only, so the top level carries 0.4 ohm in series with
-each driver output, in every chain bench and in the model's fit.
+and scaled by strap count and trunk length for the present one, not
+re-measured. The extraction holds capacitance only, so the top level
+carries 0.4 ohm in series with each driver output, in every chain bench
+and in the model's fit.
 
 Each section's first shunt capacitor C1 is 1/(w0 Z0) = 5.305 pF at
 300 MHz for Z0 = 100 ohm, and the driver's output capacitance is part of
@@ -546,16 +571,14 @@ driver (run D).
 =============================================  ===========  =====
 Part of C1                                     Capacitance  Share
 =============================================  ===========  =====
-drawn driver, output high                      2.49 pF
-drawn driver, output low                       1.99 pF
-drawn driver, average                          2.24 pF      42 %
-MIM capacitor (22.46 x 22.46 um, three units)  3.07 pF      58 %
+drawn driver, output high                      4.56 pF
+drawn driver, output low                       3.52 pF
+drawn driver, average                          4.04 pF      76 %
+MIM capacitor (17.62 x 17.62 um, two units)    1.26 pF      24 %
 =============================================  ===========  =====
 
 Over the four corners of run A the model's fit read the driver's average
-as 2.10 to 2.34 pF (section 11) and the MIM capacitor as 2.71 pF at ff and
-3.45 pF at ss. C1 as a whole is therefore 4.81 pF at ff_cold, 5.30 pF at
-tt and 5.73 to 5.78 pF at ss.
+output capacitance as 3.59 to 4.31 pF (section 11).
 
 6. Off-core coils and RF pins
 =============================
@@ -578,18 +601,21 @@ stream are strong there. Each block is therefore 25.9 pF with a snubber of
 55 ohm (poly) and 120 pF (MIM) across it, which is 17.6 ohm at 300 MHz as
 the plain block was. The ``combiner_ac`` bench drives one path at a time
 through each driver's on-resistance (read from the drawn driver at the
-corner) and drawn output capacitance, and the row ``combiner_oob`` holds
-the largest coil current per volt below 250 MHz to 2.5 times its value at
-300 MHz (section 4). The snubber's capacitor keeps DC out of its resistor,
-so the combiner adds no DC path: with the clock stopped and static data
-the drivers draw only the settling of the blocks (section 4.3, run F). Its
-cost is the carrier power lost in the resistor: ``pout_fs4`` reads 15.59,
-14.64, 14.59 and 16.22 dBm at tt, ss_hot, ss_cold and ff_cold (run A)
-against 16.35, 15.08, 15.12 and 17.26 dBm before the snubbers (the
-``make check`` on 6fad362), 0.44 to 1.04 dB less, and the drain efficiency
-45.9 % against 53.5 % at tt. C1 was not retuned: block and snubber keep
-the plain block's reactance at 300 MHz, and the model's fit reads the
-block and snubber at each corner (section 11).
+corner) and an output capacitance, and the row ``combiner_oob`` holds the
+largest coil current per volt below 250 MHz to 2.5 times its value at
+300 MHz (section 4). That bench still takes the first drawing's output
+capacitance, so its figures are not yet of the present combiner (section
+10). The snubber's capacitor keeps DC out of its resistor, so the combiner
+adds no DC path: with the clock stopped and static data the drivers draw
+only the settling of the blocks (section 4.3, run F). Its cost is the
+carrier power lost in the resistor: on the first drawn driver the
+snubbers took 0.44 to 1.04 dB of ``pout_fs4`` over the corners and the
+drain efficiency at tt from 53.5 to 45.9 % (the ``make check`` runs on
+6fad362 and dc90006). With the present driver ``pout_fs4`` reads 15.67,
+14.76, 14.69 and 16.27 dBm at tt, ss_hot, ss_cold and ff_cold (run A),
+4.69 dB or more above the limit, with 45.7 % drain efficiency at tt. C1
+was not retuned for the snubber: block and snubber keep the plain block's
+reactance at 300 MHz.
 
 .. list-table:: Coil requirements.
    :header-rows: 1
@@ -605,10 +631,10 @@ block and snubber at each corner (section 11).
      - at most 7.85 ohm (Q of 15)
      -
    * - peak current, PRBS7, four corners
-     - 25.9 to 31.3 mA
+     - 26.5 to 31.7 mA
      - A
    * - peak current, delta-sigma stream, four corners
-     - 30.7 to 36.6 mA
+     - 31.7 to 37.3 mA
      - A
    * - peak current, PRBS7, supplies crossed, first drawn driver, before
        the snubbers
@@ -652,49 +678,50 @@ The extremes measured in run A are below.
      - Row limit
    * - ``rf_p``, ``rf_n``
      - fs/4
-     - -1.50 V
-     - 1.55 V
+     - -1.54 V
+     - 1.52 V
      - -2 to 2 V
    * - ``l_p0`` to ``l_n2``
      - fs/4
-     - -1.36 V
-     - 1.35 V
+     - -1.37 V
+     - 1.39 V
      - -2 to 2 V
    * - ``l_p0`` to ``l_n2``
      - PRBS7
-     - -2.10 V
-     - 2.12 V
+     - -2.12 V
+     - 2.17 V
      - -3.5 to 3.5 V
    * - ``l_p0`` to ``l_n2``
      - PRBS7 with a 1.6 GHz clock
-     - -2.15 V
-     - 2.21 V
+     - -2.18 V
+     - 2.19 V
      - none
    * - ``l_p0`` to ``l_n2``
      - delta-sigma
      - -2.32 V
-     - 2.35 V
+     - 2.34 V
      - none
+   * - across a DC block, driver node less coil pin
+     - PRBS7 and delta-sigma
+     -
+     - 2.35 V
+     - 5.0 V
 
-The rows hold the pins to 2 V on the tone and to 3.5 V on PRBS7. The
-delta-sigma stream takes the coil pins to -2.32 and +2.35 V at ff_cold
-(-4.12 and +4.15 V before the snubbers damped the sections), and no row
-holds it. The DC blocks and their snubbers also carry an offset of up to
+The rows hold the pins to 2 V on the tone and to 3.5 V on PRBS7, and the
+rows ``dc_block_dsm`` and ``dc_block_prbs`` hold the voltage across each
+DC-block MIM to 5.0 V. The kit installed here states no rating for the
+MIM capacitor; the SkyWater SKY130 PDK documentation (Device Details, MiM
+Capacitor) gives 0 to 5.0 V across the plates as the range of its models.
+The delta-sigma stream
+takes the coil pins to -2.32 and +2.34 V at ff_cold, and no row holds that
+swing. The DC blocks and their snubbers also carry an offset of up to
 VDD/2 for about 4.4 us after power-up or after a change of the mean data
-level (section 9). With 0.99 V of offset on top, the delta-sigma stream's
-2.35 V stays inside 4.5 V. No run has combined the start-up offset with
-PRBS7 or the delta-sigma stream. With the first drawn driver and no
-snubbers, the crossed-supply runs (run E) reached -3.98 and +3.83 V at the
-coil pins on PRBS7 at 1.6 GHz, and they were not rerun since.
-
-With the final stage at twice the width, the delta-sigma stream at ff_cold
-moved the coil pins between -2.32 and 2.34 V and put at most 2.34 V across a
-DC-block MIM once the start from the initial conditions had passed
-(``signoff sim`` of ``dsm`` at ff_cold on the working tree of 046c4dd), and
-the rows ``dc_block_dsm`` and ``dc_block_prbs`` hold that voltage to 5.0 V.
-The runs from uncharged DC blocks have not finished (section 10), so the
-rule above still rests on the estimate of about 1 V of block offset after
-power-up and is not yet backed by a run.
+level (section 9). The review estimates about 1 V of that offset, which on
+top of the delta-sigma stream's 2.34 V stays inside 4.5 V. The runs from
+uncharged DC blocks have not finished (section 10), so this rests on that
+estimate and is not yet backed by a run. With the first drawn driver and
+no snubbers, the crossed-supply runs (run E) reached -3.98 and +3.83 V at
+the coil pins on PRBS7 at 1.6 GHz; they have not been rerun since.
 
 7. Tap signs
 ============
@@ -729,7 +756,7 @@ of 75 MHz, so those sets give no notch.
 
 The logic bench of run A wrote every set over SPI into the model fitted at
 typical. Each set's fs/4 output came within 0.01 dB of its gain above, and
-every zero of the table lay more than 200 dB below the fs/4 output on the
+every zero of the table lay 117.3 dB or more below the fs/4 output on the
 model. On transistors only the set with every tap positive has had its
 notch measured (``notch_7fs24``, section 4).
 
@@ -839,10 +866,12 @@ slacks of section 8.1.
 The one power-up run is ``rx_start`` (run A), which ramps ``vdd`` and
 ``vdd_clk`` together from 0 V in 1 us with the clock running, and carries
 the receiver, the tree and the drawn retime flops. The receiver starts
-while the supply ramps and gives a valid clock at the retime flops 0.03 to
+while the supply ramps and gives a valid clock at the retime flops 0.02 to
 0.36 ns after the supply reaches 90 %. Its loop has a phase margin of 90.2
 to 96.4 degrees. The order of ``vdd_drv`` against ``vdd`` and a ramp
-without the clock have not been run.
+without the clock have not been run. Because ``vdd_drv`` may not exceed
+``vdd`` (section 3.1), ``vdd_drv`` should rise with or after ``vdd`` and
+fall with or before it.
 
 The clock should run by the time ``vdd`` is up. Without a clock the retime
 flops have no defined state, and the operating point of the stopped chain
@@ -864,9 +893,9 @@ positive.
 10. Open items
 ==============
 
-Every item that is not met is on the pending list of the configurations,
+Every item that is not met is on the pending list, ``signoff/pending``,
 which ``make check`` prints. The items are below, with their figures in
-run A or C.
+run A or C where those runs give one.
 
 .. list-table:: Open items.
    :header-rows: 1
@@ -880,55 +909,69 @@ run A or C.
        current returns into ``vdd_drv`` through the on pull-up: on the
        delta-sigma stream the worst node read 2.065 V with the die's
        ``vdd_drv`` at 1.999 V, that is 19 mV of ringing on the rail and
-       66 mV across the pull-up and its metal. The snubbers took it from
-       2.14 V; 2 nF more on ``vdd_drv`` cut that rail's ripple tenfold and
-       left 2.06 V. A stage that holds more than 1.98 V (stacked or
-       thick-oxide) is needed.
-     - 2.07 V at ff_cold; 1.91 V at tt
+       66 mV across the pull-up and its metal. A stage that holds more
+       than 1.98 V (stacked or thick-oxide) is needed.
+     - 2.05 V at ff_cold; 1.88 V at tt
    * - ``stepfir:spec:drv_stress_fs4``
      - Same cause, at ff_cold only.
-     - 2.01 V at ff_cold
+     - 2.02 V at ff_cold
    * - ``stepfir:spec:drv_stress_dsm``
      - Same cause, at ff_cold only.
-     - 2.07 V at ff_cold; 1.92 V at tt
+     - 2.05 V at ff_cold; 1.88 V at tt
    * - ``stepfir:spec:retime_margin``
      - The drawn retime flop's slow path through ``d_b``, ``dp`` and ``x``
        carries too much wire for 1.6 GHz at ss_cold. Five floorplans
        brought the flop alone to 64 errors, and about 20 % less wire on
        those nets is still needed.
-     - 68 errors at ss_cold, 0 elsewhere
+     - 69 errors at ss_cold, 0 elsewhere
    * - ``retime_ff:spec:retime_hold``
      - With the clock stopped low, ``z`` floats in both halves of the flop
        and leaks high within 5 us at 125 C. Keepers drawn three ways each
        gave 32 bit errors at ss_cold at 1.2 GHz, and they wait for a
        floorplan with a shorter ``dp`` and ``x`` path.
      - 0.056 V at ss_hot
+   * - ``combiner_ac_cout``
+     - The ``combiner_ac`` bench, which gives ``combiner_oob`` and
+       ``combiner_ac.png``, still puts the first drawing's 2.24 pF of
+       driver capacitance beside C1's MIM, which is now 1.26 pF for the
+       present driver's 4.04 pF. Each section's C1 there is about 3.50 pF
+       against 5.305 pF, so its figures are not of the present combiner.
+     - none for the present combiner
+   * - ``uncharged_blocks``
+     - The ``dsm`` and ``prbs`` runs at ff_cold from uncharged DC blocks
+       (``make uncharged``) have not finished; two ``dsm`` runs were
+       stopped after 42 and 50 CPU-minutes, cause not found. Until they
+       run, the clamp rule of section 6.2 rests on an estimate of the
+       block offset.
+     - none
+   * - ``model_cpu``
+     - The model bench, with its planted fault, adds about an hour of CPU
+       to ``make check``, against a tenth (about 10 CPU-minutes) allowed:
+       the chain deck, the two fit decks and the model runs at each corner,
+       all run again by the fault.
+     - about 610 s for the chain deck a corner
    * - ``runtime``
      - ``make check``'s CPU time fell by a ratio of 1.36 against the 1.5
-       aimed at, measured with the run before the cuts (commit 5c3eba7)
-       and the run after them started together, each on four of the
-       machine's eight cores; the earlier ratios of 1.41 to 1.94 set
-       runs made hours apart against each other while the machine's
-       speed moved by a factor of 1.6. The time left is in the simulated
-       time that the rows need and in the fs/4 pattern run again by
-       ``notch`` and the model bench. The attempts are in the README
+       aimed at, measured on the first drawn driver with the run before
+       the cuts (commit 5c3eba7) and the run after them started together,
+       each on four of the machine's eight cores. The time left is in the
+       simulated time that the rows need and in the fs/4 pattern run again
+       by ``notch`` and the model bench. The attempts are in the README
        (section 9) and the failure log.
-     - 9529 against 7002 CPU-seconds (pair 2, commit 3e5d97f), 10071
-       against 8537 (pair 1, run A's design); 2254 s of ``.ci/run`` on
-       four cores for pair 2's run after; on eight cores alone 1270 s and
-       6593 CPU-seconds for run R, 2078 s for run A's design
-   * - ``stepfir:faults:driver_nmos_half``
-     - The planted fault of a final NMOS at half width is no longer caught:
-       the model refitted to it reads 62.9 dB or more, above the 55 dB of
-       ``sndr``, and the differential crossings pair each pull-down edge
-       with a pull-up edge, so no row moves past its limit.
-     - 62.9 dB at ss_hot with the fault
+     - 9529 against 7002 CPU-seconds (commit 3e5d97f); run A took
+       6253 CPU-seconds and 1154 s of ``.ci/run`` on eight cores alone
    * - ``shared_runs``
      - signoff runs every bench's own simulations and lets no bench read
        another's results, so the ``fs4`` deck's pattern runs again in
        ``notch`` and in the model bench (a ``tool:`` item).
-     - about 1400 s of the 10155 s of ngspice analysis time of run A;
-       824 s of the 6186 s of pair 2's run after (README, section 9)
+     - 824 s of the 6186 s of ngspice analysis of commit 3e5d97f (README,
+       section 9)
+   * - ``signoff_view``
+     - signoff's tables say "met on the schematic" for every row of
+       ``signoff/stepfir.toml``, although its netlists hold the extracted
+       retime flops and driver (a ``tool:`` item). This datasheet names
+       the view of each figure.
+     - none
 
 11. Model
 =========
@@ -936,67 +979,79 @@ run A or C.
 ``model/stepfir_model.sv`` is a real-number SystemVerilog model of the
 chain, run in Verilator. On every clock edge it takes one bit into the
 line, forms the three path bits with their signs, and schedules each
-side's switch edge at its own fitted time. A switch is a pull-up and a
-pull-down, each ``i_sat tanh(g v / i_sat)``, blended along a linear ramp.
-The combiner is solved as its state equations over each sample period in
-32 trapezoidal steps, with the driver nodes (C1 and the driver's drain),
-the DC blocks and coil pads, the snubbers across the DC blocks (a node
-each), the coil currents, the summing nodes, the bleeds and the load. A switch's mean over a step is integrated exactly, so
-an edge keeps its real time. A step in which a switch moves is taken in
-four parts, because the driver node's time constant (5 to 10 ps) is
-shorter than the step.
+side's switch edge. Over each sample period it solves, in 32 trapezoidal
+steps, the combiner (the driver nodes with C1 and the driver's drain, the
+DC blocks and coil pads, the snubbers, the coil currents, the summing
+nodes, the bleeds and the load) and the die's ``vdd``, ``vdd_drv`` and
+``vss`` with their bond-wire currents and damped banks. A switch is a
+pull-up and a pull-down, each ``i_sat tanh(g v / i_sat)``, blended along a
+linear ramp whose mean over a step is integrated exactly, so an edge keeps
+its real time. The pull-up's drive follows ``vdd_drv`` and the
+pull-down's follows ``vdd``. An edge moves by the fitted delay per volt of
+the die's ``vdd`` over its pre-driver window and draws the pre-drivers'
+edge charge from ``vdd``. README section 5 describes the model and its fit
+in full.
 
-The ``model`` bench fits the model at each corner from three simulations
-of the configured netlists, which are the drawn retime flop and driver,
-extracted. The first drives resistors (on-resistance, ramps and the final
-stage's delay from gate to switch). The second is loaded with C1, and the
-saturation currents are scaled until the model's edge into C1 crosses
-mid-rail when the transistors' does. The third is the whole chain on the
-fs/4 pattern, which gives the chain's own final-stage gate times and the
-transistors' fs/4 output. The bench then runs the model on the fs/4
-pattern (``model_agreement``, against that chain run), on PRBS7, and on
-65536 samples of the -6 dBFS tone of a fourth-order fs/4 bandpass
-delta-sigma modulator in Python (``sndr``, within 2.5 MHz of the carrier).
-The model's figures from run A are below.
+The ``model`` bench fits the model at each corner from the configured
+netlists, with the drawn retime flop and driver extracted: the driver's
+output capacitance and saturation currents, a small-signal sweep of the
+package and decoupling, and the chain's own receiver, tree and delay line
+ahead of one retime flop and driver per tap, one path into resistors and
+two into C1 with +20 and -20 mA at the output. It then runs the whole
+chain on 72 samples of the fs/4 pattern and 200 samples of the delta-sigma
+stream, and the model on the same bits. ``model_agreement`` compares the
+fs/4 power, and ``model_edges`` is the rms difference of the differential
+driver-output crossings of the last 192 samples once the mean of each path
+and edge kind is removed. The model also runs on PRBS7, on 65536 samples
+of the -6 dBFS tone of a fourth-order fs/4 bandpass delta-sigma modulator
+(``sndr``, within 2.5 MHz of the carrier), and on 16384 samples of the same
+stream in each of the eight sign sets (``sndr_sets``, the worst set). The
+model's figures from run A are below.
 
 ====================================  ===========  =====  ======  =======  =======
 Figure                                Limit        tt     ss_hot  ss_cold  ff_cold
 ====================================  ===========  =====  ======  =======  =======
-sndr (dB)                             at least 55  71.6   68.0    64.2     74.3
-model_agreement (dB)                  at most 1    0.088  0.104   0.089    0.085
-fs/4 output, model (dBm)                           15.50  14.54   14.50    16.13
-fs/4 output, transistors (dBm)                     15.59  14.64   14.59    16.22
-rise-to-fall skew, PRBS7, model (ps)               1.00   1.86    1.74     1.00
+sndr (dB)                             at least 55  60.03  58.79   58.75    59.70
+sndr_sets, worst sign set (dB)        at least 55  57.04  55.18   56.96    56.67
+model_agreement (dB)                  at most 1    0.054  0.066   0.055    0.053
+model_edges (ps rms)                  at most 1    0.45   0.46    0.60     0.53
+fs/4 output, model (dBm)                           15.62  14.70   14.63    16.22
+fs/4 output, transistors (dBm)                     15.67  14.76   14.69    16.27
+rise-to-fall skew, PRBS7, model (ps)               2.86   3.53    2.38     1.38
 ====================================  ===========  =====  ======  =======  =======
 
-Both rows are met at every corner. The model's PRBS7 skew is within
-1.6 ps of the transistors' (section 4), below it at every corner but
-ff_cold (1.00 against 0.86 ps). The fitted parameters are below. Switch times count from the capturing clock
-edge and are those of the positive side, and the negative side's are
-within 1.1 ps of them.
+Every row is met at every corner. The worst sign set is (s0, s1, s2) =
+(+, +, -) at tt, ss_hot and ff_cold and (+, -, -) at ss_cold, and the two
+sets with every tap alike read 59.4 dB or more. The model's PRBS7 skew is
+within 2.1 ps of the transistors' (section 4), and above it at every
+corner but ss_cold.
 
-=================================  =====  ======  =======  =======
-Parameter                          tt     ss_hot  ss_cold  ff_cold
-=================================  =====  ======  =======  =======
-pull-up resistance (ohm)           2.49   3.05    3.08     2.10
-pull-down resistance (ohm)         2.13   3.08    2.13     1.37
-pull-up saturation current (mA)    224    165     176      305
-pull-down saturation current (mA)  238    141     150      439
-driver output capacitance (pF)     2.23   2.34    2.28     2.10
-switch time, rising (ps)           499    691     708      361
-switch time, falling (ps)          525    720     750      380
-ramp, rising (ps)                  46.2   65.3    60.9     31.9
-ramp, falling (ps)                 39.1   52.6    51.4     30.2
-DC block (pF)                      25.9   29.1    29.1     22.9
-snubber resistor (ohm)             55.1   69.6    60.0     45.4
-snubber capacitor (pF)             120    135     135      106
-=================================  =====  ======  =======  =======
+The fitted parameters are below (run A). Switch times count from the
+capturing clock edge and are those of the positive side.
+
+=====================================  =====  ======  =======  =======
+Parameter                              tt     ss_hot  ss_cold  ff_cold
+=====================================  =====  ======  =======  =======
+pull-up resistance (ohm)               1.42   1.68    1.69     1.22
+pull-down resistance (ohm)             1.25   1.72    1.23     0.86
+pull-up saturation current (mA)        202    136     141      323
+pull-down saturation current (mA)      159    111     106      230
+driver output capacitance (pF)         3.78   3.97    4.31     3.59
+switch time, rising (ps)               484    669     684      355
+switch time, falling (ps)              499    690     703      362
+ramp, rising (ps)                      43.3   61.7    58.4     31.3
+ramp, falling (ps)                     37.9   52.2    53.5     28.8
+pre-drivers' edge charge (pC)          16.9   14.9    13.3     19.1
+delay per mV of vdd, rising (ps)       -0.41  -0.71   -1.14    -0.22
+delay per mV of vdd, falling (ps)      -0.43  -0.73   -1.23    -0.23
+=====================================  =====  ======  =======  =======
 
 The transistors themselves are run on one circular 2048-sample period of
 the same modulator's tone by ``make sndr_long``, the whole chain with the
 drawn blocks extracted, with the model fitted at the same corner in the
-same run on the same stream. The records on commit d219696, with the final
-stage at twice the width (``doc/records/sndr_long.txt``), are below.
+same run on the same stream. The records on commit d219696, whose circuit
+is the present one (``doc/records/sndr_long.txt``, run S), are below, with
+the same bench on 0a11231, the first drawn driver.
 
 ======================================  =====  ======  =======  =======
 In-band SNDR within 2.5 MHz (dB)        tt     ss_hot  ss_cold  ff_cold
@@ -1004,17 +1059,15 @@ In-band SNDR within 2.5 MHz (dB)        tt     ss_hot  ss_cold  ff_cold
 transistors, all taps positive          63.49  62.29   60.50    61.75
 edge-timed square wave from crossings   66.09  63.09   60.04    64.49
 model on the same stream                61.23  59.88   60.80    60.85
-transistors before, 0a11231             58.91  56.45   53.53    62.15
+transistors, first drawn driver         58.91  56.45   53.53    62.15
 ======================================  =====  ======  =======  =======
 
 At ss_cold the eight sign sets read 55.70 (tap 0 negative), 57.48 (tap 1),
 56.17 (taps 1 and 2), 59.06 (tap 2), 56.67 (taps 0 and 2), 57.38 (taps 0
 and 1), 60.50 (none) and 60.64 dB (all) on transistors, and 55.99 to
-61.46 dB on the model. The model's section above describes a model before
-the supply network and per-edge timing were added; the present model and
-its bench are described in section 5 of the README, and its per-edge
-agreement (``model_edges``) reads 0.45 to 0.60 ps rms at tt, ss_cold and
-ff_cold on the working tree of d219696.
+61.46 dB on the model beside them, 2.5 dB apart at most (set 110). Both
+aims of the long record, 60 dB with every tap positive and 55 dB in every
+sign set, are met on these records.
 
 The retime clock's jitter, estimated from ``.noise`` at the trip point
 over the edge slope (``make jitter``, ``doc/records/jitter.txt``), is
@@ -1025,8 +1078,9 @@ stream at ff_cold the chain draws 74.8 mW from ``vdd`` and 88.3 mW from
 the fs/4 pattern's (``signoff sim`` of ``dsm`` at ff_cold on the working
 tree of 046c4dd).
 
-``make spectrum`` on the working tree of 052d4d6 (2026-12-21), before the
-snubbers and not rerun since, repeats the
+``make spectrum`` on the working tree of 052d4d6 (2026-12-21), on the
+first drawn driver before the snubbers, with the model of that time, and
+not rerun since, repeats the
 same fits and runs the model on 262144 samples at each corner with every
 tap positive and for every sign set at typical, and on a tone pattern at
 every zero of every sign set. Its in-band SNDR is below, from
@@ -1050,14 +1104,14 @@ transistors' notch is the ``notch_7fs24`` row of section 4.
 
 ``spectrum_fs4.png``, the model's output spectrum for the -6 dBFS tone on
 262144 samples at typical, whole band and within 10 MHz of the carrier
-(model, make spectrum).
+(the model of 052d4d6 on the first drawn driver, make spectrum).
 
 .. image:: plots/notches.png
    :alt: notch responses of the sign sets
 
 ``notches.png``, ``|H|/3`` of the sign sets and the model's tone patterns at
-every multiple of 25 MHz, with the gain of the set ++- divided out (model,
-make spectrum).
+every multiple of 25 MHz, with the gain of the set ++- divided out (the
+model of 052d4d6, make spectrum).
 
 12. Plots
 =========
@@ -1069,7 +1123,8 @@ The plots below are in ``doc/plots``.
 
 ``fs4_tt.png``, the outputs of path 0's driver and the differential output
 on the fs/4 pattern with every tap positive at typical, drawn by
-``scripts/plots.py`` from the records of run A at tt (extracted).
+``scripts/plots.py`` from the records of run A at tt (extracted; the
+script was run on that run's records after it, outside ``make plots``).
 
 .. image:: plots/prbs_tt.png
    :alt: PRBS7 eye at the differential driver outputs of the three paths
@@ -1083,13 +1138,17 @@ three paths at typical, from the same run and script (extracted).
 ``combiner_ac.png``, the coil current of path 0 per volt of its own drive,
 over its value at 300 MHz, from 1 to 600 MHz at the four corners, with the
 ``combiner_oob`` limit of 2.5 below 250 MHz; from the ``combiner_ac``
-records of run A and the same script.
+records of run A and the same script. The bench behind it still takes the
+first drawing's output capacitance (2.24 pF against the present 4.04 pF
+beside 1.26 pF of MIM), so the curves are not of the present combiner
+(section 10).
 
 .. image:: plots/layout_driver.png
    :alt: layout of the drawn driver
 
-``layout_driver.png``, the drawn driver (330 x 61 um), by
-``scripts/layout_png.py`` on the layout of commit 052d4d6.
+``layout_driver.png``, the drawn driver (330 x 69 um), from ``make plots``
+(``scripts/layout_png.py`` on the layout of ``make layout``, commit
+c0d954d).
 
 .. image:: plots/layout_retime_ff.png
    :alt: layout of the drawn retime flop

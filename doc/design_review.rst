@@ -368,3 +368,10 @@ below; B2 and B4 to B7 have no covering test or run yet, and say so.
      - A new fault: the ``vdd_drv`` bank's multiplier loses a digit
        (``tests/faults/drv_bank_digit.patch``), aimed at ``sndr_sets``.
      - The ``[[fault]]`` of ``signoff/stepfir.toml`` in ``make check``.
+   * - C5
+     - The datasheet gave the first driver's sizes, C1 share, decoupling
+       and power, and allowed ``vdd_drv`` above ``vdd``.
+     - moderate
+     - Documents remade from the ``make check`` of c0d954d; ``vdd_drv``
+       at most ``vdd``.
+     - That run; ``combiner_ac``'s stale 2.24 pF is pending.

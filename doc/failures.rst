@@ -636,3 +636,12 @@ ngspice deck on the same models and is not kept.
        hold the time step short for the whole record; this was not
        checked.
      - Not mended; the uncharged runs stay on the pending list.
+   * - The ``combiner_ac`` bench, which gives ``combiner_oob`` and
+       ``combiner_ac.png``, kept 2.24 pF of driver output capacitance after
+       the final stage was widened and C1's MIM cut to 1.26 pF, so its
+       sections carry about 3.50 pF of C1 against 5.305 pF.
+     - The bench's own parameter for the driver's share of C1 was not
+       changed with the driver and the combiner's MIM.
+     - Not mended; ``combiner_ac_cout`` is on the pending list, and the
+       README and datasheet say that the row's figures and plot are not
+       of the present combiner.

@@ -49,97 +49,105 @@ The full characteristics, with minimum, typical and maximum over the
 corners, the sign sets, the register map and the open items, are in the
 datasheet, `doc/datasheet.rst`. The table below holds every row of the
 specification with its figure at each corner, from the `signoff run` of
-`make check` on a clean clone of commit dc90006 (2026-12-21, `.ci/run`,
-verdict SIGNOFF OPEN). The retime flops and drivers are their extracted
+`make check` in `.ci/run` on a clean clone of commit c0d954d (2026-12-22,
+empty HOME, `../shared` beside it; verdict SIGNOFF OPEN, every failure on
+the pending list). The retime flops and drivers are their extracted
 layouts (the driver with its fingers merged), the other blocks are
 schematics with estimated wire loads, and every supply and ground runs
-through the package. The model rows are the real-number model fitted in
-the same run to the extracted blocks, and its agreement is against the
-whole chain's `fs4` deck rerun inside the `model` bench at each corner.
-The driver-alone row is from the `signoff run` of `signoff/driver.toml` in
-the same `make check` (verdict SIGNOFF PASS), on Magic's flat extraction,
-with the combiner's own section parts and output metal on the driver.
-Run A ran every deck at ngspice's default relative tolerance. The chain's
-rows now run at 2e-3, and their figures lie within the tolerances of
-section 9 of the ones below; the model's rows are the same to the last
-digit.
+through the package. The chain's rows run at a relative tolerance of
+2e-3. The model rows are the real-number model fitted in the same run to
+the extracted blocks, and its agreement is against the whole chain's fs/4
+and delta-sigma runs inside the `model` bench at each corner. The
+driver-alone row is from the `signoff run` of `signoff/driver.toml` in the
+same `make check` (verdict SIGNOFF PASS), on Magic's flat extraction, with
+the combiner's own section parts and output metal on the driver.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |-----|-------|----|--------|---------|---------|-------|
 | prbs_errors (bits), extracted | at most 0 | 0 | 0 | 0 | 0 | `prbs` |
-| pout_fs4 (dBm), extracted | at least 10 | 15.59 | 14.64 | 14.59 | 16.22 | `fs4` |
-| notch_7fs24 (dB) | at least 25 | 59.4 | 63.3 | 60.6 | 57.5 | `notch` |
-| skew_rise_fall (ps), extracted | at most 25 | 2.2 | 2.8 | 3.3 | 0.9 | `prbs` |
-| skew_rise_fall (ps), driver alone into one section | at most 25 | 6.9 | 10.0 | 13.1 | 13.4 | `driver` |
-| skew_paths (ps), worst of 20 samples | at most 20 | 4.64 | | | | `skew` |
-| supply_power (mW) | at most 160 | 116.4 | | | | `fs4` |
-| sndr (dB), model | at least 55 | 71.6 | 68.0 | 64.2 | 74.3 | `model` |
-| model_agreement (dB) | at most 1 | 0.09 | 0.10 | 0.09 | 0.09 | `model` |
-| main_tt, main_corners (dBm) | at least 0.9 | 6.44 | 5.45 | 5.41 | 7.09 | `dsm` |
-| rx_stability (deg) | at least 60 | 94.4 | 93.2 | 90.2 | 96.4 | `rx_loop` |
-| rx_startup (ns) | at most 100 | 0.40 | 0.04 | 0.05 | 0.02 | `rx_start` |
+| pout_fs4 (dBm), extracted | at least 10 | 15.67 | 14.76 | 14.69 | 16.27 | `fs4` |
+| notch_7fs24 (dB) | at least 25 | 58.5 | 63.3 | 60.3 | 57.4 | `notch` |
+| skew_rise_fall (ps), extracted | at most 25 | 0.92 | 1.45 | 2.40 | 0.75 | `prbs` |
+| skew_rise_fall (ps), driver alone into one section | at most 25 | 13.76 | 5.83 | 6.77 | 8.18 | `driver` |
+| skew_paths (ps), worst of 20 samples | at most 20 | 3.45 | | | | `skew` |
+| supply_power (mW) | at most 160 | 140.7 | | | | `fs4` |
+| sndr (dB), model | at least 55 | 60.03 | 58.79 | 58.75 | 59.70 | `model` |
+| model_agreement (dB) | at most 1 | 0.054 | 0.066 | 0.055 | 0.053 | `model` |
+| main_tt, main_corners (dBm) | at least 0.9 | 6.54 | 5.60 | 5.54 | 7.15 | `dsm` |
+| rx_stability (deg) | at least 60 | 94.3 | 93.1 | 90.2 | 96.4 | `rx_loop` |
+| rx_startup (ns) | at most 100 | 0.04 | 0.05 | 0.36 | 0.02 | `rx_start` |
 | prbs_1g6 (bits), stretch | at most 0 | 0 | | | | `prbs` at 1.6 GHz |
-| drain_efficiency (%), stretch | at least 40 | 45.9 | | | | `fs4` |
+| drain_efficiency (%), stretch | at least 40 | 45.7 | | | | `fs4` |
 | logic_bench (failures) | at most 0 | 0 | | | | `logic` |
 | logic_reset (unknown outputs) | at most 0 | 0 | | | | `logic_reset` |
 | flow_setup, flow_hold (ns), slow and fast corners, 5 % derate | at least 0 | 3.049, 0.158 | | | | `flow` |
 | flow_routed (violations) | at most 0 | 0 | | | | `flow` |
 
-The model's own rise-to-fall skew on PRBS7 read 1.0, 1.9, 1.7 and 1.0 ps
-against the transistors' 2.2, 2.8, 3.3 and 0.9 ps. Three of the
-four planted faults were caught: the receiver built from
-standard-threshold devices (`rx_gain`, -5.0 dB of loop gain at ss_cold),
-the SPI bit order reversed (`logic_bench`, 36 failures), and an open
-final-stage finger in the driver's drawing (`lvs` of `driver.toml`). The
-driver's final NMOS at half width, with the model refitted to it, read
-62.9 to 70.8 dB of model SNDR, above the 55 dB of `sndr`: with the
-sections damped the slip no longer crosses a limit, and it is listed in
-`signoff/pending`.
+`supply_power` is held at typical only; the same bench reads 114.6, 105.8
+and 170.9 mW at ss_hot, ss_cold and ff_cold. All four planted faults were
+caught: the receiver built from standard-threshold devices (`rx_gain`,
+-5.02 dB of loop gain at ss_cold), the SPI bit order reversed
+(`logic_bench`, 36 failures), the `vdd_drv` bank's multiplier with a digit
+lost (`sndr_sets`, 49.99 to 51.61 dB over the four corners), and an open
+final-stage finger in the driver's drawing (`lvs` of `driver.toml`).
 
-The rows of the project's own are below, from the same run. The
+The rows of the project's own are below, from the same run (the retime
+flop alone from `signoff/retime_ff.toml`, verdict SIGNOFF OPEN). The
 final-stage drain-source rows at ff_cold, the 1.6 GHz row and the
 stopped-clock hold row are not met and are listed in `signoff/pending`
-with their cause and attempts; the drain junction rows are now met at
-every corner. The kit states its 1.8 V models valid up to 1.95 V across drain
-and source and for 0.3 V of junction forward bias. The specification runs
-them at up to 1.98 V, so the rows hold the final stage to 1.98 V.
+with their cause and attempts. The kit states its 1.8 V models valid up to
+1.95 V across drain and source and for 0.3 V of junction forward bias. The
+specification runs them at up to 1.98 V, so the rows hold the final stage
+to 1.98 V.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |-----|-------|----|--------|---------|---------|-------|
-| retime_margin (bits), 1.6 GHz | at most 0 | 0 | 0 | 68 | 0 | `prbs` |
+| retime_margin (bits), 1.6 GHz | at most 0 | 0 | 0 | 69 | 0 | `prbs` |
 | retime_errors (bits), flop alone | at most 0 | 0 | 0 | 0 | 0 | `retime` |
 | retime_hold (V), flop alone, clock stopped 5 us | at least 1.45 | 1.80 | 0.06 | 1.62 | 1.98 | `hold` |
-| clock_idle (mV), clock stopped | at most 100 | 5.6 | 4.9 | 5.0 | 7.1 | `clock` |
+| clock_idle (mV), clock stopped | at most 100 | 5.5 | 4.7 | 4.7 | 6.8 | `clock` |
 | rx_gain (dB), receiver loop gain at its bias point | at least 10 | 19.1 | 19.7 | 20.8 | 17.6 | `rx_loop` |
-| drv_stress_prbs (V) | at most 1.98 | 1.91 | 1.74 | 1.79 | 2.07 | `prbs` |
-| drv_forward_prbs (V) | at most 0.3 | 0.11 | 0.11 | 0.19 | 0.08 | `prbs` |
-| drv_stress_fs4 (V) | at most 1.98 | 1.82 | 1.64 | 1.64 | 2.01 | `fs4` |
-| drv_forward_fs4 (V) | at most 0.3 | 0.03 | 0.02 | 0.01 | 0.03 | `fs4` |
-| drv_stress_dsm (V) | at most 1.98 | 1.92 | 1.74 | 1.80 | 2.07 | `dsm` |
-| drv_forward_dsm (V) | at most 0.3 | 0.11 | 0.12 | 0.19 | 0.09 | `dsm` |
-| rf_swing_low, rf_swing_high (V), fs/4 | -2 to 2 | -1.41, 1.44 | -1.26, 1.31 | -1.28, 1.31 | -1.50, 1.55 | `fs4` |
-| coil_swing_low, coil_swing_high (V), fs/4 | -2 to 2 | -1.26, 1.27 | -1.13, 1.13 | -1.14, 1.14 | -1.36, 1.35 | `fs4` |
-| coil_swing_prbs_low, _high (V) | -3.5 to 3.5 | -1.93, 1.94 | -1.84, 1.83 | -1.72, 1.72 | -2.10, 2.12 | `prbs` |
-| edge_spread_prbs (ps rms), extracted | at most 2 | 0.73 | 0.99 | 1.53 | 0.52 | `prbs` |
-| edge_spread_dsm (ps rms), extracted | at most 2 | 0.88 | 1.33 | 1.85 | 0.56 | `dsm` |
-| combiner_oob (coil current ratio), the drawn driver's on-resistance into the schematic combiner | at most 2.5 | 2.05 | 2.09 | 2.05 | 2.20 | `combiner_ac` |
+| drv_stress_prbs (V) | at most 1.98 | 1.88 | 1.70 | 1.79 | 2.05 | `prbs` |
+| drv_forward_prbs (V) | at most 0.3 | 0.08 | 0.08 | 0.17 | 0.07 | `prbs` |
+| drv_stress_fs4 (V) | at most 1.98 | 1.83 | 1.64 | 1.65 | 2.02 | `fs4` |
+| drv_forward_fs4 (V) | at most 0.3 | 0.03 | 0.02 | 0.04 | 0.05 | `fs4` |
+| drv_stress_dsm (V) | at most 1.98 | 1.88 | 1.70 | 1.80 | 2.05 | `dsm` |
+| drv_forward_dsm (V) | at most 0.3 | 0.08 | 0.08 | 0.18 | 0.07 | `dsm` |
+| rf_swing_low, rf_swing_high (V), fs/4 | -2 to 2 | -1.42, 1.43 | -1.28, 1.31 | -1.29, 1.32 | -1.54, 1.52 | `fs4` |
+| coil_swing_low, coil_swing_high (V), fs/4 | -2 to 2 | -1.26, 1.26 | -1.14, 1.12 | -1.15, 1.14 | -1.37, 1.39 | `fs4` |
+| coil_swing_prbs_low, _high (V) | -3.5 to 3.5 | -1.92, 1.92 | -1.86, 1.86 | -1.72, 1.76 | -2.12, 2.17 | `prbs` |
+| dc_block_dsm (V), across a DC-block MIM | at most 5 | 2.21 | 2.11 | 2.02 | 2.34 | `dsm` |
+| dc_block_prbs (V), across a DC-block MIM | at most 5 | 2.18 | 1.88 | 1.97 | 2.35 | `prbs` |
+| edge_spread_prbs (ps rms), extracted | at most 2 | 0.89 | 1.18 | 1.75 | 0.75 | `prbs` |
+| edge_spread_dsm (ps rms), extracted | at most 2 | 0.75 | 1.06 | 1.52 | 0.53 | `dsm` |
+| combiner_oob (coil current ratio), see below | at most 2.5 | 2.08 | 2.14 | 2.09 | 2.22 | `combiner_ac` |
+| model_edges (ps rms), model against transistors | at most 1 | 0.45 | 0.46 | 0.60 | 0.53 | `model` |
+| sndr_sets (dB), model, worst of the eight sign sets | at least 55 | 57.04 | 55.18 | 56.96 | 56.67 | `model` |
+
+`combiner_oob` is met as the bench stands, but the `combiner_ac` bench
+still puts the first drawing's 2.24 pF of driver output capacitance beside
+C1's 1.26 pF of MIM, about 3.50 pF of C1 against the present 5.305 pF, so
+its figures are not of the present combiner; the item is listed in
+`signoff/pending` (`combiner_ac_cout`).
 
 The same run printed the figures below, which no row holds.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Bench |
 |--------|----|--------|---------|---------|-------|
-| `vdd` ripple, PRBS7 (mV peak to peak) | 13 | 11 | 10 | 18 | `prbs` |
-| `vdd_drv` ripple, PRBS7 (mV peak to peak) | 150 | 137 | 122 | 180 | `prbs` |
-| `vss` bounce, PRBS7 (mV peak to peak) | 80 | 70 | 79 | 157 | `prbs` |
-| `vdd_drv` ripple, fs/4 (mV peak to peak) | 120 | 108 | 93 | 142 | `fs4` |
-| `vdd_drv` ripple, delta-sigma (mV peak to peak) | 152 | 135 | 122 | 181 | `dsm` |
-| `vdd_drv` power, fs/4 (mW) | 78.9 | 64.0 | 62.1 | 92.4 | `fs4` |
-| `vdd` power, fs/4 (mW) | 37.5 | 30.4 | 27.5 | 46.6 | `fs4` |
-| rise-to-fall skew at the final-stage gates (ps) | 0.5 | 0.6 | 2.3 | 0.4 | `prbs` |
-| peak coil current, PRBS7 (mA) | 28.3 | 26.2 | 25.9 | 31.3 | `prbs` |
-| peak coil current, delta-sigma (mA) | 33.2 | 30.8 | 30.7 | 36.6 | `dsm` |
-| driver outputs lowest and highest, PRBS7 (V) | -0.07, 1.91 | -0.08, 1.73 | -0.11, 1.80 | -0.08, 2.09 | `prbs` |
-| coil terminals lowest and highest, delta-sigma (V) | -2.22, 2.22 | -2.08, 2.07 | -2.00, 2.01 | -2.32, 2.35 | `dsm` |
+| `vdd` ripple, PRBS7 (mV peak to peak) | 18 | 13 | 13 | 26 | `prbs` |
+| `vdd_drv` ripple, PRBS7 (mV peak to peak) | 45 | 38 | 36 | 64 | `prbs` |
+| `vss` bounce, PRBS7 (mV peak to peak) | 76 | 44 | 56 | 135 | `prbs` |
+| `vdd_drv` ripple, fs/4 (mV peak to peak) | 12 | 10 | 9 | 15 | `fs4` |
+| `vdd_drv` ripple, delta-sigma (mV peak to peak) | 36 | 31 | 31 | 44 | `dsm` |
+| `vdd_drv` power, fs/4 (mW) | 80.8 | 66.0 | 62.0 | 97.1 | `fs4` |
+| `vdd` and `vdd_clk` power, fs/4 (mW) | 59.8 | 48.6 | 43.7 | 73.8 | `fs4` |
+| all supplies, delta-sigma (mW) | 131.7 | 108.0 | 100.3 | 163.1 | `dsm` |
+| retimed output to final-stage gate (ps) | 334 | 452 | 460 | 243 | `prbs` |
+| rise-to-fall skew at the final-stage gates (ps) | 0.53 | 0.44 | 2.46 | 0.77 | `prbs` |
+| peak coil current, PRBS7 (mA) | 28.7 | 26.9 | 26.5 | 31.7 | `prbs` |
+| peak coil current, delta-sigma (mA) | 34.2 | 31.7 | 31.8 | 37.3 | `dsm` |
+| driver outputs lowest and highest, PRBS7 (V) | -0.05, 1.87 | -0.05, 1.70 | -0.09, 1.79 | -0.08, 2.06 | `prbs` |
+| coil terminals lowest and highest, delta-sigma (V) | -2.22, 2.21 | -2.10, 2.07 | -2.01, 2.00 | -2.32, 2.34 | `dsm` |
 | clock insertion delay to D0 (ps) | 253 | 331 | 308 | 198 | `clock` |
 | duty of the receiver output `clk` (%) | 47.0 | 46.1 | 47.7 | 47.1 | `clock` |
 | `clk` at rest with the clock stopped (V) | 0.23 | 0.23 | 0.30 | 0.25 | `clock` |
@@ -151,77 +159,49 @@ s[n] s[n-1] = -s[n+6], so with taps 8 samples apart every transition of
 path 2 meets path 1 holding its bit of two samples earlier at one fixed
 level, and that back voltage moves rising and falling crossings apart. The
 same term, through the coil current that each edge meets while it charges
-C1, sets the model's in-band SNDR, which is why the driver was doubled
-(failure log). The rest is the supplies' ripple moving the pre-drivers,
+C1, sets the in-band SNDR, which is why the final stage is as wide as it
+is (failure log). The rest is the supplies' ripple moving the pre-drivers,
 seen as the skew at the final-stage gates.
 
 The in-band SNDR on transistors is below, beside the model's. `make
 sndr_long` (`doc/records/sndr_long.txt`) runs the whole chain, with the
 drawn blocks extracted, on one circular 2048-sample period of the
-delta-sigma stream; the model row is the `sndr` row above, on 65536
-samples of the same modulator.
-
-| In-band SNDR within 2.5 MHz (dB) | ss_hot | tt | Run |
-|----------------------------------|--------|----|-----|
-| transistors, 3020b5f (before the snubbers and the `vdd` bank) | 46.96 | 49.53 | `make sndr_long` |
-| transistors, the snubbers alone | 47.56 | 49.15 | `make sndr_long` |
-| transistors, the snubbers and the `vdd` bank (dc90006) | 56.23 | 59.33 | `make sndr_long` |
-| model, dc90006, 65536 samples | 67.98 | 71.58 | `make check` above |
-| ideal three-tap FIR, the 2048-sample stream | 80.20 | 80.20 | `make sndr_long` |
-
-With the snubbers `notch_7fs24` reads 57.5 to 63.3 dB, against 74.0 to
-83.3 dB before them; the snubbers alone, with the decoupling as it was,
-read 59.39 dB at tt (`signoff sim` of `notch` on a working copy), and the
-mechanism has not been traced.
-
-The snubbers cost 0.44 to 1.04 dB of `pout_fs4` over the corners (16.35,
-15.08, 15.12 and 17.26 dBm in the `make check` on 6fad362, before them)
-and 7.6 points of drain efficiency at tt (53.5 to 45.9 %), and leave 4.59
-dB of margin on `pout_fs4` at its lowest.
-
-With the final stage at twice the width, the pre-drivers rescaled and the
-larger `vdd` and `vdd_drv` banks (commit d219696), `make sndr_long` reads
-the figures below (`doc/records/sndr_long.txt`, transistors extracted,
-one circular 2048-sample period; the model beside each run is fitted at
-that corner in the same run and runs the same stream). The figures before
-the change are the same bench on 0a11231 (the tt row is the first run of
-the bench, on 6f92606).
+delta-sigma stream; the model beside each run is fitted at that corner in
+the same run and runs the same stream. The records of the present circuit
+are on commit d219696, whose circuit is that of c0d954d; the records of
+the first drawn driver, with its decoupling, are on 0a11231.
 
 | In-band SNDR within 2.5 MHz (dB), all taps positive | tt | ss_hot | ss_cold | ff_cold |
 |------------------------------------------------------|----|--------|---------|---------|
-| transistors, before (0a11231) | 58.91 | 56.45 | 53.53 | 62.15 |
-| edge-timed square wave, before | 60.23 | 57.35 | 54.81 | 64.22 |
-| model beside, before | 71.89 | 68.64 | 64.05 | 74.99 |
 | transistors, d219696 | 63.49 | 62.29 | 60.50 | 61.75 |
 | edge-timed square wave, d219696 | 66.09 | 63.09 | 60.04 | 64.49 |
 | model beside, d219696 | 61.23 | 59.88 | 60.80 | 60.85 |
+| transistors, first drawn driver (0a11231) | 58.91 | 56.45 | 53.53 | 62.15 |
+| ideal three-tap FIR, the 2048-sample stream | 80.20 | 80.20 | 80.20 | 80.20 |
 
 In every sign set at ss_cold (d219696) the transistors read 55.70 dB
 (set 100, tap 0 negative), 57.48 (010), 56.17 (011), 59.06 (001), 56.67
 (101), 57.38 (110), 60.50 (000) and 60.64 dB (111), against 55.99 to
 61.46 dB for the model beside them; the largest difference between the two
 is 2.5 dB (set 110). The `vdd_drv` ripple on these records is 36 to 45 mV
-peak to peak, against 156 mV before. The change costs 0.72 mm2 more gate
-oxide (8 nF on `vdd` and 2 nF on `vdd_drv` undamped, with 2.5 nF of MIM
-over them) and 24 mW more supply at typical with the fs/4 pattern
-(140.7 mW against 116.4 mW, `signoff sim` of `fs4` at tt on 046c4dd), for
-15.67 dBm and 45.7 % drain efficiency.
+peak to peak.
 
 The receiver starts while the supply ramps, so the start-up figure is the
 time from the supply reaching 90 % to the next valid clock edge.
 
-The recorded runs of the design review gave the results below.
+The recorded runs of the design review gave the results below. None of
+them has been rerun on the present driver except `make sndr_long` above.
 
 | Run | Result | Record |
 |-----|--------|--------|
-| `make idle`, ff_cold, working tree of dc90006 | `vdd_drv` current from 1.6 to 15.2 uA 150 ns after the clock stops, every sign set, the bleeds still discharging the DC blocks and snubbers (the snubbers add no DC path; -64 to 10 uA 40 ns after the stop before them, on 052d4d6); 0.97 mA from `vdd`, mostly the receiver's self-biased stage, the same as before the 4 nF bank | `doc/records/idle.txt` |
+| `make idle`, ff_cold, working tree of dc90006, first drawn driver | `vdd_drv` current from 1.6 to 15.2 uA 150 ns after the clock stops, every sign set, the bleeds still discharging the DC blocks and snubbers (the snubbers add no DC path; -64 to 10 uA 40 ns after the stop before them, on 052d4d6); 0.97 mA from `vdd`, mostly the receiver's self-biased stage, the same as before the 4 nF bank | `doc/records/idle.txt` |
 | `make line`, tt and ff_cold, delay line unchanged since | clock reaches D16 first (0.5 ps) and D0 last (4.4 and 4.7 ps), clock-to-q of the three taps within 0.23 and 0.08 ps | `doc/records/line.txt` |
 | `make skew200`, tt, 200 mismatch samples, first cut | mean delay sigma of 1.41, 1.37 and 1.49 ps for paths 0, 1 and 2 (budget 3.5 ps) | `doc/records/skew200.txt` |
 | `make crossed`, first drawn driver (225/810 um) | every block worked at every crossed corner at 1.2 GHz: no bit errors, rise-to-fall skew at most 9.1 ps, output at least 14.9 dBm, the receiver and tree at rest within 8 mV with the clock stopped; the final-stage terminal rows missed with `vdd_drv` at 1.98 V, the 1.6 GHz row missed at ss -40 C with `vdd` at 1.62 V (67 errors) and its run at ff 125 C with `vdd` at 1.62 V stopped with `Timestep too small` at 98.7 of 98.7 ns, and the retime flops' outputs collapsed with the clock stopped at every 125 C corner | `doc/records/crossed.txt` |
-| `make spectrum`, working tree of 052d4d6, model | see section 5 | `doc/records/spectrum.txt` |
+| `make spectrum`, working tree of 052d4d6, model of the first drawn driver | see section 5 | `doc/records/spectrum.txt` |
 
-The skew200 record is of the first cut and the crossed record of the first
-drawn driver. Neither has been rerun on the doubled driver.
+The skew200 record is of the first cut, and the idle, crossed and spectrum
+records are of the first drawn driver.
 
 ## 3. Ports
 
@@ -242,14 +222,15 @@ ground pad is bonded with one wire, which the benches model as 1 nH and
 | `vss` | supply | 6 | ground of the core and drivers |
 | `vss_clk` | supply | 1 | ground of the clock receiver, tree and input termination |
 
-The supplies take 1.62 to 1.98 V. `vdd` and `vdd_drv` may sit anywhere
-in that range apart from each other, so they may differ by up to 0.36 V
-in either sense: the crossed-corner runs at 1.62 V against 1.98 V, both
-ways, at ff 125 C and ss -40 C, had no bit errors at 1.2 GHz and missed
-only the final-stage terminal rows that also miss on equal supplies. Those
-runs were made on the first drawn driver and are not repeated on the
-doubled one.
-`vdd_clk` was only run equal to `vdd`. Every ground pad is bonded to one
+The supplies take 1.62 to 1.98 V, with `vdd_drv` at or below `vdd` (up
+to 0.36 V below it). The final-stage gates swing only to `vdd`, so with
+`vdd_drv` above `vdd` an off final-stage pull-up keeps the difference as
+gate drive and conducts, and the `vdd_drv` current rises steeply at fast,
+hot corners; the project has no run of that current on the present
+driver, so that case is outside the operating conditions (datasheet,
+section 3.1). The crossed-corner runs with `vdd_drv` 0.36 V below `vdd`
+were made on the first drawn driver and are not repeated on the present
+one. `vdd_clk` was only run equal to `vdd`. Every ground pad is bonded to one
 board ground.
 
 With the clock input stopped, the receiver and tree rest low. The retime
@@ -294,7 +275,8 @@ edges (up to three C1 charged at once) rang the supplies by 0.5 to 0.66 V
 and the data history moved the edges.
 The undamped `vdd` bank
 takes the pre-drivers' edge charge, about 11 pC an edge (the model's fit
-reads 13.3 pC from the driver's `vdd` pin at ss_cold), which a damping
+reads 13.3 to 19.1 pC from the driver's `vdd` pin over the corners in the
+run of section 2), which a damping
 resistor would stand in the way of (failure log); with the `vdd` bond
 wires it resonates near 70 MHz. The undamped `vdd_drv` bank holds the
 final stages' edge charge, so that the output level, which follows
@@ -303,7 +285,7 @@ final stages' edge charge, so that the output level, which follows
 The drawn driver's output path has about 0.36 ohm of metal to the pull-up
 and 0.45 ohm to the pull-down (squares and vias, in a comment at the end of
 `layout/driver.tcl`, worked out on the first drawing and scaled by strap
-count and trunk length for the doubled one, not re-measured). The
+count and trunk length for the present one, not re-measured). The
 extraction holds capacitance only, so the top level carries 0.4 ohm in
 series with each driver output, and every chain bench simulates it at
 every corner, as does the model's fit.
@@ -374,7 +356,7 @@ samples of the same stream in each of the eight sign sets
 (`sndr_set_*_db`, worst `sndr_sets_worst_db`). The fitted parameters are
 printed (`fit_*`). `tests/cases/model_fit_*.txt`, which the model's tests
 and the logic bench read, are the fits of the model bench at each corner on
-the driver before the final-stage change; each file names its run.
+the present driver (working tree of d219696); each file names its run.
 
 `tests/test_model.py` holds the model's known answers: a clean stream reads
 at least 75 dB, rising edges 15 ps late and 15 ps early read the numpy SNDR
@@ -388,8 +370,9 @@ message naming it.
 262144 samples at each corner and for every sign set at typical, and on
 tone patterns at every zero of every sign set. Its record is
 `doc/records/spectrum.txt` and it writes `doc/plots/spectrum_fs4.png` and
-`doc/plots/notches.png`. On the working tree of 052d4d6, before the
-snubbers and not rerun since, it read 62.1,
+`doc/plots/notches.png`. On the working tree of 052d4d6, on the first
+drawn driver before the snubbers, with the model of that time, and not
+rerun since, it read 62.1,
 58.1, 58.3 and 68.3 dB in-band SNDR at tt, ss_hot, ss_cold and ff_cold on
 262144 samples, and 57.0 to 63.0 dB over the eight sign sets at typical.
 
@@ -447,7 +430,8 @@ the driver outputs) and `doc/plots/fs4_tt.png`, and `combiner_ac` at the
 four corners for `doc/plots/combiner_ac.png` (coil current per volt of one
 path's drive against frequency), with `scripts/plots.py`. The committed
 three were drawn by the same script from the records of the `make check`
-on dc90006.
+of section 2 (c0d954d), run on them after it; the `combiner_ac` plot
+carries that bench's stale driver capacitance (section 2).
 `make spectrum` is described in section 5. The plots in `doc/plots/` name
 the run that made them. The recorded runs of the design review are
 `make idle`, `make skew200`, `make line` and `make crossed`. Their last
@@ -482,6 +466,15 @@ starting uncharged (`doc/records/uncharged.txt`); it has not finished yet
 
 ## 9. Run time
 
+The `make check` of section 2 (c0d954d, the present circuit), in
+`.ci/run` on this machine's eight cores with nothing beside it, took
+1154 s of `.ci/run` and 6253 CPU-seconds (pytest 139 s, `driver.toml`
+335 s, `retime_ff.toml` 247 s, `stepfir.toml` 5532 s). The other runs of
+this section were made on the first drawn driver, before the final stage
+was widened. In it, *run A* is the `make check` on a clean clone of
+dc90006 (2026-12-21, `.ci/run`) and *run R* the `.ci/run` on a clean
+clone of 2135576 (2026-12-21); neither is the run of section 2.
+
 `make check` runs pytest and the three configurations side by side. The
 chain's configuration takes every core (`signoff run -j` with the
 machine's core count) and the two drawn blocks' configurations one core
@@ -505,7 +498,7 @@ machine (eight cores) on 2026-12-21, *before* pinned to cores 0 to 3 and
 *Before* is commit 5c3eba7 with only the CPU-time lines of `make check`
 added to its Makefile, so each of its configurations ran signoff's
 default jobs on its four cores. In pair 1 *after* is commit 3d43598, the
-design and solver settings of run A (section 2), and read the same
+design and solver settings of run A, and read the same
 figures as run A to the last digit; in pair 2 it is commit 3e5d97f, with
 the chain at a relative tolerance of 2e-3 and one Verilator build of the
 model for all of its runs (below).
@@ -538,8 +531,7 @@ time than in pair 2, so with them pair 2's ratio would read about 1.31.
 
 Wall time: pair 2's *after* took 2254 s (37.6 minutes) of `.ci/run` on
 its four cores. On all eight cores alone, `.ci/run` on a clean clone of
-2135576 (the model's decks at the default tolerance again; run R of the
-datasheet) took 1270 s (21.2 minutes) and 6593 CPU-seconds (pytest 164 s,
+2135576 (the model's decks at the default tolerance again; run R) took 1270 s (21.2 minutes) and 6593 CPU-seconds (pytest 164 s,
 `driver.toml` 371 s, `retime_ff.toml` 322 s, `stepfir.toml` 5736 s) on
 this machine, ending at 23:15 UTC on 2026-12-21, with no run of the
 before commit beside it, so it gives no ratio. The last such run of the
@@ -612,8 +604,7 @@ after), drv_stress_fs4 2.005 to 1.998 V at ff_cold (pending),
 drv_forward_prbs 0.192 to 0.184 V at ss_cold, `retime_margin` 68 to 67
 errors at ss_cold (pending), pout_fs4 0.0014 dB and main_tt 0.0006 dB;
 the receiver's loop rows are the same, and its start-up moved from 0.40
-to 0.03 ns at tt. The README's and the datasheet's
-figures are run A's.
+to 0.03 ns at tt.
 
 The model bench, its planted fault, the logic bench and pytest each built
 the model with Verilator (about 18 CPU-seconds each, eleven builds in a
@@ -685,7 +676,6 @@ figure was checked against.
 | `skew` | path_skew, worst of 20 samples (ps) | 5.62 | 5.59 | 0.4 ps a sample (largest change 0.36 ps) |
 | `notch` | rejection (dB), fs/4 output (dBm) | 83.2, 16.3465 | 80.6, 16.3464 | 6 dB, 0.01 dB |
 | `model` | sndr (dB), model_agreement (dB) | 61.61, 0.0885 | 61.66, 0.0884 | 0.1 dB, 0.01 dB |
-| `driver` | two four-stage tapered chains (6/12, 45/90, 240/600, 900/3240 um N/P), cross-coupled at stages 2 and 3 by a quarter of each stage, final stage on `vdd_drv`, interdigitated final stages in guard rings. The final stage is wide enough that the current charging C1 at an edge stays well above the coil current of the moment, which sets the in-band SNDR; it has twice the width of the first drawing, about 1 ohm at tt, and the pre-drivers were rescaled so that the retimed output reaches the final-stage gate in 460 ps at ss_cold. Drawn, 330 x 69 um. |
 | `clock` | clock_idle (mV), D0 delay (ps) | 6.5, 253.1 | 5.6, 253.0 | 2 mV, 1 ps |
 | `rx_loop` | rx_stability (deg) | 94.35 | 94.35 | 0.1 degree |
 | `rx_start` | rx_startup (ns) | 0.03 | 0.04 | 1 ns |
@@ -706,7 +696,7 @@ benches had loaded each retime flop output with the first driver's stage 1
 The snubbers, the `vdd` bank, the `combiner_ac` bench (an AC deck that
 prints no analysis time; its four corners took about 40 s of wall time
 under `signoff sim` alone) and the per-edge saves of `dsm` came after these
-runs. `make check` on a clean clone of dc90006 (the run of section 2) took
+runs. Run A, `make check` on a clean clone of dc90006, took
 2412 s of `.ci/run` (40.2 minutes) and 10428 CPU-seconds (174 minutes:
 pytest 219 s, `driver.toml` 525 s, `retime_ff.toml` 492 s, `stepfir.toml`
 9201 s), with six `make sndr_long` runs sharing the machine over its first
